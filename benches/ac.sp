@@ -1,0 +1,50 @@
+Channel AC response in both ranges
+
+.include cells/sos.spice
+.include cells/readout.spice
+.include cells/channel.spice
+.include benches/rig.spice
+.include benches/responder.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vrange rsel 0 0
+vin src 0 dc 1.05 ac 1
+xrig vdd vbench 0 src rsel req ack rig
+
+.control
+set num_threads=1
+
+* delivered reference current
+op
+let iref_delivered_na = i(v.xrig.vref)*1e9
+echo "iref_delivered_na = $&iref_delivered_na"
+let supply = v(vdd)
+set supply = "$&supply"
+
+* low range
+ac dec 200 20 200k
+let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))/abs(v(xrig.in))
+let slope = deriv(gain)
+meas ac cf_low_hz when slope=0 fall=1
+meas ac peak_low find gain at=cf_low_hz
+let edge = peak_low/sqrt(2)
+meas ac lower_low when gain=edge rise=1
+meas ac upper_low when gain=edge fall=1
+let q_low = cf_low_hz/(upper_low - lower_low)
+echo "q_low = $&q_low"
+
+* high range
+alter vrange dc = $supply
+ac dec 200 200 2meg
+let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))/abs(v(xrig.in))
+let slope = deriv(gain)
+meas ac cf_high_hz when slope=0 fall=1
+meas ac peak_high find gain at=cf_high_hz
+let edge = peak_high/sqrt(2)
+meas ac lower_high when gain=edge rise=1
+meas ac upper_high when gain=edge fall=1
+let q_high = cf_high_hz/(upper_high - lower_high)
+echo "q_high = $&q_high"
+.endc
+.end

@@ -1,0 +1,43 @@
+Channel events for a 60 mVpp tone at CF, powered up from a ramp
+
+.include cells/sos.spice
+.include cells/readout.spice
+.include cells/channel.spice
+.include benches/rig.spice
+.include benches/responder.spice
+
+* DC value for the AC sweeps, ramp for the transients
+vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+vbench vbench 0 dc {vdd} pwl(0 0 100u {vdd})
+vrange rsel 0 0
+vin src 0 dc 1.05 ac 1 sin(1.05 0.03 1k 10m)
+xrig vdd vbench 0 src rsel req ack rig
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* low range: CF, then the tone from 10 ms to 30 ms
+ac dec 200 100 10k
+let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
+let slope = deriv(gain)
+meas ac cf_low when slope=0 fall=1
+alter @vin[sin] = [ 1.05 0.03 $&cf_low 10m ]
+tran 1u 30m 0 1u
+wrdata events.dat v(req)
+
+* high range: the same tone at its own CF
+alter vrange dc = $supply
+ac dec 200 1k 100k
+let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
+let slope = deriv(gain)
+meas ac cf_high when slope=0 fall=1
+alter @vin[sin] = [ 1.05 0.03 $&cf_high 10m ]
+tran 0.2u 30m 0 0.2u
+wrdata events_high.dat v(req)
+.endc
+.end

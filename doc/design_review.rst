@@ -1,0 +1,84 @@
+Design review
+=============
+
+The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A mismatch sample whose rest offset sits above V_TH fires during settling; with an ACK that never answers, REQ stays high and the window counts no edge.
+     - serious
+     - Every event-counting bench closes the handshake with a receiver of kit cells. A REQ already high when the window opens counts as an event, and settling events are printed apart.
+     - idle and idle_mismatch rows; the planted fault that leaves the readout's threshold source unconnected
+   * - DR2
+     - A sink on an NMOS reference diode drives IREF below VSS, and a 1 GOhm shunt shifts every bias by 10 to 15 %, so CF leaves its window at ff_hot.
+     - serious
+     - IREF is a PMOS diode at VDD. The bench's source has 100 GOhm and 1 pF across it, and the mirrors are sized for the delivered current.
+     - ac rows at all corners; the ac bench prints the delivered current (iref_delivered_na)
+   * - DR3
+     - At ss_cold in the high range the WLR tails of A1 and A2 starve while A3 keeps its current, so a rises to 2 and the section oscillates.
+     - serious
+     - W/L of 8 in the input and diode devices, low-threshold degeneration diodes, IN at 1.05 V, and a common tail diode in A3 so that its tail starves no later than those of A1 and A2.
+     - q_high and stability at ss_cold; the project's headroom row (op bench, at least 4 U_T on every tail and input device)
+   * - DR4
+     - Mirror drain-voltage imbalance adds 2.6 to 5 mV of systematic offset toward firing, and the readout output leaves saturation.
+     - serious
+     - Input-tied cascodes and self-cascoded mirrors give a DC gain near 900 and keep the systematic offset under 0.3 mV. The readout output current, less the sourced I_TH, flows into a PMOS diode.
+     - offset bench at each corner; idle_mismatch at every corner
+   * - DR5
+     - The MIM corners move CF by -11 % and +13 %, and the readout's gate load by a further -5 %, so the first target sat off centre.
+     - serious
+     - CF is set by the ac bench with the readout as load, between 965 Hz and 9.65 kHz.
+     - cf_low and cf_high at all corners
+   * - DR6
+     - Raw extremes of V1 - V2 after a step give zeta 0.06 or no opposite extreme at all with 1.9 mV of rest offset.
+     - serious
+     - The extremes are taken from the mean of V1 - V2 over the millisecond before the step.
+     - stability row; tests of the zeta measurement on a positive and a negative rest offset
+   * - DR7
+     - With the gain compressed by A3, the leak, the dead time and V_TH at ff_hot, 60 mVpp gives about 30 events, and 7 to 21 at the lowest allowed Q.
+     - serious
+     - Cm near 50 fF, refractory near 10 us, I_LK at most 30 pA, and an internal Q budget of 1.15 to 1.6.
+     - tone_events at all corners
+   * - DR8
+     - With I_R fixed at 10 nA the rectifier node and the readout mirror cannot follow 10 kHz, and the high band gives 0 to 11 events.
+     - serious
+     - I_R and I_TH scale with the range, which keeps V_TH the same in volts.
+     - the high-band count printed by the function bench
+   * - DR9
+     - A planted offset fault of a quarter-area mirror passes a 30-sample sigma about a third of the time.
+     - serious
+     - The fault draws A2's mirror at a sixteenth of its area.
+     - that planted fault, still to come with the offset design's next step
+   * - DR10
+     - An AC sweep in a deck whose VDD ramps from 0 V sees an unpowered channel.
+     - minor
+     - VDD carries a DC value beside its ramp.
+     - function bench
+   * - DR11
+     - A receiver inside the IP would draw about 2 uW.
+     - minor
+     - The receiver stays in the bench, made of kit cells.
+     - every event-counting bench
+   * - DR12
+     - Switched-off reference diodes leak 1 to 2 % of the reference at ff_hot in the high range.
+     - minor
+     - Carried in the CF budget.
+     - cf_high at ff_hot
+   * - DR13
+     - The model needs the rest offset and the large-signal tanh scales to predict event counts.
+     - minor
+     - Both become model parameters taken from block runs.
+     - the model row, still to come
+   * - R2.1
+     - A slow receiver raises ACK 5 ms after REQ. The feedback is capacitive, so I_LK discharges the membrane in about 1.5 ms and REQ falls with no ACK.
+     - serious
+     - A keeper holds the membrane high while REQ is high and ACK is low, and is cut off by ACK so that it never fights the reset.
+     - the project's late_ack row (neuron bench, ACK 20 ms after REQ)
