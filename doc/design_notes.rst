@@ -1,0 +1,29 @@
+Design notes
+============
+
+Each note records a design failure met while building the channel, with its cause and the fix now in the design. Figures come from scratch runs of the named block at the named corner, on schematics.
+
+WLR input devices in triode at ss_cold
+--------------------------------------
+
+The first WLR OTA used a plain PMOS mirror of pfet_01v8. At ss_cold in the high range (40 nA) with the input at 1.1 V, the mirror diode sat at 0.58 V and the input devices kept only 27 mV across them, so the transconductance fell by 40 %. With the input at 1.0 V the tail kept 63 mV and passed 30 nA of 40 nA. The cause is the PMOS threshold at 0 C and 1.62 V, which leaves too little room above a stack of two NMOS gate-source drops. The mirror now uses pfet_01v8_lvt and the degeneration diodes use nfet_01v8_lvt. The worst tail and input-device drops at ss_cold are now 4.5 and 4.9 U_T (op bench, scratch run).
+
+Systematic offset from drain-voltage imbalance
+----------------------------------------------
+
+With the low-threshold mirror the diode side sat 0.3 to 0.7 V above the output, which holds V2 near 1.05 V. The DC gain of the plain stage was only 118, so the imbalance gave 2.6 mV of systematic offset at tt and 5.9 mV at ff_hot in the high range, enough to fire the neuron with no input. Gate-tied low-threshold cascodes on the input devices and self-cascoded mirrors raise the gain to about 900 and bring the systematic offset under 0.3 mV at every corner.
+
+Offset of A2 above its budget
+-----------------------------
+
+A mirror of 8 x 16 um devices gave A2 an input offset sigma of 2.31 mV over 30 seeds at tt, against 2 mV. Doubling the mirror area took it to 1.81 mV, while doubling the NMOS area gave only 2.15 mV, so the mirror carried about three quarters of the variance. The mirror devices are now 16 x 16 um. The cost is a mirror pole near 43 kHz in the high range, which raises Q there by about 0.1.
+
+Readout threshold not applied
+-----------------------------
+
+The first readout brought ITH in on a pin that reached no device, and the rectifier fired at 0.25 mV instead of about 13 mV. The bias now sources ITH straight into the rectifier node, which is the readout's ITH pin. V_TH is 12.7 mV in the low range and 13.5 mV in the high range at tt.
+
+Q below its budget
+------------------
+
+With I_Q at half of I_T, Q was 1.18 at tt and 1.14 at ss_cold in the low range, under the 1.15 to 1.6 that the event budget needs. A3's tail device is now 5 % wider than its diode, which gives Q of 1.26 at tt and 1.22 at ss_cold in the low range and 1.43 at ff_hot in the high range (ac bench, scratch runs with the real bias).
