@@ -3,7 +3,7 @@
 CONFIG := signoff/channel.toml
 PYTHON ?= python3
 
-.PHONY: all test signoff channel sim clean
+.PHONY: all test signoff channel sim plots clean
 
 all: test signoff
 
@@ -30,3 +30,8 @@ sim:
 
 clean:
 	rm -rf build
+
+# datasheet plots, from a fresh ac run at tt
+plots:
+	signoff sim $(CONFIG) ac --corner tt
+	$(PYTHON) doc/plots.py

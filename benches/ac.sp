@@ -1,19 +1,19 @@
-Channel AC response in both ranges
+Section AC response in both ranges
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include cells/channel.spice
-.include benches/rig.spice
-.include benches/responder.spice
+.include benches/section_rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrange rsel 0 0
 vin src 0 dc 1.05 ac 1
-xrig vdd vbench 0 src rsel req ack rig
+xrig vdd vbench 0 src rsel section_rig
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * delivered reference current
 op
@@ -24,7 +24,7 @@ set supply = "$&supply"
 
 * low range
 ac dec 200 20 200k
-let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))/abs(v(xrig.in))
+let gain = abs(v(xrig.v1) - v(xrig.v2))/abs(v(xrig.in))
 let slope = deriv(gain)
 meas ac cf_low_hz when slope=0 fall=1
 meas ac peak_low find gain at=cf_low_hz
@@ -33,11 +33,12 @@ meas ac lower_low when gain=edge rise=1
 meas ac upper_low when gain=edge fall=1
 let q_low = cf_low_hz/(upper_low - lower_low)
 echo "q_low = $&q_low"
+wrdata ac_low.dat gain
 
 * high range
 alter vrange dc = $supply
 ac dec 200 200 2meg
-let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))/abs(v(xrig.in))
+let gain = abs(v(xrig.v1) - v(xrig.v2))/abs(v(xrig.in))
 let slope = deriv(gain)
 meas ac cf_high_hz when slope=0 fall=1
 meas ac peak_high find gain at=cf_high_hz
@@ -46,5 +47,6 @@ meas ac lower_high when gain=edge rise=1
 meas ac upper_high when gain=edge fall=1
 let q_high = cf_high_hz/(upper_high - lower_high)
 echo "q_high = $&q_high"
+wrdata ac_high.dat gain
 .endc
 .end

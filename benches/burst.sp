@@ -1,10 +1,8 @@
-Channel recovery after a 200 mVpp burst at CF, low range
+Section recovery after a 200 mVpp burst at CF, low range
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include cells/channel.spice
-.include benches/rig.spice
-.include benches/responder.spice
+.include benches/section_rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -13,7 +11,7 @@ vrange rsel 0 0
 vburst src mid dc 0 ac 1 sin(0 0.1 1k 2m)
 vcancel mid rest sin(0 -0.1 1k 12m)
 vrest rest 0 1.05
-xrig vdd vbench 0 src rsel req ack rig
+xrig vdd vbench 0 src rsel section_rig
 
 .control
 set num_threads=1
@@ -22,7 +20,7 @@ set wr_vecnames
 
 * centre frequency
 ac dec 200 100 10k
-let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
+let gain = abs(v(xrig.v1) - v(xrig.v2))
 let slope = deriv(gain)
 meas ac cf when slope=0 fall=1
 
@@ -34,7 +32,7 @@ alter @vcancel[sin] = [ 0 -0.1 $&cf $&stop ]
 echo "$&start $&stop" > burst.txt
 let tend = stop + 15.5m
 tran 2u $&tend 0 2u
-let vd = v(xrig.xdut.v1) - v(xrig.xdut.v2)
+let vd = v(xrig.v1) - v(xrig.v2)
 wrdata burst.dat vd
 .endc
 .end

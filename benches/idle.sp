@@ -18,7 +18,13 @@ set wr_singlescale
 set wr_vecnames
 
 * 10 ms to settle, then a 20 ms window
-tran 1u 30m 0 1u
+tran 10u 30m 0 10u
 wrdata events.dat v(req)
+
+* rest level at the rectifier, so that each sample shows its own mismatch
+let vd = v(xrig.xdut.v1) - v(xrig.xdut.v2)
+meas tran rest_vd avg vd from=10m to=30m
+let rest_vd_mv = rest_vd*1000
+echo "rest_vd_mv = $&rest_vd_mv"
 .endc
 .end

@@ -88,12 +88,11 @@ meas tran treq when v(reqb)=$&half rise=1
 meas tran tack when v(ackb)=$&half rise=1
 meas tran treqfall when v(reqb)=$&half fall=1
 
-* count REQ edges from the sampled levels
+* REQ must not fall before ACK rises
+* Compare interpolated crossings, because a fall that follows ACK within one sample
+* would look early on the sampled levels.
+let drops = treqfall lt tack
 let n = length(time)
-let tnext = time[1,n-1]
-let highb = v(reqb) gt $&half
-let fallb = highb[0,n-2] * (1 - highb[1,n-1])
-let drops = mean(fallb * (tnext lt tack))*(n-1)
 let higha = v(reqa) gt $&half
 let risea = (1 - higha[0,n-2]) * higha[1,n-1]
 let idle = mean(risea)*(n-1)

@@ -2,15 +2,13 @@ WLR stack headroom, high range, at both edges of a 100 mVpp input
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include cells/channel.spice
-.include benches/rig.spice
-.include benches/responder.spice
+.include benches/section_rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrange rsel 0 {vdd}
 vin src 0 1.0
-xrig vdd vbench 0 src rsel req ack rig
+xrig vdd vbench 0 src rsel section_rig
 * thermal voltage of the run, for the headroom in units of U_T
 bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
 
@@ -23,19 +21,19 @@ foreach level 1.0 1.1
   alter vin dc = $level
   op
   let ut = v(thermal)
-  let tail = v(xrig.xdut.xsos.xa1.tail)/ut
-  let in1 = (v(xrig.xdut.xsos.xa1.c1) - v(xrig.xdut.xsos.xa1.s1))/ut
-  let in2 = (v(xrig.xdut.xsos.xa1.c2) - v(xrig.xdut.xsos.xa1.s2))/ut
+  let tail = v(xrig.xsos.xa1.tail)/ut
+  let in1 = (v(xrig.xsos.xa1.c1) - v(xrig.xsos.xa1.s1))/ut
+  let in2 = (v(xrig.xsos.xa1.c2) - v(xrig.xsos.xa1.s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "a1 at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
-  let tail = v(xrig.xdut.xsos.xa2.tail)/ut
-  let in1 = (v(xrig.xdut.xsos.xa2.c1) - v(xrig.xdut.xsos.xa2.s1))/ut
-  let in2 = (v(xrig.xdut.xsos.xa2.c2) - v(xrig.xdut.xsos.xa2.s2))/ut
+  let tail = v(xrig.xsos.xa2.tail)/ut
+  let in1 = (v(xrig.xsos.xa2.c1) - v(xrig.xsos.xa2.s1))/ut
+  let in2 = (v(xrig.xsos.xa2.c2) - v(xrig.xsos.xa2.s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "a2 at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
-  let tail = v(xrig.xdut.xro.xp.tail)/ut
-  let in1 = (v(xrig.xdut.xro.xp.c1) - v(xrig.xdut.xro.xp.s1))/ut
-  let in2 = (v(xrig.xdut.xro.xp.c2) - v(xrig.xdut.xro.xp.s2))/ut
+  let tail = v(xrig.xro.xp.tail)/ut
+  let in1 = (v(xrig.xro.xp.c1) - v(xrig.xro.xp.s1))/ut
+  let in2 = (v(xrig.xro.xp.c2) - v(xrig.xro.xp.s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "readout at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
 end

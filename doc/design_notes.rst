@@ -27,3 +27,23 @@ Q below its budget
 ------------------
 
 With I_Q at half of I_T, Q was 1.18 at tt and 1.14 at ss_cold in the low range, under the 1.15 to 1.6 that the event budget needs. A3's tail device is now 5 % wider than its diode, which gives Q of 1.26 at tt and 1.22 at ss_cold in the low range and 1.43 at ff_hot in the high range (ac bench, scratch runs with the real bias).
+
+Late-ACK count fooled by sampling
+---------------------------------
+
+The neuron bench first counted REQ falls before ACK from the sampled waveform. In a run at tt, REQ fell a few nanoseconds after ACK rose, inside one sample, and the count read 1 for a neuron that held REQ correctly. The bench now compares the interpolated crossing times of REQ falling and ACK rising.
+
+Neuron events slowed the section benches
+----------------------------------------
+
+With the whole channel as the device, the THD and burst benches fired the neuron hundreds of times and each run took over two minutes instead of seconds. These benches judge V1 - V2 only, so they now use a section rig that holds the bias bank, the section and its readout load, with the membrane held at its rest level.
+
+Events at power-up
+------------------
+
+The function bench ramps the supply from 0 V. While V1 and V2 charge toward the input level, A1 slews ahead of A2 and V1 - V2 stays above the threshold for about 2 ms, so the neuron fires 76 to 103 times before the channel settles. No row covers this, and it is not fixed yet. The datasheet tells the user to ignore events for the first 5 ms.
+
+A second DC solution of the neuron
+----------------------------------
+
+With ACK held low, the fired state of the neuron is also a DC solution because the keeper holds it. In the neuron bench the operating point landed in it until the membranes were given an initial condition of 0 V. In the channel the receiver answers REQ, so the fired state is not a DC solution there.

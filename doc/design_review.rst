@@ -55,8 +55,8 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - DR9
      - A planted offset fault of a quarter-area mirror passes a 30-sample sigma about a third of the time.
      - serious
-     - The fault draws A2's mirror at a sixteenth of its area.
-     - that planted fault, still to come with the offset design's next step
+     - The fault draws the WLR mirror devices at a sixteenth of their area. A2 shares the wlr_ota cell, so the schematic patch shrinks every WLR mirror.
+     - the planted fault mirror_sixteenth.patch on the offset row
    * - DR10
      - An AC sweep in a deck whose VDD ramps from 0 V sees an unpowered channel.
      - minor
@@ -76,7 +76,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - The model needs the rest offset and the large-signal tanh scales to predict event counts.
      - minor
      - Both become model parameters taken from block runs.
-     - the model row, still to come
+     - the model row, which stays pending until the model is built
    * - R2.1
      - A slow receiver raises ACK 5 ms after REQ. The feedback is capacitive, so I_LK discharges the membrane in about 1.5 ms and REQ falls with no ACK.
      - serious
