@@ -30,15 +30,15 @@ alter @vin[sin] = [ 1.05 0.03 $&cf_low 10m ]
 tran 5u 30m 0 5u
 wrdata events.dat v(req)
 
-* high range: the same tone at its own CF from 3 ms, counted over 5 ms
-* The high band settles ten times faster, and its events make the run slow.
+* high range: the same tone at its own CF from 8 ms, counted over 5 ms
+* The window opens after the power-on hold, and is short because the high band's events make the run slow.
 alter vrange dc = $supply
 ac dec 200 1k 100k
 let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
 let slope = deriv(gain)
 meas ac cf_high when slope=0 fall=1
-alter @vin[sin] = [ 1.05 0.03 $&cf_high 3m ]
-tran 1u 8m 0 1u
+alter @vin[sin] = [ 1.05 0.03 $&cf_high 8m ]
+tran 1u 13m 0 1u
 wrdata events_high.dat v(req)
 .endc
 .end

@@ -33,4 +33,14 @@ XM14 HOLD ACKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218
 XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 4.8 fF: about 10 us at 1 nA with the HOLD parasitics
 XM15 MEM HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small load on HOLD, sinks several nA from MEM
 
+* power-on hold
+* The supply ramp couples onto PON, which then decays at the leak current and holds MEM
+* low for about 5 ms, while the section's nodes charge to the input level.
+* 7 x 7 um MIM, about 100 fF: 1.3 V at 24 pA lasts about 5 ms
+XC4 VDD PON sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* copy of the leak device: about 24 pA at 25 C
+XM16 PON ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* as XM15: sinks several nA from MEM
+XM17 MEM PON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
 .ends neuron

@@ -41,7 +41,7 @@ With the whole channel as the device, the THD and burst benches fired the neuron
 Events at power-up
 ------------------
 
-The function bench ramps the supply from 0 V. While V1 and V2 charge toward the input level, A1 slews ahead of A2 and V1 - V2 stays above the threshold for about 2 ms, so the neuron fires 76 to 103 times before the channel settles. No row covers this, and it is not fixed yet. The datasheet tells the user to ignore events for the first 5 ms.
+The function bench ramps the supply from 0 V in 100 us. While V1 and V2 charged toward the input level, A1 slewed ahead of A2 and V1 - V2 stayed above the threshold for about 2 ms, so the first cut fired 76 to 103 times before the channel settled (whole signoff run of 2026-12-20, schematic). The neuron now has a power-on hold. A 100 fF capacitor couples the supply ramp onto a node PON, a copy of the leak device discharges it at about 24 pA, and while PON is high a device holds the membrane low. The hold is sized for about 5 ms at tt (1.3 V on 100 fF at 24 pA); its length was not measured. The function bench then counted no event before the tone at any corner in either range. The hold needs a supply that rises faster than about 0.25 V/ms (100 fF against 24 pA), so a ramp slower than about 7 ms gets a shorter hold or none. The project's powerup rows cover the 100 us ramp.
 
 A second DC solution of the neuron
 ----------------------------------

@@ -26,7 +26,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - At ss_cold in the high range the WLR tails of A1 and A2 starve while A3 keeps its current, so a rises to 2 and the section oscillates.
      - serious
      - W/L of 8 in the input and diode devices, low-threshold degeneration diodes, IN at 1.05 V, and a common tail diode in A3 so that its tail starves no later than those of A1 and A2.
-     - q_high and stability at ss_cold; the project's headroom row (op bench, at least 4 U_T on every tail and input device)
+     - q_high and stability at ss_cold; the project's headroom row (op bench, at least 4 U_T on every tail and input device). A scratch DC sweep of IN from 0.6 to 1.1 V at ss_cold in the high range, on the section rig, kept A3's tail about 10 mV below those of A1 and A2 throughout.
    * - DR4
      - Mirror drain-voltage imbalance adds 2.6 to 5 mV of systematic offset toward firing, and the readout output leaves saturation.
      - serious
