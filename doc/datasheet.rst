@@ -16,7 +16,7 @@ so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-
 
 At DC no current flows out of A2, so V1 - V2 at rest is A2's input offset alone. The readout is a further WLR pair whose output current, less the threshold current ITH, flows into a PMOS diode that mirrors it onto the membrane. ITH is a fixed share (0.085) of the readout's own tail current, so the threshold in volts follows the readout's transconductance over corners and range. It sits near 13 mV.
 
-The neuron's membrane is a 35 fF MIM capacitor with a 10 fF feedback capacitor from REQ. When it crosses the first inverter's threshold, REQ rises and a keeper holds the membrane high until ACK, however late ACK comes. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF.
+The neuron's membrane is a 35 fF MIM capacitor with a 10 fF feedback capacitor from REQ. The membrane's leak is 24 pA at 25 C. When it crosses the first inverter's threshold, REQ rises and a keeper holds the membrane high until ACK, however late ACK comes. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF.
 
 RANGE switches the bias bank's reference between ten unit diodes and one, so every filter and readout current steps by ten while the neuron's leak and refractory currents stay put.
 
@@ -81,34 +81,34 @@ Characteristics
      - 1.33
      - ms
    * - events in 20 ms, 60 mVpp at CF, RANGE = 0
-     - 118
-     - 122
-     - 103
+     - 121
+     - 117
+     - 102
      -
    * - events in 5 ms, 60 mVpp at CF, RANGE = 1
-     - 111
+     - 112
      - 97
-     - 124
+     - 119
      -
-   * - events in the first 10 ms after the supply ramp, no input
-     - 88
-     - 103
-     - 76
+   * - events in the first 10 ms after a 100 us supply ramp, no input
+     - 0
+     - 0
+     - 0
      -
    * - charge per event (neuron bench, 1 nA input)
-     - 48.1
-     - 50.3
-     - 45.5
+     - 48.4
+     - 50.5
+     - 45.4
      - fC
    * - refractory time
-     - 10.4
-     - 10.5
-     - 9.2
+     - 10.1
+     - 10.6
+     - 9.3
      - us
-   * - membrane leak I_LK
-     - 24.0
-     - 20.2
-     - 32.8
+   * - membrane leak I_LK, with the power-on hold device off
+     - 24.4
+     - 20.5
+     - 34.8
      - pA
    * - off-state current into the membrane
      - 2.2
@@ -136,7 +136,7 @@ The offset row's own figure is 1.62 mV sigma, from the offset bench on the secti
 Power-up
 --------
 
-While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms, and the neuron fires 76 to 103 times. The channel is silent after that. Ignore events for the first 5 ms after the supply and IREF are up.
+While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile. The supply ramp couples onto a 100 fF capacitor that a copy of the leak current then discharges, and the hold lasts while that node is high, about 5 ms by design. With a 100 us supply ramp the function bench counts no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
 Planted faults
 --------------

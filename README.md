@@ -12,8 +12,9 @@ lira-channel is a sound-activity channel for the always-on domain of a low-power
    IN       +------------------------+  V1, V2  +--------------+  MEM  +------------+  REQ   +-----------+
  --[50k]--->| sos: A1, A2 (WLR),     |--------->| readout:     |------>| neuron:    |------->| receiver  |
   preamp    | A3 (Q), C1, C2 (MIM)   |          | WLR pair,    |       | IF, refr., |<-------| (MCU)     |
-  1.05 V    +------------------------+          | PMOS HWR     |       | keeper     |  ACK   +-----------+
-                                                +--------------+       +------------+
+  1.05 V    +------------------------+          | PMOS HWR     |       | keeper,    |  ACK   +-----------+
+                                                +--------------+       | PON hold   |
+                                                                       +------------+
 ```
 
 The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
@@ -35,16 +36,18 @@ Every figure below comes from one whole `signoff run signoff/channel.toml` of th
 | burst (ms) | at most 5 | 1.52 | 1.71 | 1.33 | met |
 | idle (events in 20 ms) | 0 | 0 | 0 | 0 | met |
 | idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | met |
-| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 118 | 122 | 103 | met |
-| function_typical | at least 20 | 118 | | | met |
+| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 121 | 117 | 102 | met |
+| function_typical | at least 20 | 121 | | | met |
 | power (uW, high range) | at most 2 | 0.77 | | | met |
 | model (%) | at most 10 | | | | pending, the model is not built yet |
 | headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | met |
+| powerup (events before the tone, project) | 0 | 0 | 0 | 0 | met |
+| powerup_high (project) | 0 | 0 | 0 | 0 | met |
 | range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | met |
 | late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | met |
-| leak (pA, project) | at most 30 | 24.0 | | | met |
+| leak (pA, project) | at most 30 | 24.4 | | | met |
 
-The verdict of that run is SIGNOFF OPEN, because the rows and parts listed in signoff/pending are still open. The planted faults of the configuration (see the datasheet) are run by the same command.
+The verdict of that run is SIGNOFF OPEN, because the rows and parts listed in signoff/pending are still open. The same run applied both planted faults of the configuration (see the datasheet), and each made its row fail, as it must.
 
 ## Pins
 
