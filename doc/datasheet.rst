@@ -12,11 +12,11 @@ The section is two wide-linear-range (WLR) follower-integrators A1 and A2 in cas
 
     (V1 - V2)/V_IN = s tau / (1 + s tau/Q + (s tau)^2),  Q = 1/(2 - g_Q/g_tau),  CF = g_tau/(2 pi C)
 
-so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh range to about 140 mV, while A3's plain pair saturates near 75 mV. On large signals the section therefore loses Q before it loses stability.
+so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh range to about 140 mV (a scratch DC sweep of one OTA at tt), while A3's plain pair saturates near 75 mV. On large signals the section therefore loses Q before it loses stability.
 
-At DC no current flows out of A2, so V1 - V2 at rest is A2's input offset alone. The readout is a further WLR pair whose output current, less the threshold current ITH, flows into a PMOS diode that mirrors it onto the membrane. ITH is a fixed share (0.085) of the readout's own tail current, so the threshold in volts follows the readout's transconductance over corners and range. It sits near 13 mV.
+At DC no current flows out of A2, so V1 - V2 at rest is A2's input offset alone. The readout is a further WLR pair whose output current, less the threshold current ITH, flows into a PMOS diode that mirrors it onto the membrane. ITH is a fixed share (0.085) of the readout's own tail current, so the threshold in volts follows the readout's transconductance over corners and range. It sits near 13 mV (a scratch DC sweep of the readout at tt).
 
-The neuron's membrane is a 35 fF MIM capacitor with a 10 fF feedback capacitor from REQ. The membrane's leak is 24 pA at 25 C. When it crosses the first inverter's threshold, REQ rises and a keeper holds the membrane high until ACK, however late ACK comes. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF.
+The neuron's membrane is a 35 fF MIM capacitor with a 10 fF feedback capacitor from REQ. The membrane's leak is 24 pA at 25 C. When it crosses the first inverter's threshold, REQ rises and a keeper holds the membrane high until ACK. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF.
 
 RANGE switches the bias bank's reference between ten unit diodes and one, so every filter and readout current steps by ten while the neuron's leak and refractory currents stay put.
 

@@ -11,17 +11,17 @@ The first WLR OTA used a plain PMOS mirror of pfet_01v8. At ss_cold in the high 
 Systematic offset from drain-voltage imbalance
 ----------------------------------------------
 
-With the low-threshold mirror the diode side sat 0.3 to 0.7 V above the output, which holds V2 near 1.05 V. The DC gain of the plain stage was only 118, so the imbalance gave 2.6 mV of systematic offset at tt and 5.9 mV at ff_hot in the high range, enough to fire the neuron with no input. Gate-tied low-threshold cascodes on the input devices and self-cascoded mirrors raise the gain to about 900 and bring the systematic offset under 0.3 mV at every corner.
+With the low-threshold mirror the diode side sat 0.3 to 0.7 V above the output, which holds V2 near 1.05 V. The DC gain of the plain stage was only 118, so the imbalance gave 2.6 mV of systematic offset at tt and 5.9 mV at ff_hot in the high range, enough to fire the neuron with no input. Gate-tied low-threshold cascodes on the input devices and self-cascoded mirrors raise the gain to about 900. In a scratch DC sweep of one OTA with its output held at the input level, the systematic offset is then 0.03 to 0.4 mV, except 1.0 mV at ff_hot in the low range. The section's nominal rest V1 - V2 is -0.52 mV at tt, -0.17 mV at ss_cold and -1.97 mV at ff_hot (idle bench, whole signoff run), in the direction away from firing.
 
 Offset of A2 above its budget
 -----------------------------
 
-A mirror of 8 x 16 um devices gave A2 an input offset sigma of 2.31 mV over 30 seeds at tt, against 2 mV. Doubling the mirror area took it to 1.81 mV, while doubling the NMOS area gave only 2.15 mV, so the mirror carried about three quarters of the variance. The mirror devices are now 16 x 16 um. The cost is a mirror pole near 43 kHz in the high range, which raises Q there by about 0.1.
+A mirror of 8 x 16 um devices gave A2 an input offset sigma of 2.31 mV over 30 seeds at tt, against 2 mV. Doubling the mirror area took it to 1.81 mV, while doubling the NMOS area gave only 2.15 mV, so the mirror carried about three quarters of the variance. The mirror devices are now 16 x 16 um. The cost is a slower mirror, whose pole is estimated near 43 kHz in the high range. Q in the high range comes out about 0.1 above the low range's (ac bench), which this pole explains at least in part.
 
 Readout threshold not applied
 -----------------------------
 
-The first readout brought ITH in on a pin that reached no device, and the rectifier fired at 0.25 mV instead of about 13 mV. The bias now sources ITH straight into the rectifier node, which is the readout's ITH pin. V_TH is 12.7 mV in the low range and 13.5 mV in the high range at tt.
+The first readout brought ITH in on a pin that reached no device, and the rectifier fired at 0.25 mV instead of about 13 mV. The bias now sources ITH straight into the rectifier node, which is the readout's ITH pin. V_TH is 12.7 mV in the low range and 13.5 mV in the high range at tt (scratch DC sweep of the readout, fed by ideal bias currents).
 
 Q below its budget
 ------------------

@@ -30,7 +30,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - DR4
      - Mirror drain-voltage imbalance adds 2.6 to 5 mV of systematic offset toward firing, and the readout output leaves saturation.
      - serious
-     - Input-tied cascodes and self-cascoded mirrors give a DC gain near 900 and keep the systematic offset under 0.3 mV. The readout output current, less the sourced I_TH, flows into a PMOS diode.
+     - Input-tied cascodes and self-cascoded mirrors give a DC gain near 900. The nominal rest V1 - V2 is -0.17 to -1.97 mV over the corners, away from firing. The readout output current, less the sourced I_TH, flows into a PMOS diode.
      - offset bench at each corner; idle_mismatch at every corner
    * - DR5
      - The MIM corners move CF by -11 % and +13 %, and the readout's gate load by a further -5 %, so the first target sat off centre.
