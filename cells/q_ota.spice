@@ -2,7 +2,7 @@
 .subckt q_ota VDD VSS INP INN OUT IB
 
 * tail mirror
-* L=8, same as XT: a close 1:1 copy of the bias current from 4 to 40 nA
+* L=8, as XT: the copy ratio rests on W alone from 4 to 40 nA
 XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * 5 % wider than its diode: sets a for Q near 1.25 in the low range
 XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=8 AD=1.22 AS=1.22 PD=8.98 PS=8.98
