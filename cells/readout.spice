@@ -10,7 +10,7 @@ XP VDD VSS V2 V1 ITH IR wlr_ota
 XD ITH ITH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * membrane mirror
-* small: off-state leakage into the membrane stays near 1 pA at ff_hot
+* small: off-state leakage into the membrane about 3 pA at ff_hot, a tenth of I_LK
 XO OUT ITH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 .ends readout

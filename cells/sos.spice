@@ -9,7 +9,7 @@ XA2 VDD VSS V1 V2 V2 IT2 wlr_ota
 XA3 VDD VSS V1 V2 V1 IQ q_ota
 
 * integrating capacitors
-* MIM, 45.5 x 45.5 um: 4.2 pF with the readout load centres CF between 965 Hz and 9.65 kHz
+* MIM, 45.5 x 45.5 um: 4.2 pF puts CF at 1006 Hz and 9.24 kHz at tt with the readout load, mid-window in both ranges
 XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=45.5 L=45.5
 XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 W=45.5 L=45.5
 

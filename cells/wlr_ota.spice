@@ -13,7 +13,7 @@ XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58
 XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 
 * input pair
-* W/L 8, 128 um2: weak inversion at 40 nA and about 0.8 mV of the offset
+* W/L 8, 128 um2: weak inversion at 40 nA, and the smaller share of the offset
 XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 XM2 C2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 
@@ -23,7 +23,7 @@ XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 
 XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 
 * self-cascoded mirror
-* 256 um2 each: the mirror carries most of the offset, 1.8 mV sigma in all
+* 256 um2 each: the mirror carries about three quarters of the offset variance
 XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 * wide short upper device: output resistance for a DC gain near 900
 XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
