@@ -2,7 +2,7 @@ Section AC response in both ranges
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include benches/section_rig.spice
+.include benches/rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -17,7 +17,7 @@ set wr_vecnames
 
 * delivered reference current
 op
-let iref_delivered_na = i(v.xrig.vref)*1e9
+let iref_delivered_na = i(v.xrig.xfix.vref)*1e9
 echo "iref_delivered_na = $&iref_delivered_na"
 let supply = v(vdd)
 set supply = "$&supply"

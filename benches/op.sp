@@ -2,7 +2,7 @@ WLR stack headroom, high range, at both edges of a 100 mVpp input
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include benches/section_rig.spice
+.include benches/rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -1,5 +1,7 @@
-* Channel test rig
-.subckt rig VDD VBENCH VSS SRC RSEL REQ ACK
+* Channel test rigs
+
+* Bench fixture
+.subckt fixture VBENCH VSS SRC RSEL IN IREF RANGE
 
 * PTAT reference sink
 * 100 GOhm and 1 pF across the source, as a cascoded current sink would have
@@ -14,9 +16,30 @@ XBUF RSEL VSS VSS VBENCH VBENCH RANGE sky130_fd_sc_hd__buf_1
 
 * preamplifier source resistance
 RSRC SRC IN 50k
+.ends fixture
 
-* receiver
+* Whole channel with the receiver
+.subckt rig VDD VBENCH VSS SRC RSEL REQ ACK
+XFIX VBENCH VSS SRC RSEL IN IREF RANGE fixture
 XRX REQ ACK VBENCH VSS responder
-
 XDUT VDD VSS IN IREF RANGE ACK REQ channel
 .ends rig
+
+* Section with its readout load
+* The membrane is held at its rest level, because neuron events only slow these runs.
+.subckt section_rig VDD VBENCH VSS SRC RSEL
+XFIX VBENCH VSS SRC RSEL IN IREF RANGE fixture
+XBIAS VDD VSS IREF RANGE IT1 IT2 IQ IR ITH ILK IRF bias
+XSOS VDD VSS IN V1 V2 IT1 IT2 IQ sos
+XRO VDD VSS V1 V2 IR ITH MEM readout
+VMEM MEM VSS 0.3
+
+* neuron bias diodes
+XLK ILK ILK VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XRF IRF IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+* estimated wire loads, as in the channel
+CW_IN IN VSS 10f
+CW_V1 V1 VSS 20f
+CW_V2 V2 VSS 20f
+.ends section_rig

@@ -2,7 +2,7 @@ Section small-step ringing in both ranges
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include benches/section_rig.spice
+.include benches/rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

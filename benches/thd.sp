@@ -2,7 +2,7 @@ Section THD at CF, low range, 100 mVpp
 
 .include cells/sos.spice
 .include cells/readout.spice
-.include benches/section_rig.spice
+.include benches/rig.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -1,30 +1,0 @@
-* Section test rig
-.subckt section_rig VDD VBENCH VSS SRC RSEL
-
-* PTAT reference sink
-* 100 GOhm and 1 pF across the source, as a cascoded current sink would have
-VREF IREF SINK 0
-IREF SINK VSS {iref}
-RREF SINK VSS 100g
-CREF SINK VSS 1p
-
-* range select through a kit buffer
-XBUF RSEL VSS VSS VBENCH VBENCH RANGE sky130_fd_sc_hd__buf_1
-
-* preamplifier source resistance
-RSRC SRC IN 50k
-
-* bias, section and its readout load
-* The membrane is held at its rest level, because neuron events only slow these runs.
-XBIAS VDD VSS IREF RANGE IT1 IT2 IQ IR ITH ILK IRF bias
-XSOS VDD VSS IN V1 V2 IT1 IT2 IQ sos
-XRO VDD VSS V1 V2 IR ITH MEM readout
-VMEM MEM VSS 0.3
-XLK ILK ILK VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XRF IRF IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-
-* estimated wire loads, as in the channel
-CW_IN IN VSS 10f
-CW_V1 V1 VSS 20f
-CW_V2 V2 VSS 20f
-.ends section_rig
