@@ -47,3 +47,13 @@ A second DC solution of the neuron
 ----------------------------------
 
 With ACK held low, the fired state of the neuron is also a DC solution because the keeper holds it. In the neuron bench the operating point landed in it until the membranes were given an initial condition of 0 V. In the channel the receiver answers REQ, so the fired state is not a DC solution there.
+
+Idle bench blind to mismatch
+----------------------------
+
+The first idle bench printed only the event count. All 30 samples at tt read 0, and the sign-off command refused the row, because nothing showed that the mismatch acted. The bench now also prints the mean of V1 - V2 over the counting window (rest_vd_mv), which spreads by 1.3 mV sigma over the samples.
+
+Slow settling after a RANGE change
+----------------------------------
+
+The bias bank was meant to settle within about 20 us after RANGE changes. It takes 168 to 196 us to reach 2 % going up and 74 to 90 us going down (bias bench, whole signoff run), with no overshoot. The reference gate node carries 4 to 6 pF of mirror gates, and 10 nA cannot slew it faster. The design accepts this because RANGE is a static setting, and the datasheet states the settling time.
