@@ -56,4 +56,4 @@ The first idle bench printed only the event count. All 30 samples at tt read 0, 
 Slow settling after a RANGE change
 ----------------------------------
 
-The bias bank was meant to settle within about 20 us after RANGE changes. It takes 168 to 196 us to reach 2 % going up and 74 to 90 us going down (bias bench, whole signoff run), with no overshoot. The reference gate node carries 4 to 6 pF of mirror gates, and 10 nA cannot slew it faster. The design accepts this because RANGE is a static setting, and the datasheet states the settling time.
+The bias bank was meant to settle within about 20 us after RANGE changes. It takes 168 to 196 us to reach 2 % going up and 74 to 90 us going down (bias bench, whole signoff run), with no overshoot. The reference gate node carries 4.2 to 5.8 pF of mirror gates (scratch AC run of the bias bank at tt), and 10 nA cannot slew it faster. The design accepts this because RANGE is a static setting, and the datasheet states the settling time.
