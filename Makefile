@@ -1,37 +1,60 @@
 # lira-channel
 
 CONFIG := signoff/channel.toml
-PYTHON ?= python3
+VENV := build/venv
+STAMP := $(VENV)/installed
 
-.PHONY: all test signoff channel sim plots clean
+# every Python step, the benches' post scripts too, runs in the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all venv test signoff channel sim layout plots clean
 
 all: test signoff
 
-# unit tests of the project's own measurements and model
-test:
+# Python environment from requirements.txt
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	@echo "make: building $(VENV) from requirements.txt"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+# unit tests of the project's own measurements
+test: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
+# drawn second-order section
+layout: build/layout/sos.gds
+
+build/layout/sos.gds: layout/sos.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/sos.tcl </dev/null
+
 # every configuration, whole
-signoff:
+signoff: $(STAMP) layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
 # the whole channel at the typical corner
-channel:
+channel: $(STAMP) layout
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=ss_cold
 BENCH ?= ac
 CORNER ?= tt
-sim:
+sim: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots, from a fresh ac run at tt
+plots: $(STAMP) layout
+	signoff sim $(CONFIG) ac --corner tt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
-
-# datasheet plots, from a fresh ac run at tt
-plots:
-	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) doc/plots.py

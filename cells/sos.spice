@@ -1,4 +1,6 @@
 * Second-order section
+.include wlr_ota.spice
+.include q_ota.spice
 .subckt sos VDD VSS IN V1 V2 IT1 IT2 IQ
 
 * forward integrators
