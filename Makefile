@@ -8,6 +8,7 @@ STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all venv test signoff channel sim layout plots clean
@@ -51,10 +52,11 @@ CORNER ?= tt
 sim: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plots, from a fresh ac run at tt
+# datasheet plots, from a fresh ac run at tt and the drawn section
 plots: $(STAMP) layout
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 clean:
 	rm -rf build

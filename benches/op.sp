@@ -21,14 +21,14 @@ foreach level 1.0 1.1
   alter vin dc = $level
   op
   let ut = v(thermal)
-  let tail = v(xrig.xsos.xa1.tail)/ut
-  let in1 = (v(xrig.xsos.xa1.c1) - v(xrig.xsos.xa1.s1))/ut
-  let in2 = (v(xrig.xsos.xa1.c2) - v(xrig.xsos.xa1.s2))/ut
+  let tail = v(xrig.xsos.xa1_tail)/ut
+  let in1 = (v(xrig.xsos.xa1_c1) - v(xrig.xsos.xa1_s1))/ut
+  let in2 = (v(xrig.xsos.xa1_c2) - v(xrig.xsos.xa1_s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "a1 at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
-  let tail = v(xrig.xsos.xa2.tail)/ut
-  let in1 = (v(xrig.xsos.xa2.c1) - v(xrig.xsos.xa2.s1))/ut
-  let in2 = (v(xrig.xsos.xa2.c2) - v(xrig.xsos.xa2.s2))/ut
+  let tail = v(xrig.xsos.xa2_tail)/ut
+  let in1 = (v(xrig.xsos.xa2_c1) - v(xrig.xsos.xa2_s1))/ut
+  let in2 = (v(xrig.xsos.xa2_c2) - v(xrig.xsos.xa2_s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "a2 at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
   let tail = v(xrig.xro.xp.tail)/ut

@@ -11,8 +11,15 @@ XA2 VDD VSS V1 V2 V2 IT2 wlr_ota
 XA3 VDD VSS V1 V2 V1 IQ q_ota
 
 * integrating capacitors
-* MIM, 45.5 x 45.5 um: 4.2 pF puts CF at 1006 Hz and 9.24 kHz at tt with the readout load, mid-window in both ranges
-XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=45.5 L=45.5
-XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 W=45.5 L=45.5
+* MIM, four 22.75 x 22.75 um units each (30 um at most a unit), the area of one 45.5 um square: 4.2 pF puts CF at 1001 Hz and 9.18 kHz at tt with the readout load, mid-window in both ranges
+* units drawn in one common-centroid row, C1 C2 C1 C2 C2 C1 C2 C1, so the ratio of C1 to C2 holds
+XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC1C V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC1D V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC2A V2 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC2B V2 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC2C V2 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
+XC2D V2 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
 
 .ends sos

@@ -1,0 +1,312 @@
+# Second-order section layout
+
+# Mirror XP1/XP2 of both WLR OTAs, W and L in um, drawn as two halves
+set mirror_w 16
+set mirror_l 16
+
+# Capacitor units (W L in um), four a capacitor
+set c1_unit {21.8 21.8}
+set c2_unit {21.8 21.8}
+
+# Top-level buses, top to bottom
+set buses {VDD V2 IT1 IT2 IQ IN V1 VSS}
+set ports {VDD VSS IN V1 V2 IT1 IT2 IQ}
+
+# Paint boxes and vias in um
+proc um {v} {
+    format %.3fum [expr {round($v * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc patch {layer x y dx {dy ""}} {
+    if {$dy eq ""} {set dy $dx}
+    rect $layer [expr {$x - $dx / 2.0}] [expr {$y - $dy / 2.0}] \
+        [expr {$x + $dx / 2.0}] [expr {$y + $dy / 2.0}]
+}
+
+proc mcon {x y} {patch m1 $x $y 0.29; patch mcon $x $y 0.17}
+proc via1 {x y} {patch m1 $x $y 0.32; patch m2 $x $y 0.32; patch via1 $x $y 0.26}
+proc via2 {x y} {patch m2 $x $y 0.40; patch m3 $x $y 0.40; patch via2 $x $y 0.28}
+proc via3 {x y} {patch m3 $x $y 0.44; patch m4 $x $y 0.44; patch via3 $x $y 0.32}
+
+proc place {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+# Draw one generator cell a size
+# The kit's generators draw at the origin whatever the box holds, so
+# each size is drawn once into its own cell and placed as an instance.
+proc device {gen w l {options {}}} {
+    set name [string map {. p} "${gen}_${w}_${l}"]
+    if {![info exists ::cells($name)]} {
+        load $name -silent
+        set defaults [sky130::sky130_fd_pr__${gen}_defaults]
+        sky130::sky130_fd_pr__${gen}_draw [dict merge $defaults [list w $w l $l] $options]
+        load sos -silent
+        set ::cells($name) 1
+    }
+    return $name
+}
+
+# Give the ring pitch, terminal offsets and rail of a transistor cell
+proc shape {gen w l} {
+    set pmos [string match pfet* $gen]
+    set gate [expr {$pmos ? 0.32 : 0.275}]
+    dict create hx [expr {($l + 1.43) / 2.0}] \
+        hy [expr {($w + 2 * $gate + 1.02) / 2.0}] \
+        strip [expr {$l / 2.0 + 0.145}] pad [expr {$w / 2.0 + $gate}] \
+        rail [expr {$pmos ? "VDD" : "VSS"}]
+}
+
+# Place a row of single fingers, {D G S} or dummy, with shared guard rings
+# Gates on net top take a via on the upper poly contact, others the lower.
+# Rows of different pitch must not share a ring side, because their tap
+# contacts then fall too close. Every row stands 0.5 um clear of the
+# last and joins its ring in li at the left end.
+proc row {gen w l x0 base fingers top bottom body} {
+    set cell [device $gen $w $l {nf 1 m 1 guard 1 full_metal 1}]
+    set geometry [shape $gen $w $l]
+    dict with geometry {}
+    set yc [expr {$base + 0.5 + $hy}]
+    rect li [expr {$x0 - 0.085}] $base [expr {$x0 + 0.085}] [expr {$yc - $hy}]
+
+    # Spread the source and drain tracks over the diffusion
+    set count [llength $body]
+    set pitch 0
+    if {$count > 1} {set pitch [expr {min(1.5, ($w - 1.0) / ($count - 1))}]}
+    foreach net $body {
+        set offset($net) [expr {([lsearch $body $net] - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    # Tie rail terminals to the ring in li, drop a via1 for the rest
+    set xc [expr {$x0 + $hx}]
+    foreach finger $fingers {
+        place $cell $xc $yc
+        if {$finger eq "dummy"} {set finger [list $rail $rail $rail]}
+        lassign $finger drain gate source
+        foreach net [list $drain $source] side {-1 1} {
+            set x [expr {$xc + $side * $strip}]
+            if {$net eq $rail} {
+                rect li $x [expr {$yc - 0.5}] [expr {$xc + $side * $hx}] [expr {$yc + 0.5}]
+            } else {
+                set y [expr {$yc + $offset($net)}]
+                lappend ::points($net) [list $x $y]
+                lappend ::vias [list $x $y]
+            }
+        }
+        if {$gate eq $rail} {
+            rect li [expr {$xc - 0.15}] [expr {$yc + $pad}] [expr {$xc + 0.15}] [expr {$yc + $hy}]
+        } else {
+            set y [expr {$gate eq $top ? $yc + $pad : $yc - $pad}]
+            lappend ::points($gate) [list $xc $y]
+            lappend ::vias [list $xc $y]
+        }
+        set xc [expr {$xc + 2 * $hx}]
+    }
+    set ::right [expr {max($::right, $xc - $hx)}]
+    return [expr {$yc + $hy}]
+}
+
+# Tie a guard ring corner to its rail
+proc tap {net x y} {
+    mcon $x $y
+    rect m1 [expr {$x - 0.8}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    lappend ::points($net) [list [expr {$x - 0.8}] $y]
+    lappend ::vias [list [expr {$x - 0.8}] $y]
+}
+
+# Route the collected points: one m2 track a net and height, one m3
+# trunk a net in the channel left of x0, ports run down to the buses
+proc route {x0 nets ports} {
+    foreach net $nets {
+        set trunk($net) [expr {$x0 - 1.5 - [lsearch $nets $net]}]
+    }
+    foreach net [array names ::points] {
+        set tx $trunk($net)
+        set ys {}
+        foreach point $::points($net) {
+            lassign $point x y
+            set key [format %.3f $y]
+            lappend xs($net,$key) $x
+            if {[lsearch $ys $key] < 0} {lappend ys $key}
+        }
+        foreach y $ys {
+            set left [expr {min($tx, [tcl::mathfunc::min {*}$xs($net,$y)])}]
+            set right [expr {max($tx, [tcl::mathfunc::max {*}$xs($net,$y)])}]
+            rect m2 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+        }
+        if {[dict exists $ports $net]} {
+            set target [dict get $ports $net]
+            lappend ys $::bus($target)
+            reach $target $tx
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        rect m3 [expr {$tx - 0.2}] [expr {$low - 0.2}] [expr {$tx + 0.2}] [expr {$high + 0.2}]
+        foreach y $ys {via2 $tx $y}
+    }
+    foreach v $::vias {via1 {*}$v}
+    array unset ::points
+    set ::vias {}
+}
+
+# Wide-linear-range OTA, pairs and mirror in common centroid
+proc wlr_ota {x0 y0 ports} {
+    global mirror_w mirror_l
+    puts "sos: drawing wlr_ota at x = [format %.2f $x0] um"
+    set half [expr {$mirror_w / 2.0}]
+    set xm1 {C1 INP S1}
+    set xm2 {C2 INN S2}
+    set xd1 {S1 S1 TAIL}
+    set xd2 {S2 S2 TAIL}
+    set xc1 {DM INP C1}
+    set xc2 {OUT INN C2}
+    set xp1 {X1 DM VDD}
+    set xp2 {X2 DM VDD}
+    set xp1b {DM DM X1}
+    set xp2b {OUT DM X2}
+
+    # Stack the nmos rows
+    tap VSS $x0 [expr {$y0 + 0.5}]
+    set top [row nfet_01v8 4 8 $x0 $y0 \
+        [list dummy {IB IB VSS} {TAIL IB VSS} dummy] IB - {IB TAIL}]
+    set top [row nfet_01v8_lvt 16 4 $x0 $top \
+        [list dummy $xd1 $xd2 $xd2 $xd1 dummy] S1 S2 {S1 TAIL S2}]
+    set top [row nfet_01v8 16 4 $x0 $top \
+        [list dummy $xm1 $xm2 $xm2 $xm1 dummy] INP INN {C1 S1 S2 C2}]
+    set top [row nfet_01v8_lvt 16 1 $x0 $top \
+        [list dummy $xc1 $xc2 $xc2 $xc1 dummy] INP INN {DM C1 C2 OUT}]
+
+    # Stack the pmos rows, mirror as a cross-coupled quad
+    set top [expr {$top + 2.5}]
+    tap VDD $x0 [expr {$top + 0.5}]
+    set top [row pfet_01v8_lvt 8 2 $x0 $top \
+        [list dummy $xp1b $xp2b $xp2b $xp1b dummy] DM - {DM X1 X2 OUT}]
+    set top [row pfet_01v8_lvt $half $mirror_l $x0 $top \
+        [list dummy $xp1 $xp2 dummy] DM - {X1 X2}]
+    set top [row pfet_01v8_lvt $half $mirror_l $x0 $top \
+        [list dummy $xp2 $xp1 dummy] DM - {X1 X2}]
+
+    route $x0 {INP VSS VDD INN OUT IB TAIL S1 S2 C1 C2 DM X1 X2} $ports
+}
+
+# Q feedback OTA
+proc q_ota {x0 y0 ports} {
+    puts "sos: drawing q_ota at x = [format %.2f $x0] um"
+    # Stack the nmos rows
+    tap VSS $x0 [expr {$y0 + 0.5}]
+    set top [row nfet_01v8 4 8 $x0 $y0 [list {IB IB VSS}] IB - {IB}]
+    set top [row nfet_01v8 4.2 8 $x0 $top [list {TAIL IB VSS}] IB - {TAIL}]
+    set top [row nfet_01v8_lvt 16 4 $x0 $top [list {COM COM TAIL}] COM - {COM TAIL}]
+    set top [row nfet_01v8 16 2 $x0 $top \
+        [list {DM INP COM} {OUT INN COM}] INP INN {DM COM OUT}]
+
+    # Place the mirror
+    set top [expr {$top + 2.5}]
+    tap VDD $x0 [expr {$top + 0.5}]
+    row pfet_01v8_lvt 4 8 $x0 $top [list {DM DM VDD} {OUT DM VDD}] DM - {DM OUT}
+    route $x0 {INP VSS VDD INN IB OUT TAIL COM DM} $ports
+}
+
+# Extend a bus to a riser
+proc reach {net x} {
+    if {![info exists ::reach($net)] || $x > $::reach($net)} {set ::reach($net) $x}
+}
+
+# Place a MIM unit centred on its mimcap, which lies 0.73 um left of the
+# cell centre because of the bottom plate contact
+proc capacitor {size x y} {
+    lassign $size w l
+    set cell [device cap_mim_m3_1 $w $l]
+    place $cell [expr {$x + 0.73}] $y
+}
+
+# Interleave C1 and C2 units in one row, C1 C2 C1 C2 C2 C1 C2 C1
+# C1 units reach down to V1, which rises round the left end, and C2
+# units reach up to V2. Bottom plates join in m3 between the units.
+proc capacitors {x0 high} {
+    puts "sos: drawing the capacitor row"
+    global c1_unit c2_unit
+    lassign $c1_unit w1 l1
+    lassign $c2_unit w2 l2
+    set w [expr {max($w1, $w2)}]
+    set l [expr {max($l1, $l2)}]
+    set pitch [expr {$w + 3.4}]
+    set y0 [expr {$high - $l / 2.0 - 1.7}]
+    set low [expr {$y0 - $l / 2.0 - 1.7}]
+    set left [expr {$x0 - 2.0}]
+    foreach unit {1 2 1 2 2 1 2 1} c {0 1 2 3 4 5 6 7} {
+        set x [expr {$x0 + $w / 2.0 + $c * $pitch}]
+        if {$unit == 1} {
+            capacitor $c1_unit $x $y0
+            rect m4 [expr {$x - 0.5}] [expr {$y0 - $l1 / 2.0 + 1}] [expr {$x + 0.5}] $low
+            lappend c1 $x
+        } else {
+            capacitor $c2_unit $x $y0
+            rect m4 [expr {$x - 0.5}] [expr {$y0 + $l2 / 2.0 - 1}] [expr {$x + 0.5}] $high
+            lappend c2 $x
+        }
+        if {$c < 7} {
+            rect m3 [expr {$x + $w / 2.0}] [expr {$y0 - 2}] [expr {$x + $pitch - $w / 2.0}] [expr {$y0 + 2}]
+        }
+    }
+
+    # Run V1 below the row and up the left end, V2 above the row
+    rect m4 $left [expr {$low - 0.3}] [lindex $c1 end] [expr {$low + 0.3}]
+    rect m4 [expr {$left - 0.3}] [expr {$low - 0.3}] [expr {$left + 0.3}] $high
+    rect m4 [lindex $c2 0] [expr {$high - 0.3}] [lindex $c2 end] [expr {$high + 0.3}]
+
+    # Rise to the buses in m3
+    via3 $left $high
+    rect m3 [expr {$left - 0.2}] $high [expr {$left + 0.2}] $::bus(V1)
+    via2 $left $::bus(V1)
+    reach V1 $left
+    set riser [lindex $c2 1]
+    via3 $riser $high
+    rect m3 [expr {$riser - 0.2}] $high [expr {$riser + 0.2}] $::bus(V2)
+    via2 $riser $::bus(V2)
+    reach V2 $riser
+    set riser [expr {$x0 + $w + 1.7}]
+    rect m3 [expr {$riser - 0.2}] $y0 [expr {$riser + 0.2}] $::bus(VSS)
+    via2 $riser $::bus(VSS)
+    reach VSS $riser
+}
+
+# Set out the buses below the OTAs
+load sos -silent
+set vias {}
+set y 0
+foreach net $buses {
+    set y [expr {$y - 1.5}]
+    set bus($net) $y
+}
+
+# Draw A1, A2, A3 and the capacitors
+set right 0
+wlr_ota 16 0 {VDD VDD VSS VSS INP IN INN V1 OUT V1 IB IT1}
+wlr_ota [expr {$right + 18}] 0 {VDD VDD VSS VSS INP V1 INN V2 OUT V2 IB IT2}
+q_ota [expr {$right + 13}] 0 {VDD VDD VSS VSS INP V1 INN V2 OUT V1 IB IQ}
+capacitors 3 [expr {$bus(VSS) - 3.0}]
+
+# Draw the buses and label the ports
+foreach net $buses {
+    rect m2 0 [expr {$bus($net) - 0.3}] [expr {$reach($net) + 0.5}] [expr {$bus($net) + 0.3}]
+}
+foreach net $ports {
+    box values [um 0] [um [expr {$bus($net) - 0.3}]] [um 2] [um [expr {$bus($net) + 0.3}]]
+    label $net c m2
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+
+# Write the stream file
+puts "sos: writing build/layout/sos.gds"
+select top cell
+file mkdir build/layout
+gds write build/layout/sos.gds
+quit -noprompt
