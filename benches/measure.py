@@ -196,6 +196,19 @@ def settle(time, vd, t_start, t_end, band=2e-3, window=15e-3, baseline=1e-3):
     return t[last] + fraction * (t[last + 1] - t[last]) - t_end
 
 
+# Peak-to-peak residue at the end of the window
+def ringing(time, vd, t_end, window=15e-3, span=5e-3):
+    if not 0 < span <= window:
+        raise MeasureError(f"span {span:.6g} s is not within the window of {window:.6g} s")
+    t_from, t_to = t_end + window - span, t_end + window
+    require_span(time, t_from, t_to, f"the last {span * 1e3:.3g} ms of the window")
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate(([t_from], time[inside], [t_to]))
+    x = np.interp(t, time, vd)
+    note(f"V1 - V2 from {x.min() * 1e3:.4g} to {x.max() * 1e3:.4g} mV in the last {span * 1e3:.3g} ms")
+    return np.max(x) - np.min(x)
+
+
 # Neuron events on REQ
 
 # Re-arm only below 0.4 vdd, so that a slow edge with solver ripple counts once
@@ -278,7 +291,8 @@ def run_burst(folder, args):
         start, end = args.start, args.end
     time, (vd,) = read_wrdata(os.path.join(folder, "burst.dat"), [args.column])
     seconds = settle(time, vd, start, end, band=args.band, window=args.window)
-    return [("settle_ms", seconds * 1e3)]
+    residue = ringing(time, vd, end, window=args.window, span=args.span)
+    return [("settle_ms", seconds * 1e3), ("ringing_mv", residue * 1e3)]
 
 
 def run_events(folder, args):
@@ -317,11 +331,12 @@ def parse(argv):
     tone.add_argument("--f0", type=finite, help="tone frequency, Hz (default: cf.txt)")
     tone.add_argument("--column", default="vd")
 
-    burst = kinds.add_parser("burst", parents=[common], help="settling time from burst.dat")
+    burst = kinds.add_parser("burst", parents=[common], help="settling time and ringing from burst.dat")
     burst.add_argument("--start", type=finite, help="burst start, s (default: burst.txt)")
     burst.add_argument("--end", type=finite, help="burst end, s (default: burst.txt)")
     burst.add_argument("--band", type=finite, default=2e-3, help="band about rest, V")
     burst.add_argument("--window", type=finite, default=15e-3, help="window after the burst, s")
+    burst.add_argument("--span", type=finite, default=5e-3, help="last part of the window judged for ringing, s")
     burst.add_argument("--column", default="vd")
 
     count = kinds.add_parser("events", parents=[common], help="rising REQ edges")

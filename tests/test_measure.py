@@ -251,6 +251,42 @@ def test_settle_short_record_fails():
         measure.settle(time, vd, 5e-3, 10e-3)
 
 
+# Ringing at the end of the window
+
+def test_ringing_sustained_tone_reads_peak_to_peak():
+    time = uneven_time(25e-3, 10e-6)
+    vd = burst(time, 5e-3, 10e-3, lambda t: 50e-3 * np.exp(-t / 1e-3) + 0.3e-3 * np.sin(2 * math.pi * 1e3 * t))
+    assert measure.ringing(time, vd, 10e-3) == pytest.approx(0.6e-3, abs=0.02e-3)
+
+
+def test_ringing_ignores_the_first_10_ms():
+    time = uneven_time(25e-3, 10e-6)
+    vd = burst(time, 5e-3, 10e-3, lambda t: np.where(t < 9.9e-3, 20e-3 * np.sin(2 * math.pi * 1e3 * t), 0))
+    assert measure.ringing(time, vd, 10e-3) == pytest.approx(0, abs=1e-9)
+
+
+def test_ringing_stops_at_the_window_end():
+    time = uneven_time(30e-3, 10e-6)
+    vd = burst(time, 5e-3, 10e-3, lambda t: np.where(t > 15.1e-3, 20e-3, 0))
+    assert measure.ringing(time, vd, 10e-3) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(0, 24.9e-3), (20.5e-3, 25e-3)])
+def test_ringing_record_short_of_last_5_ms_fails(first, last):
+    time = uneven_time(25e-3, 10e-6)
+    time = time[(time >= first) & (time <= last)]
+    vd = burst(time, 5e-3, 10e-3, lambda t: 0.3e-3 * np.sin(2 * math.pi * 1e3 * t))
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        measure.ringing(time, vd, 10e-3)
+
+
+def test_ringing_span_longer_than_window_fails():
+    time = uneven_time(25e-3, 10e-6)
+    vd = burst(time, 5e-3, 10e-3, lambda t: 0 * t)
+    with pytest.raises(measure.MeasureError, match="span"):
+        measure.ringing(time, vd, 10e-3, span=20e-3)
+
+
 # Events
 
 def count(edges, start_high=False, t_stop=22e-3, t_open=5e-3, t_close=20e-3):
@@ -375,6 +411,14 @@ def test_cli_burst_from_times_file(tmp_path):
     done, figures = run("burst", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["settle_ms"] == pytest.approx(1.0 * math.log(50 / 2), abs=0.1)
+    assert figures["ringing_mv"] == pytest.approx(50 * math.exp(-10), abs=0.2e-3)
+
+
+def test_cli_burst_ringing_over_given_span(tmp_path):
+    case_burst(tmp_path)
+    done, figures = run("burst", tmp_path, "--span", 14e-3)
+    assert done.returncode == 0, done.stderr
+    assert figures["ringing_mv"] == pytest.approx(50 * (math.exp(-1) - math.exp(-15)), abs=0.1)
 
 
 def test_cli_burst_from_options(tmp_path):
@@ -393,6 +437,7 @@ def test_cli_burst_sustained_oscillation(tmp_path):
     done, figures = run("burst", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["settle_ms"] == pytest.approx(15, abs=0.1)
+    assert figures["ringing_mv"] == pytest.approx(40, abs=0.1)
 
 
 def test_cli_events_with_prefix(tmp_path):
