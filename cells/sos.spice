@@ -11,7 +11,7 @@ XA2 VDD VSS V1 V2 V2 IT2 wlr_ota
 XA3 VDD VSS V1 V2 V1 IQ q_ota
 
 * integrating capacitors
-* MIM, four 22.75 x 22.75 um units each (30 um at most a unit), the area of one 45.5 um square: 4.2 pF puts CF at 1001 Hz and 9.18 kHz at tt with the readout load, mid-window in both ranges
+* MIM, four 21.8 x 21.8 um units each (30 um at most a unit), 3.87 pF: CF 1014 Hz and 9.30 kHz at tt on the extracted section with the readout load, mid-window in both ranges over the corners
 * units drawn in one common-centroid row, C1 C2 C1 C2 C2 C1 C2 C1, so the ratio of C1 to C2 holds
 XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
 XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8

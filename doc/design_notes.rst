@@ -57,3 +57,18 @@ Slow settling after a RANGE change
 ----------------------------------
 
 The bias bank was meant to settle within about 20 us after RANGE changes. It takes 168 to 196 us to reach 2 % going up and 74 to 90 us going down (bias bench, whole signoff run), with no overshoot. The reference gate node carries 4.2 to 5.8 pF of mirror gates (scratch AC run of the bias bank at tt), and 10 nA cannot slew it faster. The design accepts this because RANGE is a static setting, and the datasheet states the settling time.
+
+Integrating capacitors too large for one MIM device
+---------------------------------------------------
+
+The schematic's C1 and C2 were single 45.5 x 45.5 um MIM capacitors, but the kit's MIM generator draws at most 30 x 30 um a device. Each capacitor is now four unit devices, which the layout interleaves with the other capacitor's units in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1). Four units have twice the perimeter of one square, so the same total area gave 0.5 % more capacitance (CF 1001 Hz instead of 1006 Hz at tt, section bench, scratch run on schematics).
+
+CF of the extracted section 6 % low
+-----------------------------------
+
+With units of 22.75 x 22.75 um, the same area as before, the extracted section read CF 942 Hz and 8647 Hz at tt and 822 Hz and 7533 Hz at ss_cold, a CF error of 24.7 % against the 25 % of the cf row (section bench, scratch runs on the extracted layout). The schematic read about 6 % higher at every corner. Each of V1 and V2 carries about 250 fF more on the layout. About 190 fF of that is the metal4 plate over the metal3 bottom plate, which Magic extracts beside the MIM device and which grows with the MIM area, and the rest is wiring. The units are now 21.8 x 21.8 um, which centres the extracted CF error between ss_cold (18.9 %, high range low) and ff_hot (16.7 %, low range high).
+
+Residue after the burst
+-----------------------
+
+The burst bench ends its ten cycles with a second sine source that cancels the first from the burst's end on. Both the tone frequency and that end time reached the sources through alter, which expands each value to six digits, and at tt the cancelling source started about 9 ns before the tenth cycle ended. V1 - V2 then kept a tone at CF through the whole window, 15 uVpp at tt and 44 uVpp at ff_hot (burst bench, scratch runs on schematics). A residue of that size would hide a small sustained oscillation, which the 2 mV settling band cannot see either. The frequency is now a netlist parameter, and the netlist computes the end time from the same value. The peak-to-peak of V1 - V2 over the last 5 ms of the window now reads 6.5 to 26 nVpp at the three corners on the extracted section, and the ringing row holds it to 10 uVpp.
