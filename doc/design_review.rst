@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2.
+The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, and a review of the first landing added those marked R3.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,28 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - serious
      - A keeper holds the membrane high while REQ is high and ACK is low, and is cut off by ACK so that it never fights the reset.
      - the project's late_ack row (neuron bench, ACK 20 ms after REQ)
+   * - R3.1
+     - In a fresh clone, ``make test`` stopped with "No module named pytest", and ``make channel`` needed numpy for the function bench's post script, which the machine's Python lacked.
+     - serious
+     - The Makefile builds build/venv from requirements.txt as a prerequisite of every target that runs Python, and puts it first on PATH for the targets that call ``signoff``.
+     - ``make test`` and ``make channel`` in a fresh clone with an empty HOME; .ci/run on a clean clone
+   * - R3.2
+     - The locked corners leave out the crossings that the supply and temperature ranges allow (slow and hot, fast and cold at either supply, passives against transistors), where a block could stop working.
+     - serious
+     - Each block's shortest bench was run once at five crossings, with the PTAT reference current set for each temperature. Every row holds. The smallest margin is the headroom at ss, 1.62 V, 70 C (4.03 U_T against 4).
+     - the crossed-corner runs listed in the datasheet
+   * - R3.3
+     - After the burst, V1 - V2 kept a 48 uVpp tone at CF at ff_hot, because the cancelling source's start time was rounded when it was passed through alter. The residue would hide a small sustained oscillation, which the 2 mV settling band cannot see.
+     - minor
+     - The burst's frequency is a netlist parameter and the netlist computes its end. The peak-to-peak of V1 - V2 over the last 5 ms of the window is printed.
+     - the project's ringing row (at most 10 uVpp)
+   * - R3.4
+     - No figure showed that the rectifier threshold clears three sigma of offset while a modest tone still fires the neuron.
+     - serious
+     - The threshold bench sweeps V1 - V2 at DC into the readout and prints the difference at which the membrane current equals I_LK.
+     - the project's threshold row, 30 mismatch samples at every corner
+   * - R3.5
+     - Once the section is drawn, the mirror fault on the schematic alone no longer reaches the simulated A2, because the benches simulate the extracted section.
+     - serious
+     - The fault patches the schematic and the layout script together, so LVS still matches and the extracted A2 carries the small mirror.
+     - the planted fault mirror_sixteenth.patch on the offset row

@@ -33,7 +33,7 @@ def plot_ac(run, output):
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_xlim(20, 2e5)
     axes.legend(loc="upper left")
-    axes.set_title(f"Section response, schematic, {Path(run).name}", fontsize=9)
+    axes.set_title(f"Section response, extracted section, {Path(run).name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}", file=sys.stderr)

@@ -17,37 +17,40 @@ lira-channel is a sound-activity channel for the always-on domain of a low-power
                                                                        +------------+
 ```
 
-The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
+The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The second-order section is drawn in Magic from the kit's device generators (layout/sos.tcl), and every bench simulates its extracted netlist. The bias bank, readout and neuron are simulated as schematics. The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/channel.toml` of this revision, on schematics (no layout is drawn yet), on 2026-12-20. Rows marked "project" are the project's own rows beside the specification's.
+The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of this revision on 2026-12-20. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron and bias benches hold no section and run on schematics alone. Rows marked "project" are the project's own rows beside the specification's.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| cf_low (Hz) | 750 to 1250 | 1006 | 877 | 1163 | met |
-| cf_high (Hz) | 7500 to 12500 | 9237 | 8030 | 10713 | met |
-| q_low | 0.9 to 1.8 | 1.26 | 1.22 | 1.30 | met |
-| q_high | 0.9 to 1.8 | 1.36 | 1.31 | 1.43 | met |
-| stability (zeta, worse range) | at least 0.2 | 0.38 | 0.39 | 0.36 | met |
-| offset (sigma of 30 samples, mV) | at most 4 | 1.62 | | | met |
-| offset_stretch (mV) | at most 2 | 1.62 | | | met (stretch, gates nothing) |
-| thd (%) | at most 5 | 3.09 | 2.48 | 3.37 | met |
-| burst (ms) | at most 5 | 1.52 | 1.71 | 1.33 | met |
-| idle (events in 20 ms) | 0 | 0 | 0 | 0 | met |
-| idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | met |
-| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 121 | 117 | 102 | met |
-| function_typical | at least 20 | 121 | | | met |
-| power (uW, high range) | at most 2 | 0.77 | | | met |
-| model (%) | at most 10 | | | | pending, the model is not built yet |
-| headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | met |
-| powerup (events before the tone, project) | 0 | 0 | 0 | 0 | met |
-| powerup_high (project) | 0 | 0 | 0 | 0 | met |
-| range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | met |
-| late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | met |
-| leak (pA, project) | at most 30 | 24.4 | | | met |
+| Row | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|
+| cf, section alone (CF error, %) | at most 25 | 7.0 | 18.9 | 16.7 | extracted | met |
+| cf_low (Hz) | 750 to 1250 | 1014 | 886 | 1167 | extracted | met |
+| cf_high (Hz) | 7500 to 12500 | 9297 | 8107 | 10734 | extracted | met |
+| q_low | 0.9 to 1.8 | 1.27 | 1.23 | 1.31 | extracted | met |
+| q_high | 0.9 to 1.8 | 1.37 | 1.32 | 1.44 | extracted | met |
+| stability (zeta, worse range) | at least 0.2 | 0.37 | 0.39 | 0.36 | extracted | met |
+| offset (sigma of 30 samples, mV) | at most 4 | 1.83 | | | extracted | met |
+| offset_stretch (mV) | at most 2 | 1.83 | | | extracted | met (stretch, gates nothing) |
+| thd (%) | at most 5 | 3.22 | 2.60 | 3.49 | extracted | met |
+| burst (ms) | at most 5 | 1.51 | 1.69 | 1.33 | extracted | met |
+| idle (events in 20 ms) | 0 | 0 | 0 | 0 | extracted | met |
+| idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | extracted | met |
+| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 118 | 114 | 100 | extracted | met |
+| function_typical | at least 20 | 118 | | | extracted | met |
+| power (uW, high range) | at most 2 | 0.77 | | | extracted | met |
+| model (%) | at most 10 | | | | | pending, the model is not built yet |
+| headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | extracted | met |
+| ringing (mV peak-to-peak after the burst, project) | at most 0.01 | 6.5e-6 | 7.4e-6 | 2.6e-5 | extracted | met |
+| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 8.42 to 16.10 | 7.68 to 15.19 | 10.14 to 18.11 | schematic | met |
+| powerup (events before the tone, project) | 0 | 0 | 0 | 0 | extracted | met |
+| powerup_high (project) | 0 | 0 | 0 | 0 | extracted | met |
+| range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | schematic | met |
+| late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | schematic | met |
+| leak (pA, project) | at most 30 | 24.4 | | | schematic | met |
 
-The verdict of that run is SIGNOFF OPEN, because the rows and parts listed in signoff/pending are still open. The same run applied both planted faults of the configuration (see the datasheet), and each made its row fail, as it must.
+The section's own configuration, signoff/sos.toml, also passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault, and its verdict is SIGNOFF PASS. The channel's verdict is SIGNOFF OPEN, because the model row and its planted fault are still open (signoff/pending). That run applied both planted faults of the channel, and each made its row fail, as it must. The datasheet lists the crossed corners, which were run once outside CI.
 
 ## Pins
 
@@ -62,7 +65,7 @@ The verdict of that run is SIGNOFF OPEN, because the rows and parts listed in si
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure; it is installed on the project's machines and is not part of this repository), ngspice 45, GNU make and Python 3 with the packages in requirements.txt (`pip install -r requirements.txt`). The kit must be under `$PDK_ROOT/sky130A`.
+The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure; it is installed on the project's machines and is not part of this repository), ngspice 45, Magic, GNU make and Python 3 with its venv module. The kit must be under `$PDK_ROOT/sky130A`. The make targets build their own Python environment in build/venv from requirements.txt the first time they need it, and draw the section into build/layout/sos.gds, so a fresh clone needs no other set-up.
 
 Run the whole channel at the typical corner and print its figures:
 
@@ -72,7 +75,9 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the packages and runs both, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner. `make plots` redraws the datasheet's plots from a fresh run.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from a fresh run.
+
+A clean-clone run of `.ci/run` on 8 cores took CI_SECONDS s (the run that made the figures above), most of it in the channel's planted faults, which rerun the idle_mismatch and offset rows.
 
 ## Open items
 
@@ -83,7 +88,8 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: wlr_ota, q_ota, sos, readout, bias, neuron and the top, channel |
+| layout/ | sos.tcl, the Magic script that draws the section from the kit's device generators |
 | benches/ | ngspice testbenches, the test rigs and the receiver model, and measure.py, which turns waveforms into figures |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the channel and of the drawn section, the locked limits and the pending list |
 | tests/ | tests of measure.py, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design notes, design review and the plot generator |
+| doc/ | datasheet, design notes, design review, and the scripts that draw its plots |
