@@ -3,7 +3,7 @@ Sound-activity channel datasheet
 
 The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency, the readout rectifies V1 - V2 against a threshold, and the neuron integrates the rectified current and requests an event each time its membrane charge reaches about 50 fC.
 
-All figures on this page come from the whole ``signoff run signoff/channel.toml`` that ``.ci/run`` made on a clean clone of this revision on 2026-12-20, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), unless a line names another run. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and bias benches hold no section and run on schematics alone.
+All figures on this page come from the whole ``signoff run signoff/channel.toml`` that ``.ci/run`` made on a clean clone of commit 109c19b on 2026-12-20, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), unless a line names another run. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and bias benches hold no section and run on schematics alone.
 
 Operation
 ---------
@@ -284,7 +284,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
      - 0 / 0
      - 0 / 0
 
-Every row holds at every crossing, so no block stopped working and no crossing needed a row of its own. The smallest margin is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above the 30 pA that the leak row holds at tt alone. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
+No block stopped working at a crossing, and every row held there except the project's leak row, which the configuration judges at tt alone. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above that row's 30 pA. The smallest margin of a judged row is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
 
 Power-up
 --------

@@ -72,3 +72,8 @@ Residue after the burst
 -----------------------
 
 The burst bench ends its ten cycles with a second sine source that cancels the first from the burst's end on. Both the tone frequency and that end time reached the sources through alter, which expands each value to six digits, and at tt the cancelling source started about 9 ns before the tenth cycle ended. V1 - V2 then kept a tone at CF through the whole window, 15 uVpp at tt and 44 uVpp at ff_hot (burst bench, scratch runs on schematics). A residue of that size would hide a small sustained oscillation, which the 2 mV settling band cannot see either. The frequency is now a netlist parameter, and the netlist computes the end time from the same value. The peak-to-peak of V1 - V2 over the last 5 ms of the window now reads 6.5 to 26 nVpp at the three corners on the extracted section, and the ringing row holds it to 10 uVpp.
+
+Rows on the extracted section
+-----------------------------
+
+Every row that was met on schematics stays met on the extracted section at every corner (whole signoff run of the drawn section, against the last whole run on schematics). CF and Q moved by design, because the MIM units were resized on the extracted section (CF 1006 to 1014 Hz at tt, 877 to 886 Hz at ss_cold, 1163 to 1167 Hz at ff_hot in the low range). Q rose by up to 0.01 and the damping ratio fell by up to 0.01. THD rose by 0.12 points at every corner (3.22 % at tt), and the 60 mVpp tone gave 2 to 3 events fewer (118, 114 and 100). The offset row moved most, from 1.62 to 1.83 mV sigma over 30 samples. The split devices of the layout draw their own mismatch, so the same seeds give other values. Over 100 samples at tt the extracted section reads 1.66 mV and the schematic 1.55 mV (scratch runs of the offset bench), so most of the 30-sample change is sampling. The rest level of V1 - V2 in the idle bench spreads by 1.6 mV sigma instead of 1.3 mV, and no sample fires.

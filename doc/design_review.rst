@@ -90,7 +90,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R3.2
      - The locked corners leave out the crossings that the supply and temperature ranges allow (slow and hot, fast and cold at either supply, passives against transistors), where a block could stop working.
      - serious
-     - Each block's shortest bench was run once at five crossings, with the PTAT reference current set for each temperature. Every row holds. The smallest margin is the headroom at ss, 1.62 V, 70 C (4.03 U_T against 4).
+     - Each block's shortest bench was run once at five crossings, with the PTAT reference current set for each temperature. Every row judged at the locked corners holds. The smallest margin is the headroom at ss, 1.62 V, 70 C (4.03 U_T against 4). The leak, which the project judges at tt alone, reads 34.8 pA at ff and 70 C, as at the locked ff_hot corner.
      - the crossed-corner runs listed in the datasheet
    * - R3.3
      - After the burst, V1 - V2 kept a 48 uVpp tone at CF at ff_hot, because the cancelling source's start time was rounded when it was passed through alter. The residue would hide a small sustained oscillation, which the 2 mV settling band cannot see.
