@@ -283,6 +283,12 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
      - 0 / 0
      - 0 / 0
      - 0 / 0
+   * - rows met
+     - all
+     - all
+     - all
+     - all
+     - all but leak
 
 No block stopped working at a crossing, and every row held there except the project's leak row, which the configuration judges at tt alone. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above that row's 30 pA. The smallest margin of a judged row is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
 
