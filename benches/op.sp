@@ -21,6 +21,8 @@ foreach level 1.0 1.1
   alter vin dc = $level
   op
   let ut = v(thermal)
+
+  * A1 and A2 by the extracted section's net names, where x1/n becomes x1_n
   let tail = v(xrig.xsos.xa1_tail)/ut
   let in1 = (v(xrig.xsos.xa1_c1) - v(xrig.xsos.xa1_s1))/ut
   let in2 = (v(xrig.xsos.xa1_c2) - v(xrig.xsos.xa1_s2))/ut
