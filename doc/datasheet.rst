@@ -12,7 +12,7 @@ The section is two wide-linear-range (WLR) follower-integrators A1 and A2 in cas
 
     (V1 - V2)/V_IN = s tau / (1 + s tau/Q + (s tau)^2),  Q = 1/(2 - g_Q/g_tau),  CF = g_tau/(2 pi C)
 
-so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh range to about 140 mV (a scratch DC sweep of one OTA at tt), while A3's plain pair saturates near 75 mV. On large signals the section therefore loses Q before it loses stability.
+so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh range to about 140 mV (a scratch DC sweep of one OTA at tt, schematic), while A3's plain pair saturates near 75 mV. On large signals the section therefore loses Q before it loses stability.
 
 At DC no current flows out of A2, so V1 - V2 at rest is A2's input offset alone. The readout is a further WLR pair whose output current, less the threshold current ITH, flows into a PMOS diode that mirrors it onto the membrane. ITH is a fixed share (0.085) of the readout's own tail current, so the threshold in volts follows the readout's transconductance over corners and range. It sits near 13 mV at tt (see Threshold below).
 
@@ -174,7 +174,7 @@ The lower bound, 5.48 mV, is three times the offset row's sigma (1.83 mV on the 
 Layout
 ------
 
-The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.8 x 21.8 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) beside the transistors, so no metal3 runs under a capacitor. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
+The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.8 x 21.8 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) below the transistors. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
 
 .. image:: layout.png
 
@@ -201,7 +201,7 @@ The whole ``signoff run signoff/sos.toml`` of the same CI run finds no DRC error
      - 16.7
      - %
 
-Each of V1 and V2 carries about 250 fF more on the extracted section than on the schematic, most of it the metal4 plate over the MIM bottom plate. The MIM units were sized on the extracted section, so the schematic alone now reads CF about 6 % higher.
+Each of V1 and V2 carried about 250 fF more on the extracted section than on the schematic with the first, larger units (scratch extraction), most of it the metal4 plate over the MIM bottom plate. The MIM units were sized on the extracted section, so the schematic alone now reads CF about 6 % higher.
 
 Crossed corners
 ---------------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building the channel, with its cause and the fix now in the design. Figures come from scratch runs of the named block at the named corner, on schematics.
+Each note records a design failure met while building the channel, with its cause and the fix now in the design. Figures come from scratch runs of the named block at the named corner, on schematics unless a note names the extracted section.
 
 WLR input devices in triode at ss_cold
 --------------------------------------
