@@ -3,7 +3,7 @@ Sound-activity channel datasheet
 
 The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency, the readout rectifies V1 - V2 against a threshold, and the neuron integrates the rectified current and requests an event each time its membrane charge reaches about 50 fC.
 
-All figures on this page come from the whole ``signoff run signoff/channel.toml`` that ``.ci/run`` made on a clean clone of commit 109c19b on 2026-12-20, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), unless a line names another run. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and bias benches hold no section and run on schematics alone.
+All figures on this page come from the whole ``signoff run signoff/channel.toml`` that ``.ci/run`` made on a clean clone of commit 818d68d on 2026-12-20, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), unless a line names another run. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and bias benches hold no section and run on schematics alone.
 
 Operation
 ---------

@@ -21,7 +21,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit 109c19b, whose sources this revision keeps, on 2026-12-20. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron and bias benches hold no section and run on schematics alone. Rows marked "project" are the project's own rows beside the specification's.
+The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit 818d68d on 2026-12-20. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron and bias benches hold no section and run on schematics alone. Rows marked "project" are the project's own rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Run the tests of the project's own measurement code:
 
 `make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from a fresh run.
 
-The clean-clone run of `.ci/run` that made the figures above took 1309 s (22 minutes) on 8 cores, with an empty HOME. The channel's planted faults took 791 s of it, because they rerun the idle_mismatch and offset rows.
+The clean-clone run of `.ci/run` that made the figures above took 1258 s (21 minutes) on 8 cores, with an empty HOME. The channel's planted faults took 761 s of it, because they rerun the idle_mismatch and offset rows.
 
 ## Open items
 
