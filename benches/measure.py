@@ -163,9 +163,11 @@ def thd(time, vd, f0, periods=5, points_per_period=256, harmonics=9, floor=0.2e-
     if amplitude[1] < floor:
         raise MeasureError(f"fundamental is {amplitude[1] * 1e3:.3g} mV, below {floor * 1e3:.3g} mV")
 
+    # Relate total, second and third to the fundamental
     distortion = math.sqrt(sum(amplitude[h] ** 2 for h in range(2, harmonics + 1)))
-    note(f"fundamental {amplitude[1] * 1e3:.4g} mV, harmonics 2 to {harmonics} {distortion * 1e3:.4g} mV")
-    return distortion / amplitude[1] * 100
+    note(f"fundamental {amplitude[1] * 1e3:.4g} mV, harmonics 2 to {harmonics} {distortion * 1e3:.4g} mV, "
+         f"second {amplitude[2] * 1e3:.4g} mV, third {amplitude[3] * 1e3:.4g} mV")
+    return tuple(value / amplitude[1] * 100 for value in (distortion, amplitude[2], amplitude[3]))
 
 
 # Return to rest after a burst
@@ -279,7 +281,8 @@ def run_step(folder, args):
 def run_thd(folder, args):
     f0 = args.f0 if args.f0 is not None else read_numbers(os.path.join(folder, "cf.txt"), 1)[0]
     time, (vd,) = read_wrdata(os.path.join(folder, "thd.dat"), [args.column])
-    return [("thd_pct", thd(time, vd, f0)), ("f0_hz", f0)]
+    total, second, third = thd(time, vd, f0)
+    return [("thd_pct", total), ("h2_pct", second), ("h3_pct", third), ("f0_hz", f0)]
 
 
 def run_burst(folder, args):

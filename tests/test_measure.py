@@ -165,7 +165,7 @@ def test_zeta_record_ending_in_second_lobe_fails():
 def test_thd_known_on_uneven_time():
     time = uneven_time(12 / F0, 10e-6)
     vd = tone(time, [50e-3, 1.2e-3, 0.9e-3])
-    assert measure.thd(time, vd, F0) == pytest.approx(3.0, abs=0.1)
+    assert measure.thd(time, vd, F0)[0] == pytest.approx(3.0, abs=0.1)
 
 
 def test_thd_uses_last_five_periods():
@@ -173,25 +173,44 @@ def test_thd_uses_last_five_periods():
     vd = tone(time, [50e-3, 1.2e-3, 0.9e-3])
     early = time < time[-1] - 5.5 / F0
     vd[early] += 10e-3 * np.sin(2 * math.pi * 4 * F0 * time[early])
-    assert measure.thd(time, vd, F0) == pytest.approx(3.0, abs=0.1)
+    assert measure.thd(time, vd, F0)[0] == pytest.approx(3.0, abs=0.1)
 
 
 def test_thd_coarse_uneven_record_stays_exact():
     time = uneven_time(12 / F0, 40e-6)
     vd = tone(time, [50e-3, 1.2e-3, 0.9e-3])
-    assert measure.thd(time, vd, F0) == pytest.approx(3.0, abs=0.01)
+    assert measure.thd(time, vd, F0)[0] == pytest.approx(3.0, abs=0.01)
 
 
 def test_thd_counts_harmonics_to_ninth():
     time = uneven_time(12 / F0, 5e-6)
     vd = tone(time, [50e-3, 0, 0, 0, 0, 0, 0, 0, 1.5e-3, 5e-3])
-    assert measure.thd(time, vd, F0) == pytest.approx(3.0, abs=0.1)
+    assert measure.thd(time, vd, F0)[0] == pytest.approx(3.0, abs=0.1)
+
+
+def test_thd_second_and_third_known():
+    time = uneven_time(12 / F0, 10e-6)
+    vd = tone(time, [50e-3, 2e-3, 0.5e-3, 0.3e-3])
+    total, second, third = measure.thd(time, vd, F0)
+    assert second == pytest.approx(4.0, abs=0.05)
+    assert third == pytest.approx(1.0, abs=0.05)
+    assert total == pytest.approx(math.sqrt(4.0 ** 2 + 1.0 ** 2 + 0.6 ** 2), abs=0.05)
+
+
+def test_thd_second_from_asymmetric_gain():
+    # A square law b x^2 on x = a sin gives a second of b a / 2 and no third
+    time = uneven_time(12 / F0, 10e-6)
+    x = 50e-3 * np.sin(2 * math.pi * F0 * time)
+    total, second, third = measure.thd(time, x + 1.2 * x ** 2, F0)
+    assert second == pytest.approx(100 * 1.2 * 50e-3 / 2, abs=0.05)
+    assert third < 0.05
+    assert total == pytest.approx(second, abs=0.05)
 
 
 def test_thd_pure_tone_reads_low():
     time = uneven_time(12 / F0, 10e-6)
     vd = tone(time, [50e-3])
-    assert measure.thd(time, vd, F0) < 0.05
+    assert max(measure.thd(time, vd, F0)) < 0.05
 
 
 def test_thd_no_tone_fails():
@@ -398,6 +417,17 @@ def test_cli_thd_from_cf_file(tmp_path, text):
     assert figures["f0_hz"] == pytest.approx(F0)
 
 
+def test_cli_thd_prints_second_and_third(tmp_path):
+    case_thd(tmp_path)
+    time = uneven_time(12 / F0, 10e-6)
+    write_wrdata(tmp_path / "thd.dat", time, {"vd": tone(time, [50e-3, 0.6e-3, 1.8e-3])})
+    done, figures = run("thd", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["h2_pct"] == pytest.approx(1.2, abs=0.05)
+    assert figures["h3_pct"] == pytest.approx(3.6, abs=0.05)
+    assert figures["thd_pct"] == pytest.approx(math.hypot(1.2, 3.6), abs=0.05)
+
+
 def test_cli_thd_from_option(tmp_path):
     case_thd(tmp_path)
     (tmp_path / "cf.txt").unlink()
@@ -534,6 +564,15 @@ def test_cli_thd_bad_cf_file_fails(tmp_path, text):
         (tmp_path / "cf.txt").write_text(text)
     done, _ = run("thd", tmp_path)
     assert_fails(done, "thd")
+
+
+@pytest.mark.parametrize("fault", [fault_missing, fault_text_line], ids=["missing", "garbled"])
+def test_cli_thd_bad_record_prints_no_harmonic(tmp_path, fault):
+    case = case_thd(tmp_path)
+    fault(tmp_path / case["file"], case)
+    done, figures = run("thd", tmp_path)
+    assert_fails(done, "thd")
+    assert "h2_pct" not in figures and "h3_pct" not in figures
 
 
 @pytest.mark.parametrize("text", [None, "", "0.005\n", "0.005 end\n", "0.01 0.005\n"])
