@@ -77,3 +77,8 @@ Rows on the extracted section
 -----------------------------
 
 Every row that was met on schematics stays met on the extracted section at every corner (whole signoff run of the drawn section, against the last whole run on schematics). CF and Q moved by design, because the MIM units were resized on the extracted section (CF 1006 to 1014 Hz at tt, 877 to 886 Hz at ss_cold, 1163 to 1167 Hz at ff_hot in the low range). Q rose by up to 0.01 and the damping ratio fell by up to 0.01. THD rose by 0.12 points at every corner (3.22 % at tt), and the 60 mVpp tone gave 2 to 3 events fewer (118, 114 and 100). The offset row moved most, from 1.62 to 1.83 mV sigma over 30 samples. The split devices of the layout draw their own mismatch, so the same seeds give other values. Over 100 samples at tt the extracted section reads 1.66 mV and the schematic 1.55 mV (scratch runs of the offset bench), so most of the 30-sample change is sampling. The rest level of V1 - V2 in the idle bench spreads by 1.6 mV sigma instead of 1.3 mV, and no sample fires.
+
+Even-order distortion of the section
+------------------------------------
+
+The THD bench reads 3.2 % at tt for a 100 mVpp tone at CF, against 1.5 % in the plan's budget (limit 5 %), and almost all of it is second harmonic: h2 3.06 % and h3 0.93 % on the extracted section. Split by block in scratch runs at tt on the schematic section, the second harmonic is 1.66 points from A1 and 1.46 from A2, against 0.26 from the readout and -0.26 from A3. Driven alone by their in-circuit voltages, A1 and A2 give about four times more second-harmonic current at CF than at a hundredth of CF (45 pA against 11 pA for A1), while their static transfer is symmetric to 0.4 %. The time constants of the mirror node and of the degenerated source nodes follow a branch current that swings by about 40 % over the cycle, so the two half cycles lag by different amounts. A bias change cannot move this, because CF and these time constants both follow the tail current, and the second harmonic stays at 3.2 % with every section current raised by a factor of 1.89. Halving the mirror area brings THD to about 2.3 % at nearly the same Q, but it gives back the offset that the 16 x 16 um mirror was chosen for, so the design keeps it. The THD bench prints h2_pct and h3_pct beside thd_pct.
