@@ -11,7 +11,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test signoff channel sim layout plots clean
+.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise clean
 
 all: test signoff
 
@@ -52,11 +52,32 @@ CORNER ?= tt
 sim: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet plots, from a fresh ac run at tt and the drawn section
+# datasheet plots, from the runs of the last `make signoff` and the model records
 plots: $(STAMP) layout
-	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py
+
+# model bench at every corner, for the long records
+RECORD_RUNS := build/records/done
+$(RECORD_RUNS): $(STAMP) build/layout/sos.gds $(wildcard cells/*.spice benches/*.spice benches/model/*.sp model/*.py)
+	rm -rf build/records
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/records/$$corner; \
+	  test -f build/records/$$corner/spec/model/$$corner/parameters.json || exit 1; \
+	done
+	touch $@
+
+# records too long for CI, from the model
+records: record-level record-frequency record-noise
+
+record-level: $(RECORD_RUNS)
+	$(PYTHON) model/records.py level --output doc/records/rate_level.csv
+
+record-frequency: $(RECORD_RUNS)
+	$(PYTHON) model/records.py frequency --output doc/records/rate_frequency.csv
+
+record-noise: $(RECORD_RUNS)
+	$(PYTHON) model/records.py noise --output doc/records/noise_idle.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,278 @@
+# Sound-activity channel model
+
+import json
+import math
+
+import numpy as np
+from scipy import optimize
+
+# Parameters, as the datasheet names them, with their units
+PARAMETERS = {
+    "tau_low_s": "section time constant C/g, low range",
+    "tau_high_s": "section time constant C/g, high range",
+    "a": "Q feedback ratio g3/g of A3 to A1 and A2",
+    "mirror_pole_high_hz": "OTA mirror pole, high range",
+    "vl_wlr_v": "tanh scale of A1 and A2",
+    "vl_plain_v": "tanh scale of A3",
+    "rest_v": "V1 - V2 at rest",
+    "ir_a": "readout tail current I_R",
+    "vl_readout_v": "tanh scale of the readout pair",
+    "vos_readout_v": "readout offset",
+    "ith_a": "rectifier threshold current I_TH",
+    "rectifier_rest_v": "source-gate voltage of the rectifier diode at rest",
+    "rectifier_on_v": "source-gate voltage of the rectifier diode at 1 nA",
+    "rectifier_slope_v": "rectifier diode voltage per e-fold of current",
+    "rectifier_cap_f": "capacitance of the rectifier node",
+    "ilk_a": "membrane leak I_LK",
+    "charge_c": "membrane charge per event",
+    "refractory_s": "dead time after an event, handshake and refractory hold",
+    "noise_v": "output noise of V1 - V2 over the band",
+    "noise_hz": "mean frequency of that noise",
+}
+
+
+def load(path):
+    """Read a parameter file and refuse one with a missing or non-finite entry."""
+    with open(path) as handle:
+        values = json.load(handle)
+    if not isinstance(values, dict):
+        raise ValueError(f"{path}: not a table of parameters")
+    for name in PARAMETERS:
+        if name not in values:
+            raise ValueError(f"{path}: parameter {name} missing")
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: parameter {name} is not a finite number: {value!r}")
+    return values
+
+
+def save(path, values):
+    for name in PARAMETERS:
+        if name not in values:
+            raise ValueError(f"parameter {name} missing")
+    with open(path, "w") as handle:
+        json.dump({name: float(values[name]) for name in PARAMETERS}, handle, indent=1)
+        handle.write("\n")
+
+
+# Section
+
+def ota_gain(s, mirror_pole_hz=math.inf):
+    """Normalised OTA transconductance: half the current passes the mirror pole."""
+    if math.isinf(mirror_pole_hz):
+        return np.ones_like(s)
+    return 0.5 * (1 + 1 / (1 + s / (2 * math.pi * mirror_pole_hz)))
+
+
+def section_gain(frequency, tau, a, mirror_pole_hz=math.inf):
+    """(V1 - V2) / IN = G tau s / (tau^2 s^2 + (2 G - a G) tau s + G^2)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    g = ota_gain(s, mirror_pole_hz)
+    return g * tau * s / ((tau * s) ** 2 + (2 - a) * g * tau * s + g ** 2)
+
+
+def section_peak(tau, a, mirror_pole_hz=math.inf):
+    """Centre frequency and Q, the gain at the centre frequency."""
+    natural = 1 / (2 * math.pi * tau)
+
+    def loss(log_f):
+        return -abs(section_gain(math.exp(log_f), tau, a, mirror_pole_hz))
+
+    found = optimize.minimize_scalar(loss, bounds=(math.log(natural / 3), math.log(natural * 3)),
+                                     method="bounded", options={"xatol": 1e-7})
+    return math.exp(found.x), -found.fun
+
+
+def section_wave(amplitude, frequency, tau, a, vl_wlr, vl_plain, rest=0.0, periods=12, points=800):
+    """V1 - V2 over the last period of a tone at amplitude (peak to peak) and frequency.
+
+    tau dV1/dt = VL tanh((IN - V1)/VL) + a VL3 tanh((V1 - V2)/VL3)
+    tau dV2/dt = VL tanh((V1 - V2)/VL)
+    """
+    period = 1 / frequency
+    step = period / points
+    omega = 2 * math.pi * frequency
+
+    def slope(t, v1, v2):
+        source = 0.5 * amplitude * math.sin(omega * t)
+        d1 = vl_wlr * math.tanh((source - v1) / vl_wlr) + a * vl_plain * math.tanh((v1 - v2) / vl_plain)
+        d2 = vl_wlr * math.tanh((v1 - v2) / vl_wlr)
+        return d1 / tau, d2 / tau
+
+    # integrate with fourth-order Runge-Kutta on a fixed grid
+    v1 = v2 = 0.0
+    total = periods * points
+    wave = np.empty(points)
+    for n in range(total):
+        t = n * step
+        k1 = slope(t, v1, v2)
+        k2 = slope(t + step / 2, v1 + step / 2 * k1[0], v2 + step / 2 * k1[1])
+        k3 = slope(t + step / 2, v1 + step / 2 * k2[0], v2 + step / 2 * k2[1])
+        k4 = slope(t + step, v1 + step * k3[0], v2 + step * k3[1])
+        v1 += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        v2 += step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        if n >= total - points:
+            wave[n - (total - points)] = v1 - v2
+    return wave + rest
+
+
+# Readout
+
+def readout_current(vd, ir, vl, vos, ith):
+    """Membrane current: the pair's tanh transfer less I_TH, passed by the rectifier."""
+    return np.maximum(0.0, ir * np.tanh((np.asarray(vd, dtype=float) - vos) / vl) - ith)
+
+
+def diode_current(w, on, slope):
+    """Rectifier diode current at source-gate voltage w, exponential about 1 nA."""
+    return 1e-9 * np.exp((w - on) / slope)
+
+
+def rectifier_current(vd, step, p, periods=3):
+    """Membrane current over the last of several repeats of a V1 - V2 wave.
+
+    The node must swing from its rest level to the diode's conduction before any current
+    reaches the membrane: C_r dw/dt = I_R tanh((vd - V_OS)/V_L) - I_TH - I_D(w), w >= w_rest.
+    Each step is backward Euler, solved by Newton's method.
+    """
+    demand = p["ir_a"] * np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"]) - p["ith_a"]
+    cap, rest, on, slope = p["rectifier_cap_f"], p["rectifier_rest_v"], p["rectifier_on_v"], p["rectifier_slope_v"]
+    w = rest
+    count = len(demand)
+    current = np.empty(count)
+    for n in range(periods * count):
+        need = demand[n % count]
+        x = w
+        for _ in range(30):
+            diode = 1e-9 * math.exp((x - on) / slope)
+            error = cap * (x - w) / step + diode - need
+            x -= error / (cap / step + diode / slope)
+            if abs(error) < 1e-16:
+                break
+        w = max(x, rest)
+        current[n % count] = 1e-9 * math.exp((w - on) / slope)
+    return current
+
+
+def threshold(ir, vl, vos, ith, ilk):
+    """V1 - V2 at which the membrane current equals I_LK."""
+    ratio = (ith + ilk) / ir
+    if ratio >= 1:
+        return math.inf
+    return vos + vl * math.atanh(ratio)
+
+
+# Neuron
+
+def neuron_rate(current, charge, ilk, refractory):
+    """Event rate for a constant current: one event per charge, then the dead time."""
+    if current <= ilk:
+        return 0.0
+    return 1 / (charge / (current - ilk) + refractory)
+
+
+def neuron_events(current, step, charge, ilk, refractory):
+    """Event times for a sampled membrane current.
+
+    The membrane integrates current less I_LK and never falls below empty, fires when it holds
+    the charge per event, and ignores its input for the dead time that follows.
+    """
+    current = np.asarray(current, dtype=float)
+    net = (current - ilk) * step
+    dead = int(round(refractory / step))
+    events = []
+    start = 0
+    count = len(net)
+    while start < count:
+        # search a window after the reset, and widen it until the membrane fires or the record ends
+        width = 4096
+        while True:
+            window = net[start:start + width]
+            total = np.cumsum(window)
+            held = total - np.minimum(np.minimum.accumulate(total), 0.0)
+            fired = np.flatnonzero(held >= charge)
+            if len(fired) or start + width >= count:
+                break
+            width *= 4
+        if len(fired) == 0:
+            break
+        index = start + fired[0]
+        events.append((index + 1) * step)
+        start = index + 1 + dead
+    return np.array(events)
+
+
+def burst_rate(times, frequency):
+    """Event rate between the first events of the first and last bursts.
+
+    A burst starts with an event that follows a gap of over half a period, so
+    the span holds whole periods whether a period holds many events or one.
+    """
+    times = np.sort(np.asarray(times, dtype=float))
+    if len(times) < 2:
+        return None
+    gaps = np.diff(times)
+    starts = np.concatenate(([0], np.flatnonzero(gaps > 0.5 / frequency) + 1))
+    if len(starts) < 2:
+        return None
+    first, last = starts[0], starts[-1]
+    return (last - first) / (times[last] - times[first])
+
+
+def worst_error(model_rates, transistor_rates):
+    """Largest of |model rate / transistor rate - 1| in percent."""
+    if len(model_rates) != len(transistor_rates) or not model_rates:
+        raise ValueError("model and transistor rates do not pair up")
+    errors = []
+    for predicted, measured in zip(model_rates, transistor_rates):
+        if not measured > 0:
+            raise ValueError(f"transistor rate {measured} is not positive")
+        errors.append(abs(predicted / measured - 1) * 100)
+    return max(errors)
+
+
+# Channel
+
+def membrane_wave(amplitude, frequency, p, tau_key="tau_low_s", points=2000):
+    """Membrane current over one period of a tone at the section's centre frequency."""
+    vd = section_wave(amplitude, frequency, p[tau_key], p["a"], p["vl_wlr_v"], p["vl_plain_v"], p["rest_v"],
+                      points=points)
+    return rectifier_current(vd, 1 / (frequency * points), p)
+
+
+def high_range(p):
+    """Parameters of the high range as the low range's model sees them.
+
+    The mirror pole is folded into an effective feedback ratio with the same Q, and I_R and I_TH
+    follow the section's currents, which scale by the ratio of the time constants.
+    """
+    cf, q = section_peak(p["tau_high_s"], p["a"], p["mirror_pole_high_hz"])
+    ratio = p["tau_low_s"] / p["tau_high_s"]
+    return dict(p, tau_low_s=1 / (2 * math.pi * cf), a=2 - 1 / q,
+                ir_a=p["ir_a"] * ratio, ith_a=p["ith_a"] * ratio)
+
+
+def event_rate(amplitude, frequency, p, periods=200, tau_key="tau_low_s"):
+    """Steady event rate for a tone, from the neuron driven by the repeated membrane wave."""
+    wave = membrane_wave(amplitude, frequency, p, tau_key)
+    step = 1 / (frequency * len(wave))
+    times = neuron_events(np.tile(wave, periods), step, p["charge_c"], p["ilk_a"], p["refractory_s"])
+    times = times[times > 0.25 * periods / frequency]
+    rate = burst_rate(times, frequency)
+    return 0.0 if rate is None else rate
+
+
+def idle_probability(sigma, p):
+    """Chance that a mismatch sample rests above its threshold, for a normal V1 - V2 spread."""
+    level = threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])
+    return 0.5 * math.erfc((level - p["rest_v"]) / (sigma * math.sqrt(2)))
+
+
+def noise_event_rate(p):
+    """Upper bound on noise-driven events: Rice's rate of up-crossings of the threshold.
+
+    One crossing holds far less than the charge per event, so the true rate is lower.
+    """
+    level = threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])
+    margin = level - p["rest_v"]
+    return p["noise_hz"] * math.exp(-margin ** 2 / (2 * p["noise_v"] ** 2))

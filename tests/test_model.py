@@ -1,0 +1,263 @@
+# Tests of the channel model and the model bench's measurements
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import bench, channel  # noqa: E402
+
+TAU = 1 / (2 * math.pi * 1000.0)
+
+PARAMETERS = {
+    "tau_low_s": TAU, "tau_high_s": TAU / 10, "a": 1.2, "mirror_pole_high_hz": 1e12,
+    "vl_wlr_v": 0.15, "vl_plain_v": 0.075, "rest_v": 0.0,
+    "ir_a": 10e-9, "vl_readout_v": 0.15, "vos_readout_v": 0.0, "ith_a": 0.85e-9,
+    "rectifier_rest_v": 0.03, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
+    "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
+    "noise_v": 100e-6, "noise_hz": 1500.0,
+}
+
+
+# Section
+
+def test_gain_at_cf_equals_q():
+    for a, q in [(1.2, 1.25), (1.0, 1.0), (1.5, 2.0)]:
+        gain = channel.section_gain(1 / (2 * math.pi * TAU), TAU, a)
+        assert abs(gain) == pytest.approx(q, rel=1e-9)
+        assert abs(gain.imag) < 1e-9
+
+
+def test_gain_falls_off_both_sides():
+    below = abs(channel.section_gain(100.0, TAU, 1.2))
+    above = abs(channel.section_gain(10e3, TAU, 1.2))
+    assert below == pytest.approx(0.1, rel=0.05)
+    assert above == pytest.approx(0.1, rel=0.05)
+
+
+def test_peak_without_and_with_mirror_pole():
+    cf, q = channel.section_peak(TAU, 1.2)
+    assert cf == pytest.approx(1000.0, rel=1e-4)
+    assert q == pytest.approx(1.25, rel=1e-6)
+    lifted_cf, lifted_q = channel.section_peak(TAU, 1.2, mirror_pole_hz=20e3)
+    assert lifted_q > 1.3
+    assert lifted_cf == pytest.approx(1000.0, rel=0.05)
+
+
+def test_small_tone_is_linear_and_large_one_compressed():
+    small = channel.section_wave(0.002, 1000.0, TAU, 1.2, 0.15, 0.075)
+    assert 0.5 * (small.max() - small.min()) == pytest.approx(1.25 * 0.001, rel=0.01)
+    large = channel.section_wave(0.2, 1000.0, TAU, 1.2, 0.15, 0.075)
+    assert 0.5 * (large.max() - large.min()) < 0.9 * 1.25 * 0.1
+
+
+def test_rest_offset_shifts_the_wave():
+    plain = channel.section_wave(0.01, 1000.0, TAU, 1.2, 0.15, 0.075)
+    shifted = channel.section_wave(0.01, 1000.0, TAU, 1.2, 0.15, 0.075, rest=2e-3)
+    assert np.allclose(shifted - plain, 2e-3)
+
+
+# Readout
+
+def test_readout_conducts_only_above_i_th():
+    vd = np.array([-0.05, 0.0, 0.005, 0.1])
+    current = channel.readout_current(vd, 10e-9, 0.15, 0.0, 0.85e-9)
+    assert current[0] == 0 and current[1] == 0 and current[2] == 0
+    assert current[3] == pytest.approx(10e-9 * math.tanh(0.1 / 0.15) - 0.85e-9)
+
+
+def test_rectifier_settles_to_the_static_transfer():
+    vd = np.full(1000, 0.05)
+    current = channel.rectifier_current(vd, 1e-6, PARAMETERS, periods=2)
+    static = channel.readout_current(0.05, 10e-9, 0.15, 0.0, 0.85e-9)
+    assert current[-1] == pytest.approx(static, rel=1e-3)
+
+
+def test_rectifier_node_slews_before_it_conducts():
+    # demand of 1 nA: the node needs C (w_on - w_rest) / 1 nA = 56 us to reach conduction
+    level = 0.15 * math.atanh(1.85e-9 / 10e-9)
+    vd = np.concatenate([np.full(100, -0.02), np.full(900, level)])
+    current = channel.rectifier_current(vd, 1e-6, PARAMETERS, periods=1)
+    start = np.flatnonzero(current > 0.5e-9)[0] - 100
+    assert start * 1e-6 == pytest.approx(80e-15 * 0.70 / 1e-9, rel=0.1)
+    assert current[99] < 1e-12
+
+
+def test_high_range_scales_the_readout():
+    high = channel.high_range(dict(PARAMETERS, tau_high_s=TAU / 10))
+    assert high["ir_a"] == pytest.approx(100e-9)
+    assert high["ith_a"] == pytest.approx(8.5e-9)
+    assert high["ilk_a"] == PARAMETERS["ilk_a"]
+    assert 1 / (2 * math.pi * high["tau_low_s"]) == pytest.approx(10e3, rel=1e-3)
+
+
+def test_threshold_meets_the_leak():
+    level = channel.threshold(10e-9, 0.15, 1e-3, 0.85e-9, 25e-12)
+    assert channel.readout_current(level, 10e-9, 0.15, 1e-3, 0.85e-9) == pytest.approx(25e-12, rel=1e-6)
+    assert level == pytest.approx(1e-3 + 0.15 * math.atanh(0.875e-9 / 10e-9))
+    assert channel.threshold(1e-9, 0.15, 0.0, 0.9e-9, 0.2e-9) == math.inf
+
+
+# Neuron
+
+def test_constant_current_rate():
+    assert channel.neuron_rate(1e-9, 48e-15, 25e-12, 0.0) == pytest.approx(0.975e-9 / 48e-15)
+    assert channel.neuron_rate(1e-9, 48e-15, 25e-12, 10e-6) == pytest.approx(1 / (48e-15 / 0.975e-9 + 10e-6))
+    assert channel.neuron_rate(20e-12, 48e-15, 25e-12, 10e-6) == 0.0
+
+
+def test_events_of_a_constant_current_match_the_rate():
+    step = 10e-9
+    for current in [0.5e-9, 9e-9]:
+        times = channel.neuron_events(np.full(200000, current), step, 48e-15, 25e-12, 10e-6)
+        measured = (len(times) - 1) / (times[-1] - times[0])
+        assert measured == pytest.approx(channel.neuron_rate(current, 48e-15, 25e-12, 10e-6), rel=0.01)
+
+
+def test_membrane_never_holds_negative_charge():
+    step = 1e-6
+    current = np.concatenate([np.zeros(1000), np.full(1000, 1e-9)])
+    times = channel.neuron_events(current, step, 48e-15, 25e-12, 0.0)
+    first = 1000 * step + 48e-15 / (1e-9 - 25e-12)
+    assert times[0] == pytest.approx(first, abs=2 * step)
+
+
+# Rates and errors
+
+def test_burst_rate_with_many_events_a_period():
+    frequency = 1000.0
+    bursts = [k / frequency + np.arange(5) * 20e-6 for k in range(10)]
+    times = np.concatenate(bursts)
+    assert channel.burst_rate(times, frequency) == pytest.approx(5000.0)
+    assert channel.burst_rate(times[::-1], frequency) == pytest.approx(5000.0)
+
+
+def test_burst_rate_with_one_event_in_several_periods():
+    times = np.array([1e-3, 7e-3, 14e-3, 20e-3, 27e-3])
+    assert channel.burst_rate(times, 1000.0) == pytest.approx(4 / 26e-3)
+    assert channel.burst_rate(np.array([1e-3]), 1000.0) is None
+
+
+def test_worst_error_in_both_orders():
+    model = [100.0, 220.0, 300.0]
+    transistors = [110.0, 200.0, 300.0]
+    assert channel.worst_error(model, transistors) == pytest.approx(10.0)
+    assert channel.worst_error(model[::-1], transistors[::-1]) == pytest.approx(10.0)
+    assert channel.worst_error([100.0], [90.0]) == pytest.approx(100 / 9)
+    with pytest.raises(ValueError):
+        channel.worst_error([100.0], [0.0])
+    with pytest.raises(ValueError):
+        channel.worst_error([100.0, 1.0], [90.0])
+
+
+def test_event_rate_grows_with_level():
+    low = channel.event_rate(0.05, 1000.0, PARAMETERS, periods=60)
+    high = channel.event_rate(0.2, 1000.0, PARAMETERS, periods=60)
+    assert 0 < low < high
+    assert channel.event_rate(0.001, 1000.0, PARAMETERS, periods=60) == 0.0
+
+
+def test_idle_probability_and_noise_rate():
+    level = channel.threshold(10e-9, 0.15, 0.0, 0.85e-9, 25e-12)
+    assert channel.idle_probability(level / 3, PARAMETERS) == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)))
+    assert channel.noise_event_rate(PARAMETERS) < 1e-100
+    loud = dict(PARAMETERS, noise_v=level)
+    assert channel.noise_event_rate(loud) == pytest.approx(1500.0 * math.exp(-0.5))
+
+
+# Parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    channel.save(path, PARAMETERS)
+    assert channel.load(path) == pytest.approx(PARAMETERS)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "text", "garbled", "absent"])
+def test_bad_parameter_file_fails(tmp_path, change):
+    path = tmp_path / "parameters.json"
+    values = dict(PARAMETERS)
+    if change == "missing":
+        del values["charge_c"]
+    elif change == "nan":
+        values["ilk_a"] = float("nan")
+    elif change == "text":
+        values["a"] = "1.2"
+    if change == "garbled":
+        path.write_text('{"a": 1.2, "tau_low_s": ')
+    elif change != "absent":
+        path.write_text(json.dumps(values))
+    with pytest.raises((ValueError, OSError)):
+        channel.load(path)
+
+
+# Bench measurements
+
+def test_peak_of_a_sampled_response():
+    frequency = np.logspace(2, 4, 201)
+    gain = np.abs(channel.section_gain(frequency, 1 / (2 * math.pi * 1234.0), 1.2))
+    cf, q = bench.peak(frequency, gain)
+    assert cf == pytest.approx(1234.0, rel=2e-3)
+    assert q == pytest.approx(1.25, rel=1e-3)
+
+
+def test_peak_at_the_sweep_edge_fails():
+    with pytest.raises(SystemExit):
+        bench.peak(np.array([1.0, 2.0, 3.0]), np.array([3.0, 2.0, 1.0]))
+
+
+def test_tanh_scale_known_answer():
+    v = np.linspace(-0.4, 0.4, 161)
+    assert bench.tanh_scale(v, 4e-9 * np.tanh((v - 0.01) / 0.15)) == pytest.approx(0.15, rel=0.01)
+    assert bench.tanh_scale(v, 2e-9 * np.tanh(v / 0.075)) == pytest.approx(0.075, rel=0.02)
+    with pytest.raises(SystemExit):
+        bench.tanh_scale(v, -4e-9 * np.tanh(v / 0.15))
+
+
+def test_rising_edges_only():
+    time = np.linspace(0, 10, 11)
+    level = np.array([0, 1.8, 1.8, 0, 0, 1.8, 0, 0, 0, 1.8, 1.8])
+    edges = bench.rising(time, level, 0.9)
+    assert edges == pytest.approx([0.5, 4.5, 8.5])
+
+
+def test_columns_missing_and_garbled(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("time v(req)\n0 0\n1 1.8\n2 0\n")
+    time, req = bench.columns(good, ["time", "v(req)"])
+    assert list(req) == [0, 1.8, 0]
+    with pytest.raises(SystemExit):
+        bench.columns(tmp_path / "absent.dat", ["time"])
+    with pytest.raises(SystemExit):
+        bench.columns(good, ["time", "v(ack)"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(req)\n0 0\n1 nonsense\n2 0\n")
+    with pytest.raises(SystemExit):
+        bench.columns(garbled, ["time", "v(req)"])
+
+
+# Records
+
+def test_records_refuse_a_missing_run(tmp_path):
+    from model import records
+    with pytest.raises(SystemExit):
+        records.parameters(tmp_path, "tt")
+    with pytest.raises(SystemExit):
+        records.measured_rates(tmp_path)
+
+
+def test_records_read_the_printed_rates(tmp_path):
+    from model import records
+    log = tmp_path / "tt" / "spec" / "model" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("rate_30mv = 73.5\nmodel_rate_30mv = 84.5\nrate_200mv = 17255\n")
+    assert records.measured_rates(tmp_path) == [(0.03, 73.5), (0.2, 17255.0)]
+    log.write_text("nothing printed\n")
+    with pytest.raises(SystemExit):
+        records.measured_rates(tmp_path)
