@@ -2,12 +2,36 @@
 .subckt neuron VDD VSS MEM ILK IRF ACK REQ
 
 * membrane
-XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05 $ 35 fF: about 50 fF on MEM with XC2 and the gates
-XC2 MEM REQ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: about 0.35 V of positive feedback
+XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: with XC2, XC5 and the gates 46 fC an event at tt, 34 to 55 fC over the corners
+XC2 MEM REQ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: positive feedback once REQ rises
 
-* first inverter
-XM1 REQB MEM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small gate load on MEM, limited crossover current
-XM2 REQB MEM VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM1: threshold near 0.72 V at tt
+* first inverter, current-starved
+* A plain inverter drew up to 1.3 uA while a weak input held MEM near its threshold.
+* Its pull-up now passes at most I_ST, about 0.2 nA from a copy of I_LK's diode, so the
+* threshold is where XM1 and the diode XM21 below it carry I_ST.
+XM1 REQB MEM NS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ W=4: finishes the REQB edge before ACK returns; at W=0.42 some REQ pulses stayed below half VDD
+XM21 NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ diode as wide as XM1: a second gate-source drop lifts the threshold to 0.56 V at tt (0.37 V ff_hot, 0.69 V ss_cold)
+XM22 NS REQ VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ shorts XM21 once REQ rises, so XM1 completes the REQB edge at full strength
+XM2 REQB MEM PS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small gate load on MEM, off while the keeper holds MEM high
+XM18 PS PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ 1:1 copy of XM19: caps the first inverter's current at I_ST
+XM19 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ diode as XM18, because the kit's narrow PMOS do not scale with W
+XM20 PB ILK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ a fifth of the ILK diode XM8: I_ST about 0.2 nA, the only new standing current
+
+* reset of the first inverter
+* After ACK the starved pull-up alone would take microseconds to lift REQB, with the second
+* inverter conducting meanwhile. HOLD clears RB, which bypasses XM18 until XM25 recharges it.
+XM23 PS RB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ bypasses XM18 while RB is low, so REQB returns to VDD at full strength
+XM24 RB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the refractory hold clears RB: a real ACK charges HOLD through the ACKB inverter, an ACK stuck halfway does not
+XM25 RB PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: recharges RB within 9 us of HOLD falling, while MEM is still below 0.15 V at 1 nA
+XC6 RB VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: at 4.8 fF, solver ripple on RB upset REQB as XM23 turned off and fired XM26 at ff_hot
+
+* feedback through the threshold
+* As REQB leaves VDD, XM26 lifts FB and XC5 kicks MEM up, before REQ moves.
+* A capacitor passes no DC current, so XM26's drain leakage cannot reach MEM.
+XM26 FB REQB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ shares XM4's gate: turns on as the second inverter starts to conduct
+XC5 FB MEM sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, as XC2: the kick comes while REQ is still low
+XM27 FB ACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ clears FB during ACK, while XM7 holds MEM
+XM28 FB ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ copy of the leak device, about 24 pA: holds FB low against XM26's few pA of drain leakage
 
 * second inverter, drives REQ
 XM3 REQ REQB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.35: 1 to 4 ns edges into a buf_1 and 20 fF
@@ -30,7 +54,7 @@ XM11 HOLD IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS
 XM12 ACKB ACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.35: low leakage, still follows a 1 ns ACK pulse
 XM13 ACKB ACK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ as XM12, twice as wide for the lower hole mobility
 XM14 HOLD ACKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ charges HOLD to VDD within a 1 ns ACK pulse
-XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 4.8 fF: about 10 us at 1 nA with the HOLD parasitics
+XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 4.8 fF: about 12 us at 1 nA with the HOLD parasitics and XM24's gate
 XM15 MEM HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small load on HOLD, sinks several nA from MEM
 
 * power-on hold

@@ -82,3 +82,8 @@ Even-order distortion of the section
 ------------------------------------
 
 The THD bench reads 3.2 % at tt for a 100 mVpp tone at CF, against 1.5 % in the plan's budget (limit 5 %), and almost all of it is second harmonic: h2 3.06 % and h3 0.93 % on the extracted section. Split by block in scratch runs at tt on the schematic section, the second harmonic is 1.66 points from A1 and 1.46 from A2, against 0.26 from the readout and -0.26 from A3. Driven alone by their in-circuit voltages, A1 and A2 give about four times more second-harmonic current at CF than at a hundredth of CF (45 pA against 11 pA for A1), while their static transfer is symmetric to 0.4 %. The time constants of the mirror node and of the degenerated source nodes follow a branch current that swings by about 40 % over the cycle, so the two half cycles lag by different amounts. A bias change cannot move this, because CF and these time constants both follow the tail current, and the second harmonic stays at 3.2 % with every section current raised by a factor of 1.89. Halving the mirror area brings THD to about 2.3 % at nearly the same Q, but it gives back the offset that the 16 x 16 um mirror was chosen for, so the design keeps it. The THD bench prints h2_pct and h3_pct beside thd_pct.
+
+Crossover current near the threshold
+------------------------------------
+
+With a 30 mVpp tone at CF in the low range the readout current nearly balances I_LK, and the membrane crept toward the first inverter's threshold for about 12 ms between events. The plain inverter XM1/XM2 drew 12 nA at 0.45 V and 1.2 uA near 0.72 V, 82 nA on average, which took the channel from 0.118 to 0.265 uW at tt (scratch run with zero-volt sources in the neuron). The first inverter's pull-up is now starved at I_ST, about 0.2 nA mirrored from I_LK's diode, and a diode under a wider XM1 puts the threshold at 0.56 V at tt (0.37 V at ff_hot, 0.69 V at ss_cold). Starving it moved the crossover into the second inverter while REQB crept down. XM26 and XC5 therefore kick the membrane through the threshold as REQB leaves VDD, XM22 shorts the diode once REQ rises, and the refractory hold clears RB, which bypasses the starved pull-up until REQB is back at VDD. The power bench's power_tone_uw reads 0.118, 0.097 and 0.153 uW at tt, ss_cold and ff_hot against 0.394 uW at tt before. The charge per event moved from 48, 51 and 45 fC to 46, 55 and 34 fC, and the refractory time from 10.1 to 12.0 us at tt (neuron bench, schematic).
