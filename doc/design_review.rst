@@ -107,3 +107,13 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - serious
      - The fault patches the schematic and the layout script together, so LVS still matches and the extracted A2 carries the small mirror.
      - the planted fault mirror_sixteenth.patch on the offset row
+   * - R3.6
+     - With a 30 mVpp tone at CF in the low range, the membrane crept toward the neuron's trip point for milliseconds between events, and the first inverter's crossover current took the channel from 0.118 to 0.39 uW at tt while it gave almost no events.
+     - serious
+     - The first inverter is current-starved at about 0.2 nA, and a capacitive kick carries the membrane through the threshold.
+     - the project's power_tone row (power bench, 30 mVpp at CF, low range, at every corner)
+   * - R3.7
+     - THD read 3.1 % at tt against the plan's budget of 1.5 %, with the positive peak of V1 - V2 smaller than the negative one.
+     - minor
+     - None in the circuit. The second harmonic comes from the current-dependent lag of A1's and A2's internal nodes, which no bias change moves, and a smaller mirror would give back offset (design notes). The THD bench prints the second and third harmonics.
+     - the thd row (at most 5 %) and the bench's h2_pct and h3_pct
