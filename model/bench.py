@@ -191,6 +191,7 @@ def readout_parameters(folder):
         fail("rectifier diode law has too few points")
     slope, intercept = np.polyfit(np.log(membrane[conducting] / 1e-9), node[conducting], 1)
     rest = float(node[0])
+    offstate = float(membrane[0])
 
     # rectifier node capacitance from its fall after the step, before the diode conducts
     time, fall = columns(folder / "rectifier.dat", ["time", "node"])
@@ -200,7 +201,7 @@ def readout_parameters(folder):
     cap = demand * (t_high - t_low) / (high - low)
     return {"ir_a": ir, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith, "ilk_a": ilk,
             "rectifier_rest_v": rest, "rectifier_on_v": intercept, "rectifier_slope_v": slope,
-            "rectifier_cap_f": cap}
+            "rectifier_cap_f": cap, "offstate_a": offstate}
 
 
 def crossing(time, level, value):
@@ -292,7 +293,7 @@ def main():
             ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
             ("ith_na", "ith_a", 1e9), ("rectifier_rest_mv", "rectifier_rest_v", 1e3),
             ("rectifier_on_mv", "rectifier_on_v", 1e3), ("rectifier_slope_mv", "rectifier_slope_v", 1e3),
-            ("rectifier_cap_ff", "rectifier_cap_f", 1e15), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
+            ("rectifier_cap_ff", "rectifier_cap_f", 1e15), ("offstate_pa", "offstate_a", 1e12), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
             ("refractory_us", "refractory_s", 1e6)]:
         report(f"{label} = {p[name] * scale:.6g}")
     level = channel.threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])

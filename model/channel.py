@@ -23,6 +23,7 @@ PARAMETERS = {
     "rectifier_on_v": "source-gate voltage of the rectifier diode at 1 nA",
     "rectifier_slope_v": "rectifier diode voltage per e-fold of current",
     "rectifier_cap_f": "capacitance of the rectifier node",
+    "offstate_a": "current into the membrane with the rectifier off",
     "ilk_a": "membrane leak I_LK",
     "charge_c": "membrane charge per event",
     "refractory_s": "dead time after an event, handshake and refractory hold",
@@ -133,7 +134,7 @@ def rectifier_current(vd, step, p, periods=3):
 
     The node must swing from its rest level to the diode's conduction before any current
     reaches the membrane: C_r dw/dt = I_R tanh((vd - V_OS)/V_L) - I_TH - I_D(w), w >= w_rest.
-    Each step is backward Euler, solved by Newton's method.
+    The mirror adds its off-state current. Each step is backward Euler, solved by Newton's method.
     """
     demand = p["ir_a"] * np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"]) - p["ith_a"]
     cap, rest, on, slope = p["rectifier_cap_f"], p["rectifier_rest_v"], p["rectifier_on_v"], p["rectifier_slope_v"]
@@ -151,7 +152,7 @@ def rectifier_current(vd, step, p, periods=3):
                 break
         w = max(x, rest)
         current[n % count] = 1e-9 * math.exp((w - on) / slope)
-    return current
+    return current + p["offstate_a"]
 
 
 def threshold(ir, vl, vos, ith, ilk):

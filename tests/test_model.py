@@ -20,6 +20,7 @@ PARAMETERS = {
     "vl_wlr_v": 0.15, "vl_plain_v": 0.075, "rest_v": 0.0,
     "ir_a": 10e-9, "vl_readout_v": 0.15, "vos_readout_v": 0.0, "ith_a": 0.85e-9,
     "rectifier_rest_v": 0.03, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
+    "offstate_a": 0.0,
     "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
     "noise_v": 100e-6, "noise_hz": 1500.0,
 }
@@ -87,6 +88,12 @@ def test_rectifier_node_slews_before_it_conducts():
     start = np.flatnonzero(current > 0.5e-9)[0] - 100
     assert start * 1e-6 == pytest.approx(80e-15 * 0.70 / 1e-9, rel=0.1)
     assert current[99] < 1e-12
+
+
+def test_rectifier_off_passes_only_the_offstate_current():
+    vd = np.full(500, -0.02)
+    current = channel.rectifier_current(vd, 1e-6, dict(PARAMETERS, offstate_a=1.5e-12), periods=1)
+    assert current == pytest.approx(np.full(500, 1.5e-12), rel=1e-3)
 
 
 def test_high_range_scales_the_readout():
