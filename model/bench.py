@@ -153,6 +153,23 @@ def section_parameters(folder):
     }
 
 
+def tone_parameters(folder, rest):
+    """Second harmonic and mean shift of V1 - V2 over the last two periods at each level."""
+    cf = printed((folder / "run.log").read_text(), "cf_hz")
+    values = {}
+    for level in channel.SWEEP:
+        time, vd = columns(folder / f"tone_{level / 2000:g}.dat", ["time", "vd"])
+        period = 1 / cf
+        if time[-1] < 4 * period:
+            fail(f"tone at {level} mVpp ran {time[-1]:.3g} s, under four periods")
+        grid = time[-1] - 2 * period + np.arange(1000) * 2 * period / 1000
+        c2, mean = channel.harmonic_ratio(np.interp(grid, time, vd).reshape(2, 500).mean(axis=0))
+        values[f"h2_re_{level}mvpp"] = c2.real
+        values[f"h2_im_{level}mvpp"] = c2.imag
+        values[f"shift_{level}mvpp_v"] = mean - rest
+    return values
+
+
 def tanh_scale(v, current):
     """Tanh scale of a transconductor: its full current over its slope at the centre."""
     full = 0.5 * (current.max() - current.min())
@@ -170,10 +187,7 @@ def ota_parameters(folder):
 
 
 def readout_parameters(folder):
-    v, membrane, leak, node = columns(folder / "readout.dat", ["v-sweep", "membrane", "leak", "node"])
-    ilk = float(np.mean(leak))
-    if ilk <= 0:
-        fail("membrane leak not positive")
+    v, membrane, node = columns(folder / "readout.dat", ["v-sweep", "membrane", "node"])
 
     # fit the rectified tanh where it conducts, weighting the knee as much as the top
     scale = np.maximum(membrane, 0.2e-9)
@@ -185,23 +199,28 @@ def readout_parameters(folder):
     found = optimize.least_squares(residual, start, bounds=([0, 1e-3, -0.05, 0], [10 * top, 2, 0.05, top]))
     ir, vl, vos, ith = found.x
 
-    # rectifier diode: exponential law where it conducts, and its level at rest
+    # rectifier diode: exponential law where it conducts
     conducting = (membrane > 0.1e-9) & (membrane < 0.8 * top)
     if conducting.sum() < 5:
         fail("rectifier diode law has too few points")
     slope, intercept = np.polyfit(np.log(membrane[conducting] / 1e-9), node[conducting], 1)
-    rest = float(node[0])
-    offstate = float(membrane[0])
+
+    # knee of the sources into the node, from its level well below threshold
+    t = math.tanh((v[0] - vos) / vl)
+    share = 1 - ir * (1 + t) / 2 / (ir * (1 - t) / 2 + ith)
+    if not 0 < share < 1 or node[0] <= 0:
+        fail("rectifier node at rest does not fit its sources")
+    knee = -node[0] / math.log(share)
 
     # rectifier node capacitance from its fall after the step, before the diode conducts
     time, fall = columns(folder / "rectifier.dat", ["time", "node"])
-    low, high = rest + 0.1 * (intercept - rest), rest + 0.8 * (intercept - rest)
+    low, high = 0.15, 0.8 * intercept
     t_low, t_high = crossing(time, fall, low), crossing(time, fall, high)
     demand = channel.readout_current(0.04, ir, vl, vos, ith)
     cap = demand * (t_high - t_low) / (high - low)
-    return {"ir_a": ir, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith, "ilk_a": ilk,
-            "rectifier_rest_v": rest, "rectifier_on_v": intercept, "rectifier_slope_v": slope,
-            "rectifier_cap_f": cap, "offstate_a": offstate}
+    return {"ir_a": ir, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith,
+            "rectifier_knee_v": knee, "rectifier_on_v": intercept, "rectifier_slope_v": slope,
+            "rectifier_cap_f": cap, "offstate_a": float(membrane[0])}
 
 
 def crossing(time, level, value):
@@ -219,10 +238,17 @@ def rising(time, level, half):
     return time[index] + (half - level[index]) * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
 
 
-def neuron_parameters(folder, vdd, ilk):
-    names = [f"v(req{n})" for n in range(1, 5)] + [f"current{n}" for n in range(1, 5)]
+def neuron_parameters(folder, vdd):
+    names = [f"v(req{n})" for n in range(1, 5)] + [f"current{n}" for n in range(1, 5)] + ["sink"]
     data = columns(folder / "neuron.dat", ["time"] + names)
     time = data[0]
+
+    # leak: the whole neuron's sink with the membrane held at 0.3 V, over the last 100 us
+    late = time > time[-1] - 100e-6
+    ilk = float(np.mean(data[9][late]))
+    if not ilk > 0:
+        fail(f"membrane sink current {ilk} not positive")
+
     inverse, period = [], []
     for n in range(4):
         events = rising(time, data[1 + n], vdd / 2)
@@ -235,7 +261,7 @@ def neuron_parameters(folder, vdd, ilk):
     charge, refractory = np.polyfit(inverse, period, 1)
     if charge <= 0 or refractory < 0:
         fail(f"neuron fit gave charge {charge} and dead time {refractory}")
-    return {"charge_c": charge, "refractory_s": refractory}
+    return {"charge_c": charge, "refractory_s": refractory, "ilk_a": ilk}
 
 
 # Channel
@@ -258,7 +284,7 @@ def main():
     typical = env["SIGNOFF_CORNER"] == "tt"
 
     # write every deck
-    decks = {name: write_deck(name, out / name, env) for name in ["section", "ota", "readout", "neuron"]}
+    decks = {name: write_deck(name, out / name, env) for name in ["section", "tone", "ota", "readout", "neuron"]}
     if typical:
         for amplitude, stop in LEVELS:
             name = f"channel_{round(amplitude * 1e3)}mv"
@@ -274,9 +300,10 @@ def main():
 
     # take the parameters
     p = section_parameters(out / "section")
+    p.update(tone_parameters(out / "tone", p["rest_v"]))
     p.update(ota_parameters(out / "ota"))
     p.update(readout_parameters(out / "readout"))
-    p.update(neuron_parameters(out / "neuron", vdd, p["ilk_a"]))
+    p.update(neuron_parameters(out / "neuron", vdd))
     channel.save(out / "parameters.json", p)
     p = channel.load(out / "parameters.json")
 
@@ -291,7 +318,7 @@ def main():
             ("a", "a", 1), ("mirror_pole_high_khz", "mirror_pole_high_hz", 1e-3),
             ("vl_wlr_mv", "vl_wlr_v", 1e3), ("vl_plain_mv", "vl_plain_v", 1e3), ("rest_mv", "rest_v", 1e3),
             ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
-            ("ith_na", "ith_a", 1e9), ("rectifier_rest_mv", "rectifier_rest_v", 1e3),
+            ("ith_na", "ith_a", 1e9), ("rectifier_knee_mv", "rectifier_knee_v", 1e3),
             ("rectifier_on_mv", "rectifier_on_v", 1e3), ("rectifier_slope_mv", "rectifier_slope_v", 1e3),
             ("rectifier_cap_ff", "rectifier_cap_f", 1e15), ("offstate_pa", "offstate_a", 1e12), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
             ("refractory_us", "refractory_s", 1e6)]:

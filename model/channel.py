@@ -15,11 +15,14 @@ PARAMETERS = {
     "vl_wlr_v": "tanh scale of A1 and A2",
     "vl_plain_v": "tanh scale of A3",
     "rest_v": "V1 - V2 at rest",
+    **{f"h2_re_{level}mvpp": f"second harmonic of V1 - V2, real part, {level} mVpp at CF" for level in (20, 40, 80, 160, 300)},
+    **{f"h2_im_{level}mvpp": f"second harmonic of V1 - V2, imaginary part, {level} mVpp at CF" for level in (20, 40, 80, 160, 300)},
+    **{f"shift_{level}mvpp_v": f"shift of the mean of V1 - V2, {level} mVpp at CF" for level in (20, 40, 80, 160, 300)},
     "ir_a": "readout tail current I_R",
     "vl_readout_v": "tanh scale of the readout pair",
     "vos_readout_v": "readout offset",
     "ith_a": "rectifier threshold current I_TH",
-    "rectifier_rest_v": "source-gate voltage of the rectifier diode at rest",
+    "rectifier_knee_v": "source-drain voltage at which the sources into the rectifier node saturate",
     "rectifier_on_v": "source-gate voltage of the rectifier diode at 1 nA",
     "rectifier_slope_v": "rectifier diode voltage per e-fold of current",
     "rectifier_cap_f": "capacitance of the rectifier node",
@@ -117,6 +120,35 @@ def section_wave(amplitude, frequency, tau, a, vl_wlr, vl_plain, rest=0.0, perio
     return wave + rest
 
 
+# levels of the section's large-signal sweep, peak to peak
+SWEEP = (20, 40, 80, 160, 300)
+
+
+def harmonic_ratio(wave):
+    """Second harmonic relative to the fundamental, c2 = a2 |a1| / a1^2, and the mean."""
+    spectrum = np.fft.rfft(wave) / len(wave) * 2
+    a1, a2 = spectrum[1], spectrum[2]
+    return a2 * abs(a1) / a1 ** 2, spectrum[0].real / 2
+
+
+def even_order(wave, amplitude, p):
+    """Add the second harmonic and the mean shift that the section's sweep shows.
+
+    The tanh model is odd, while A1's and A2's current-dependent lags and the readout's kick
+    make V1 - V2 uneven. Both are interpolated over the sweep's levels.
+    """
+    levels = np.array(SWEEP) * 1e-3
+    c2 = np.interp(amplitude, levels, [p[f"h2_re_{n}mvpp"] for n in SWEEP]) + \
+        1j * np.interp(amplitude, levels, [p[f"h2_im_{n}mvpp"] for n in SWEEP])
+    shift = np.interp(amplitude, np.concatenate(([0.0], levels)), [0.0] + [p[f"shift_{n}mvpp_v"] for n in SWEEP])
+    count = len(wave)
+    spectrum = np.fft.rfft(wave)
+    a1 = spectrum[1]
+    spectrum[2] += c2 * a1 ** 2 / abs(a1)
+    spectrum[0] += shift * count
+    return np.fft.irfft(spectrum, count)
+
+
 # Readout
 
 def readout_current(vd, ir, vl, vos, ith):
@@ -132,25 +164,41 @@ def diode_current(w, on, slope):
 def rectifier_current(vd, step, p, periods=3):
     """Membrane current over the last of several repeats of a V1 - V2 wave.
 
-    The node must swing from its rest level to the diode's conduction before any current
-    reaches the membrane: C_r dw/dt = I_R tanh((vd - V_OS)/V_L) - I_TH - I_D(w), w >= w_rest.
-    The mirror adds its off-state current. Each step is backward Euler, solved by Newton's method.
+    w is the source-gate voltage of the rectifier diode. The pair sinks I_R (1 + t)/2 from the node,
+    with t = tanh((vd - V_OS)/V_L), while its mirror and the bias source I_R (1 - t)/2 + I_TH, which
+    fade as the node nears VDD, within a few knee voltages of w = 0:
+
+        C_r dw/dt = I_R t - I_TH + (I_R (1 - t)/2 + I_TH) exp(-w/V_K) - I_D(w)
+
+    So the node must swing from near VDD to the diode's conduction before current reaches
+    the membrane, to which the mirror adds its off-state current. Each step is backward Euler,
+    solved by Newton's method inside a bracket.
     """
-    demand = p["ir_a"] * np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"]) - p["ith_a"]
-    cap, rest, on, slope = p["rectifier_cap_f"], p["rectifier_rest_v"], p["rectifier_on_v"], p["rectifier_slope_v"]
-    w = rest
+    t = np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"])
+    demand = p["ir_a"] * t - p["ith_a"]
+    sources = p["ir_a"] * (1 - t) / 2 + p["ith_a"]
+    cap, knee, on, slope = p["rectifier_cap_f"], p["rectifier_knee_v"], p["rectifier_on_v"], p["rectifier_slope_v"]
+    rate = cap / step
+    w = 0.0
     count = len(demand)
     current = np.empty(count)
     for n in range(periods * count):
-        need = demand[n % count]
-        x = w
-        for _ in range(30):
+        need, fade = demand[n % count], sources[n % count]
+        low, high, x = 0.0, 2.0, w
+        for _ in range(60):
             diode = 1e-9 * math.exp((x - on) / slope)
-            error = cap * (x - w) / step + diode - need
-            x -= error / (cap / step + diode / slope)
-            if abs(error) < 1e-16:
+            restore = fade * math.exp(-x / knee)
+            error = rate * (x - w) - need - restore + diode
+            if abs(error) < 1e-17:
                 break
-        w = max(x, rest)
+            if error > 0:
+                high = x
+            else:
+                low = x
+            x -= error / (rate + restore / knee + diode / slope)
+            if not low < x < high:
+                x = 0.5 * (low + high)
+        w = x
         current[n % count] = 1e-9 * math.exp((w - on) / slope)
     return current + p["offstate_a"]
 
@@ -238,6 +286,7 @@ def membrane_wave(amplitude, frequency, p, tau_key="tau_low_s", points=2000):
     """Membrane current over one period of a tone at the section's centre frequency."""
     vd = section_wave(amplitude, frequency, p[tau_key], p["a"], p["vl_wlr_v"], p["vl_plain_v"], p["rest_v"],
                       points=points)
+    vd = even_order(vd, amplitude, p)
     return rectifier_current(vd, 1 / (frequency * points), p)
 
 

@@ -19,10 +19,13 @@ PARAMETERS = {
     "tau_low_s": TAU, "tau_high_s": TAU / 10, "a": 1.2, "mirror_pole_high_hz": 1e12,
     "vl_wlr_v": 0.15, "vl_plain_v": 0.075, "rest_v": 0.0,
     "ir_a": 10e-9, "vl_readout_v": 0.15, "vos_readout_v": 0.0, "ith_a": 0.85e-9,
-    "rectifier_rest_v": 0.03, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
+    "rectifier_knee_v": 0.0257, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
     "offstate_a": 0.0,
     "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
     "noise_v": 100e-6, "noise_hz": 1500.0,
+    **{f"h2_re_{n}mvpp": 0.0 for n in (20, 40, 80, 160, 300)},
+    **{f"h2_im_{n}mvpp": 0.0 for n in (20, 40, 80, 160, 300)},
+    **{f"shift_{n}mvpp_v": 0.0 for n in (20, 40, 80, 160, 300)},
 }
 
 
@@ -56,6 +59,29 @@ def test_small_tone_is_linear_and_large_one_compressed():
     assert 0.5 * (small.max() - small.min()) == pytest.approx(1.25 * 0.001, rel=0.01)
     large = channel.section_wave(0.2, 1000.0, TAU, 1.2, 0.15, 0.075)
     assert 0.5 * (large.max() - large.min()) < 0.9 * 1.25 * 0.1
+
+
+def test_even_order_adds_the_swept_second_harmonic():
+    wave = 0.02 * np.sin(2 * math.pi * np.arange(1000) / 1000)
+    p = dict(PARAMETERS, **{f"h2_re_{n}mvpp": 0.03 for n in channel.SWEEP},
+             **{f"shift_{n}mvpp_v": -1e-3 for n in channel.SWEEP})
+    uneven = channel.even_order(wave, 0.1, p)
+    c2, mean = channel.harmonic_ratio(uneven)
+    assert c2 == pytest.approx(0.03, abs=1e-9)
+    assert mean == pytest.approx(-1e-3)
+    # a positive real c2 lifts the positive peak: 20 mV x 1.03 - 1 mV and -(20 mV x 0.97 + 1 mV)
+    assert uneven.max() == pytest.approx(0.0196, abs=2e-6)
+    assert uneven.min() == pytest.approx(-0.0204, abs=2e-6)
+    assert channel.even_order(wave, 0.1, PARAMETERS) == pytest.approx(wave)
+
+
+def test_even_order_interpolates_between_levels():
+    p = dict(PARAMETERS, h2_re_40mvpp=0.02, h2_re_80mvpp=0.04, shift_20mvpp_v=-2e-4)
+    wave = 0.02 * np.sin(2 * math.pi * np.arange(1000) / 1000)
+    c2, _ = channel.harmonic_ratio(channel.even_order(wave, 0.06, p))
+    assert c2.real == pytest.approx(0.03, abs=1e-9)
+    _, mean = channel.harmonic_ratio(channel.even_order(wave, 0.01, p))
+    assert mean == pytest.approx(-1e-4)
 
 
 def test_rest_offset_shifts_the_wave():

@@ -33,6 +33,13 @@ ilk4 vdd ilk4 {iref/10}
 irf4 vdd irf4 {iref/10}
 x4 vdd mem4 ilk4 irf4 ack4 req4 in4 fed
 
+* membrane held at 0.3 V, to take the whole neuron's sink current
+vprobe probe 0 0.3
+ilk5 vdd ilk5 {iref/10}
+irf5 vdd irf5 {iref/10}
+x5 vdd 0 probe ilk5 irf5 0 req5 neuron
+xload5 req5 0 0 vdd vdd load5 sky130_fd_sc_hd__buf_1
+
 * start at rest, because the fired state is also a DC solution
 .ic v(mem1)=0 v(mem2)=0 v(mem3)=0 v(mem4)=0
 
@@ -45,6 +52,7 @@ let current1 = i(v.x1.vin)
 let current2 = i(v.x2.vin)
 let current3 = i(v.x3.vin)
 let current4 = i(v.x4.vin)
-wrdata neuron.dat v(req1) v(req2) v(req3) v(req4) current1 current2 current3 current4
+let sink = -i(vprobe)
+wrdata neuron.dat v(req1) v(req2) v(req3) v(req4) current1 current2 current3 current4 sink
 .endc
 .end

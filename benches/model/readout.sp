@@ -1,4 +1,4 @@
-Readout transfer and membrane leak for the model
+Readout transfer and rectifier node for the model
 
 * bias bank through the bench fixture, low range
 vdd vdd 0 {vdd}
@@ -29,12 +29,10 @@ vmem mem 0 0.3
 cw_ir ir 0 15f
 cw_ith ith 0 15f
 
-* neuron leak from the same diode and leak device
+* neuron leak diode as the load of the ILK output
 xlkdiode ilk ilk 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-xlk leak ilk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-vleak leak 0 0.3
 
-* current tolerance well below the leak of about 25 pA
+* current tolerance well below the membrane leak of about 25 pA
 .option abstol=1e-15
 
 .control
@@ -45,9 +43,8 @@ set wr_vecnames
 * membrane current sourced by the readout mirror
 dc vdiff -20m 250m 1m
 let membrane = i(vmem)
-let leak = -i(vleak)
 let node = v(vdd) - v(ith)
-wrdata readout.dat membrane leak node
+wrdata readout.dat membrane node
 
 * step V1 - V2 from -20 to 40 mV, so the rectifier node falls at a known current
 alter vdiff dc = -20m
