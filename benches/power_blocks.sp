@@ -18,7 +18,7 @@ xfix vbench 0 src rsel in iref range fixture
 xrx req ack vbench 0 responder
 xbias vddbias 0 iref range it1 it2 iq ir ith ilk irf bias
 xsos vddsection 0 in v1 v2 it1 it2 iq sos
-xro vddreadout 0 v1 v2 ir ith mem readout
+xro vddreadout 0 v1 v2 ir ith ilk mem readout
 xn vddneuron 0 mem ilk irf ack req neuron
 
 * estimated wire loads, as in the channel

@@ -31,7 +31,7 @@ XDUT VDD VSS IN IREF RANGE ACK REQ channel
 XFIX VBENCH VSS SRC RSEL IN IREF RANGE fixture
 XBIAS VDD VSS IREF RANGE IT1 IT2 IQ IR ITH ILK IRF bias
 XSOS VDD VSS IN V1 V2 IT1 IT2 IQ sos
-XRO VDD VSS V1 V2 IR ITH MEM readout
+XRO VDD VSS V1 V2 IR ITH ILK MEM readout
 VMEM MEM VSS 0.3
 
 * neuron bias diodes

@@ -27,7 +27,7 @@ ev1 v1 cm diff 0 0.5
 ev2 cm v2 diff 0 0.5
 
 * readout with the membrane at its rest level
-xro vdd 0 v1 v2 ir ith mem readout
+xro vdd 0 v1 v2 ir ith ilk mem readout
 vmem mem 0 0.3
 
 * neuron leak from the same diode and leak device, drain at the membrane rest level

@@ -8,7 +8,7 @@ XBIAS VDD VSS IREF RANGE IT1 IT2 IQ IR ITH ILK IRF bias
 XSOS VDD VSS IN V1 V2 IT1 IT2 IQ sos
 
 * readout and rectifier
-XRO VDD VSS V1 V2 IR ITH MEM readout
+XRO VDD VSS V1 V2 IR ITH ILK MEM readout
 
 * neuron
 XN VDD VSS MEM ILK IRF ACK REQ neuron

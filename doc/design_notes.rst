@@ -87,3 +87,8 @@ Crossover current near the threshold
 ------------------------------------
 
 With a 30 mVpp tone at CF in the low range the readout current nearly balances I_LK, and the membrane crept toward the first inverter's threshold for about 12 ms between events. The plain inverter XM1/XM2 drew 12 nA at 0.45 V and 1.2 uA near 0.72 V, 82 nA on average, which took the channel from 0.118 to 0.265 uW at tt (scratch run with zero-volt sources in the neuron). The first inverter's pull-up is now starved at I_ST, about 0.2 nA mirrored from I_LK's diode, and a diode under a wider XM1 puts the threshold at 0.56 V at tt (0.37 V at ff_hot, 0.69 V at ss_cold). Starving it moved the crossover into the second inverter while REQB crept down. XM26 and XC5 therefore kick the membrane through the threshold as REQB leaves VDD, XM22 shorts the diode once REQ rises, and the refractory hold clears RB, which bypasses the starved pull-up until REQB is back at VDD. The power bench's power_tone_uw reads 0.118, 0.097 and 0.153 uW at tt, ss_cold and ff_hot against 0.394 uW at tt before. The charge per event moved from 48, 51 and 45 fC to 46, 55 and 34 fC, and the refractory time from 10.1 to 12.0 us at tt (neuron bench, schematic).
+
+Rectifier dead zone
+-------------------
+
+Below threshold the pair and I_TH pulled the rectifier node to within 50 mV of VDD, while XD conducts 1 nA only 0.73 V below VDD at tt. On every cycle of a tone the node therefore first slewed about 0.68 V (40 fC) before any current reached the membrane, and the event rate near threshold jumped from none to thousands per second: 2 events in 40 ms at 30 mVpp and 49 at 35 mVpp at tt. The fault showed first in the model, whose rates came out up to 15 times the transistors' until the node's slewing was modelled. A clamp now holds the node where XD carries about a tenth of I_LK. A common-gate device on ITH, biased from ten copies of XD that carry a copy of I_LK, drives a stacked NMOS clamp, and 10 fF from ITH to the clamp gate releases the clamp as the node falls and keeps the loop from ringing. The swing to 1 nA is now 247 to 260 mV (15 to 18 fC) over the corners, the clamp takes at most 0.83 % of XD's current while XD carries 0.1 nA, and a 30 mVpp tone at CF gives 41 events in 40 ms at tt instead of 2 (scratch runs on schematics). The clamp level follows I_LK rather than I_R, because XD's rest current reaches the membrane and I_LK does not step with RANGE. The readout gains the ILK pin for it.

@@ -205,21 +205,25 @@ def readout_parameters(folder):
         fail("rectifier diode law has too few points")
     slope, intercept = np.polyfit(np.log(membrane[conducting] / 1e-9), node[conducting], 1)
 
-    # knee of the sources into the node, from its level well below threshold
-    t = math.tanh((v[0] - vos) / vl)
-    share = 1 - ir * (1 + t) / 2 / (ir * (1 - t) / 2 + ith)
-    if not 0 < share < 1 or node[0] <= 0:
-        fail("rectifier node at rest does not fit its sources")
-    knee = -node[0] / math.log(share)
+    # hold current of the node below threshold: what the diode and the pair leave over at DC
+    level = channel.threshold(ir, vl, vos, ith, 0.0)
+    below = v < level - 2e-3
+    hold_current = channel.diode_current(node[below], intercept, slope) - (ir * np.tanh((v[below] - vos) / vl) - ith)
+    if below.sum() < 5 or np.any(hold_current <= 0):
+        fail("rectifier node below threshold does not fit a hold current")
+    hold_slope, hold_at = np.polyfit(-np.log(hold_current / 1e-9), node[below], 1)
+    if hold_slope <= 0:
+        fail(f"hold current of the rectifier node does not fall with its voltage ({hold_slope})")
 
     # rectifier node capacitance from its fall after the step, before the diode conducts
     time, fall = columns(folder / "rectifier.dat", ["time", "node"])
-    low, high = 0.15, 0.8 * intercept
+    low, high = node[0] + 0.1 * (intercept - node[0]), node[0] + 0.8 * (intercept - node[0])
     t_low, t_high = crossing(time, fall, low), crossing(time, fall, high)
     demand = channel.readout_current(0.04, ir, vl, vos, ith)
     cap = demand * (t_high - t_low) / (high - low)
     return {"ir_a": ir, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith,
-            "rectifier_knee_v": knee, "rectifier_on_v": intercept, "rectifier_slope_v": slope,
+            "rectifier_hold_v": hold_at, "rectifier_hold_slope_v": hold_slope,
+            "rectifier_on_v": intercept, "rectifier_slope_v": slope,
             "rectifier_cap_f": cap, "offstate_a": float(membrane[0])}
 
 
@@ -318,7 +322,8 @@ def main():
             ("a", "a", 1), ("mirror_pole_high_khz", "mirror_pole_high_hz", 1e-3),
             ("vl_wlr_mv", "vl_wlr_v", 1e3), ("vl_plain_mv", "vl_plain_v", 1e3), ("rest_mv", "rest_v", 1e3),
             ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
-            ("ith_na", "ith_a", 1e9), ("rectifier_knee_mv", "rectifier_knee_v", 1e3),
+            ("ith_na", "ith_a", 1e9), ("rectifier_hold_mv", "rectifier_hold_v", 1e3),
+            ("rectifier_hold_slope_mv", "rectifier_hold_slope_v", 1e3),
             ("rectifier_on_mv", "rectifier_on_v", 1e3), ("rectifier_slope_mv", "rectifier_slope_v", 1e3),
             ("rectifier_cap_ff", "rectifier_cap_f", 1e15), ("offstate_pa", "offstate_a", 1e12), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
             ("refractory_us", "refractory_s", 1e6)]:

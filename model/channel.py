@@ -22,7 +22,8 @@ PARAMETERS = {
     "vl_readout_v": "tanh scale of the readout pair",
     "vos_readout_v": "readout offset",
     "ith_a": "rectifier threshold current I_TH",
-    "rectifier_knee_v": "source-drain voltage at which the sources into the rectifier node saturate",
+    "rectifier_hold_v": "source-gate voltage of the rectifier diode at which the node's hold current is 1 nA",
+    "rectifier_hold_slope_v": "rectifier diode voltage per e-fold of the node's hold current",
     "rectifier_on_v": "source-gate voltage of the rectifier diode at 1 nA",
     "rectifier_slope_v": "rectifier diode voltage per e-fold of current",
     "rectifier_cap_f": "capacitance of the rectifier node",
@@ -164,30 +165,30 @@ def diode_current(w, on, slope):
 def rectifier_current(vd, step, p, periods=3):
     """Membrane current over the last of several repeats of a V1 - V2 wave.
 
-    w is the source-gate voltage of the rectifier diode. The pair sinks I_R (1 + t)/2 from the node,
-    with t = tanh((vd - V_OS)/V_L), while its mirror and the bias source I_R (1 - t)/2 + I_TH, which
-    fade as the node nears VDD, within a few knee voltages of w = 0:
+    w is the source-gate voltage of the rectifier diode. The pair's output demands
+    I_R tanh((vd - V_OS)/V_L) - I_TH from the node, the diode supplies I_D(w), and below threshold
+    the clamp holds the node with a current I_H(w) that grows exponentially as w falls:
 
-        C_r dw/dt = I_R t - I_TH + (I_R (1 - t)/2 + I_TH) exp(-w/V_K) - I_D(w)
+        C_r dw/dt = I_R tanh((vd - V_OS)/V_L) - I_TH + I_H(w) - I_D(w)
 
-    So the node must swing from near VDD to the diode's conduction before current reaches
+    So the node must swing from its hold level to the diode's conduction before current reaches
     the membrane, to which the mirror adds its off-state current. Each step is backward Euler,
     solved by Newton's method inside a bracket.
     """
     t = np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"])
     demand = p["ir_a"] * t - p["ith_a"]
-    sources = p["ir_a"] * (1 - t) / 2 + p["ith_a"]
-    cap, knee, on, slope = p["rectifier_cap_f"], p["rectifier_knee_v"], p["rectifier_on_v"], p["rectifier_slope_v"]
+    cap, on, slope = p["rectifier_cap_f"], p["rectifier_on_v"], p["rectifier_slope_v"]
+    hold, hold_slope = p["rectifier_hold_v"], p["rectifier_hold_slope_v"]
     rate = cap / step
-    w = 0.0
+    w = hold
     count = len(demand)
     current = np.empty(count)
     for n in range(periods * count):
-        need, fade = demand[n % count], sources[n % count]
+        need = demand[n % count]
         low, high, x = 0.0, 2.0, w
         for _ in range(60):
             diode = 1e-9 * math.exp((x - on) / slope)
-            restore = fade * math.exp(-x / knee)
+            restore = 1e-9 * math.exp(min((hold - x) / hold_slope, 50.0))
             error = rate * (x - w) - need - restore + diode
             if abs(error) < 1e-17:
                 break
@@ -195,7 +196,7 @@ def rectifier_current(vd, step, p, periods=3):
                 high = x
             else:
                 low = x
-            x -= error / (rate + restore / knee + diode / slope)
+            x -= error / (rate + restore / hold_slope + diode / slope)
             if not low < x < high:
                 x = 0.5 * (low + high)
         w = x

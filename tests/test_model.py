@@ -19,7 +19,7 @@ PARAMETERS = {
     "tau_low_s": TAU, "tau_high_s": TAU / 10, "a": 1.2, "mirror_pole_high_hz": 1e12,
     "vl_wlr_v": 0.15, "vl_plain_v": 0.075, "rest_v": 0.0,
     "ir_a": 10e-9, "vl_readout_v": 0.15, "vos_readout_v": 0.0, "ith_a": 0.85e-9,
-    "rectifier_knee_v": 0.0257, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
+    "rectifier_hold_v": 0.02, "rectifier_hold_slope_v": 0.026, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
     "offstate_a": 0.0,
     "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
     "noise_v": 100e-6, "noise_hz": 1500.0,

@@ -22,7 +22,7 @@ ev1 v1 cm diff 0 0.5
 ev2 cm v2 diff 0 0.5
 
 * readout with the membrane at its rest level
-xro vdd 0 v1 v2 ir ith mem readout
+xro vdd 0 v1 v2 ir ith ilk mem readout
 vmem mem 0 0.3
 
 * estimated wire loads, as in the channel
