@@ -92,3 +92,15 @@ Rectifier dead zone
 -------------------
 
 Below threshold the pair and I_TH pulled the rectifier node to within 50 mV of VDD, while XD conducts 1 nA only 0.73 V below VDD at tt. On every cycle of a tone the node therefore first slewed about 0.68 V (40 fC) before any current reached the membrane, and the event rate near threshold jumped from none to thousands per second: 2 events in 40 ms at 30 mVpp and 49 at 35 mVpp at tt. The fault showed first in the model, whose rates came out up to 15 times the transistors' until the node's slewing was modelled. A clamp now holds the node where XD carries about a tenth of I_LK. A common-gate device on ITH, biased from ten copies of XD that carry a copy of I_LK, drives a stacked NMOS clamp, and 10 fF from ITH to the clamp gate releases the clamp as the node falls and keeps the loop from ringing. The swing to 1 nA is now 247 to 260 mV (15 to 18 fC) over the corners, the clamp takes at most 0.83 % of XD's current while XD carries 0.1 nA, and a 30 mVpp tone at CF gives 41 events in 40 ms at tt instead of 2 (scratch runs on schematics). The clamp level follows I_LK rather than I_R, because XD's rest current reaches the membrane and I_LK does not step with RANGE. The readout gains the ILK pin for it.
+
+Model agreement near the threshold
+----------------------------------
+
+The model row compares event rates for tones at CF from 30 to 200 mVpp at tt, and it took four attempts on the model bench (whole channel, extracted section) to meet its 10 %.
+
+1. With the readout as its static transfer, a tanh less I_TH, the model gave 1212 events/s at 30 mVpp against 78/s on the transistors, and 6 to 30 % too many at the other levels. The rectifier node had to slew before it conducted, which the static transfer leaves out (design note on the rectifier dead zone).
+2. With the node's slewing on a capacitance measured from a step, the error fell to 2 to 7 % from 45 to 200 mVpp, but stayed at 15 % at 30 mVpp (84.5 against 73.5 events/s), and at 30 % once the neuron's first inverter was starved. The mean membrane current at 30 mVpp sat within a few pA of the leak, so the rate hung on picoamperes.
+3. With the node's soft rest level, the whole neuron's sink as the leak and the section's second harmonic from a level sweep, a model fed the transistors' own V1 - V2 still gave 338 against 182 events/s at 30 mVpp. A change of 2 pA in the leak moved the predicted rate by a factor of 1.7, so no model could hold 10 % there.
+4. The circuit was then mended. The rectifier clamp brought the 30 mVpp rate to 1254 events/s, well above the leak's balance, and the model with a fitted hold current on the node agrees within 8.96 % at every level (scratch run of the model bench, before the CI run).
+
+At 60 to 200 mVpp the model locks to a fixed pattern of events (15 in two periods at 60 mVpp, 7.5 a period), while the transistors settle on 6.9 a period, which limits the agreement to a few percent there.

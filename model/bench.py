@@ -187,20 +187,29 @@ def ota_parameters(folder):
 
 
 def readout_parameters(folder):
-    v, membrane, node = columns(folder / "readout.dat", ["v-sweep", "membrane", "node"])
+    v, membrane, node, delivered = columns(folder / "readout.dat", ["v-sweep", "membrane", "node", "threshold_current"])
 
-    # fit the rectified tanh where it conducts, weighting the knee as much as the top
+    # I_TH as the bias bank delivers it where the rectifier diode carries 1 nA
+    ith = float(delivered[int(np.argmin(np.abs(membrane - 1e-9)))])
+    if not ith > 0:
+        fail(f"threshold current {ith} not positive")
+
+    # fit the pair's tanh where the rectifier conducts, weighting the knee as much as the top
+    # Currents are fitted in nA and voltages in V, so that every step has a similar scale.
     scale = np.maximum(membrane, 0.2e-9)
     def residual(x):
-        ir, vl, vos, ith = x
-        return (channel.readout_current(v, ir, vl, vos, ith) - membrane) / scale
-    top = membrane.max()
-    start = [1.1 * top, 0.15, 0.0, 0.1 * top]
-    found = optimize.least_squares(residual, start, bounds=([0, 1e-3, -0.05, 0], [10 * top, 2, 0.05, top]))
-    ir, vl, vos, ith = found.x
+        ir, vl, vos = x
+        return (channel.readout_current(v, ir * 1e-9, vl, vos, ith) - membrane) / scale
+    top = membrane.max() * 1e9
+    found = optimize.least_squares(residual, [1.1 * top, 0.15, 0.0], bounds=([0, 1e-3, -0.05], [10 * top, 2, 0.05]),
+                                   x_scale=[top, 0.1, 0.01])
+    if not found.success:
+        fail(f"readout fit did not converge: {found.message}")
+    ir, vl, vos = found.x
+    ir = ir * 1e-9
 
     # rectifier diode: exponential law where it conducts
-    conducting = (membrane > 0.1e-9) & (membrane < 0.8 * top)
+    conducting = (membrane > 0.1e-9) & (membrane < 0.8e-9 * top)
     if conducting.sum() < 5:
         fail("rectifier diode law has too few points")
     slope, intercept = np.polyfit(np.log(membrane[conducting] / 1e-9), node[conducting], 1)

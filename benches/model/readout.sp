@@ -6,7 +6,10 @@ vbench vbench 0 {vdd}
 vrange rsel 0 0
 vsrc src 0 1.05
 xfix vbench 0 src rsel in iref range fixture
-xbias vdd 0 iref range it1 it2 iq ir ith ilk irf bias
+xbias vdd 0 iref range it1 it2 iq ir threshold ilk irf bias
+
+* threshold current delivered into the rectifier node
+vith threshold ith 0
 
 * section tail diodes and the refractory diode as loads
 xlit1 it1 it1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -44,7 +47,8 @@ set wr_vecnames
 dc vdiff -20m 250m 1m
 let membrane = i(vmem)
 let node = v(vdd) - v(ith)
-wrdata readout.dat membrane node
+let threshold_current = i(vith)
+wrdata readout.dat membrane node threshold_current
 
 * step V1 - V2 from -20 to 40 mV, so the rectifier node falls at a known current
 alter vdiff dc = -20m
