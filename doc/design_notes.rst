@@ -96,11 +96,11 @@ Below threshold the pair and I_TH pulled the rectifier node to within 50 mV of V
 Model agreement near the threshold
 ----------------------------------
 
-The model row compares event rates for tones at CF from 30 to 200 mVpp at tt, and it took four attempts on the model bench (whole channel, extracted section) to meet its 10 %.
+The model row compares event rates for tones at CF from 30 to 200 mVpp at tt (model bench, whole channel with the extracted section). Four attempts are recorded here, and the row is still unmet.
 
 1. With the readout as its static transfer, a tanh less I_TH, the model gave 1212 events/s at 30 mVpp against 78/s on the transistors, and 6 to 30 % too many at the other levels. The rectifier node had to slew before it conducted, which the static transfer leaves out (design note on the rectifier dead zone).
-2. With the node's slewing on a capacitance measured from a step, the error fell to 2 to 7 % from 45 to 200 mVpp, but stayed at 15 % at 30 mVpp (84.5 against 73.5 events/s), and at 30 % once the neuron's first inverter was starved. The mean membrane current at 30 mVpp sat within a few pA of the leak, so the rate hung on picoamperes.
-3. With the node's soft rest level, the whole neuron's sink as the leak and the section's second harmonic from a level sweep, a model fed the transistors' own V1 - V2 still gave 338 against 182 events/s at 30 mVpp. A change of 2 pA in the leak moved the predicted rate by a factor of 1.7, so no model could hold 10 % there.
-4. The circuit was then mended. The rectifier clamp brought the 30 mVpp rate to 1254 events/s, well above the leak's balance, and the model with a fitted hold current on the node agrees within 8.96 % at every level (scratch run of the model bench, before the CI run).
+2. With the node's slewing on a capacitance measured from a step, the error fell to 2 to 7 % from 45 to 200 mVpp, but stayed at 15 % at 30 mVpp (84.5 against 73.5 events/s), and rose to 30 % once the neuron's first inverter was starved. The mean membrane current at 30 mVpp sat within a few pA of the leak, so the rate hung on picoamperes.
+3. With the node's soft rest level, the whole neuron's sink as the leak and the section's second harmonic from a level sweep, a model fed the transistors' own V1 - V2 still gave 338 against 182 events/s at 30 mVpp. A change of 2 pA in the leak moved the predicted rate by a factor of 1.7, so no model could hold 10 % there. The circuit was mended instead: the rectifier clamp brought the transistors' rate at 30 mVpp to 1254 events/s.
+4. With the clamp's hold current fitted from the readout's DC sweep, the model first read 8.96 % at worst, but its readout fit had left I_TH free and settled on 0.81 nA. Taken as the bias bank delivers it (0.89 nA), I_TH gives 19.0 % at 30 mVpp (1016 against 1254 events/s) and at most 9 % from 45 to 200 mVpp, and the row stays open with that figure.
 
-At 60 to 200 mVpp the model locks to a fixed pattern of events (15 in two periods at 60 mVpp, 7.5 a period), while the transistors settle on 6.9 a period, which limits the agreement to a few percent there.
+In the channel at 30 mVpp, the rectifier node leaves its hold level while V1 - V2 is still near 13 mV, where the static transfer asks for only 30 pA, and the mean diode current is 67 pA against the model's 46 pA with the same V1 - V2. The clamp's sense loop is biased at a copy of I_LK, so its gate recovers over milliseconds and the clamp stays partly released during a tone, while the model holds the node with the clamp's stiff DC law. The next step is a state for the clamp gate, with its coupling capacitor and its I_LK recovery, taken from a step of the readout alone. Near the threshold the model also locks to one event a period, while the transistors give 1.23, and at 60 to 200 mVpp it locks to a fixed pattern (7.05 a period at 60 mVpp against 6.90), which limits the agreement there to a few percent.
