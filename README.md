@@ -75,7 +75,9 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from a fresh run.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
+
+The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
 The clean-clone run of `.ci/run` that made the figures above took 1258 s (21 minutes) on 8 cores, with an empty HOME. The channel's planted faults took 761 s of it, because they rerun the idle_mismatch and offset rows.
 
@@ -89,7 +91,8 @@ signoff/pending lists every row, part and planted fault that is not met or not b
 |---|---|
 | cells/ | one SPICE subcircuit a block: wlr_ota, q_ota, sos, readout, bias, neuron and the top, channel |
 | layout/ | sos.tcl, the Magic script that draws the section from the kit's device generators |
-| benches/ | ngspice testbenches, the test rigs and the receiver model, and measure.py, which turns waveforms into figures |
+| benches/ | ngspice testbenches, the test rigs and the receiver model, measure.py, which turns waveforms into figures, and the model bench's block decks in benches/model/ |
 | signoff/ | the configurations of the channel and of the drawn section, the locked limits and the pending list |
-| tests/ | tests of measure.py, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design notes, design review, and the scripts that draw its plots |
+| model/ | the channel model (channel.py), its bench (bench.py) and the long records (records.py) |
+| tests/ | tests of measure.py and of the model, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design notes, design review, the model's records in doc/records/, and the scripts that draw the plots |
