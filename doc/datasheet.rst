@@ -1,28 +1,61 @@
 Sound-activity channel datasheet
 ================================
 
-The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency, the readout rectifies V1 - V2 against a threshold, and the neuron integrates the rectified current and requests an event each time its membrane charge reaches about 50 fC.
+The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 46 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
 
-All figures on this page come from the whole ``signoff run signoff/channel.toml`` that ``.ci/run`` made on a clean clone of commit 818d68d on 2026-12-20, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), unless a line names another run. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and bias benches hold no section and run on schematics alone.
+Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit da43db2 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for every block
+   * - IN
+     - analog input
+     - rests at 1.05 V, 30 to 200 mVpp
+     - preamplifier output, through a 50 kOhm source resistance
+   * - IREF
+     - bias input
+     - 10 nA at 25 C, PTAT
+     - sink this current from the pin, which is a PMOS diode at VDD
+   * - RANGE
+     - digital input
+     - CMOS
+     - 0 selects the speech band (CF 1 kHz), 1 the high band (CF 10 kHz)
+   * - REQ
+     - digital output
+     - CMOS
+     - high while an event waits for ACK
+   * - ACK
+     - digital input
+     - CMOS
+     - high resets the neuron, and may follow REQ after any delay
 
 Operation
 ---------
 
 The section is two wide-linear-range (WLR) follower-integrators A1 and A2 in cascade on 3.87 pF MIM capacitors (four units each), with a plain transconductor A3 that feeds V1 - V2 back into V1. Its band-pass gain is
 
-    (V1 - V2)/V_IN = s tau / (1 + s tau/Q + (s tau)^2),  Q = 1/(2 - g_Q/g_tau),  CF = g_tau/(2 pi C)
+    (V1 - V2)/V_IN = s tau / (1 + s tau/Q + (s tau)^2),  Q = 1/(2 - a),  a = g_A3/g_A1
 
-so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh range to about 140 mV (a scratch DC sweep of one OTA at tt, schematic), while A3's plain pair saturates near 75 mV. On large signals the section therefore loses Q before it loses stability.
+so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh scale to about 142 mV, while A3's plain pair saturates near 71 mV (model bench, tt). On large signals the section therefore loses Q before it loses stability.
 
-At DC no current flows out of A2, so V1 - V2 at rest is A2's input offset alone. The readout is a further WLR pair whose output current, less the threshold current ITH, flows into a PMOS diode that mirrors it onto the membrane. ITH is a fixed share (0.085) of the readout's own tail current, so the threshold in volts follows the readout's transconductance over corners and range. It sits near 13 mV at tt (see Threshold below).
+The readout is a further WLR pair whose output current, less the threshold current I_TH from the bias bank, flows into a PMOS diode that mirrors it onto the membrane. I_TH is a fixed share of the readout's tail current, so the threshold in volts follows the readout's transconductance over corners and range, near 13 mV at tt (see Threshold below). Below threshold a clamp holds the rectifier node about 0.25 V short of the diode's conduction, where the diode carries a tenth of the membrane leak. A tone therefore reaches the membrane within a small fraction of its period instead of first swinging the node by 0.7 V.
 
-The neuron's membrane is a 35 fF MIM capacitor with a 10 fF feedback capacitor from REQ. The membrane's leak is 24 pA at 25 C. When it crosses the first inverter's threshold, REQ rises and a keeper holds the membrane high until ACK. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF.
+The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. The membrane leaks I_LK, 24 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
 
 RANGE switches the bias bank's reference between ten unit diodes and one, so every filter and readout current steps by ten while the neuron's leak and refractory currents stay put.
 
-.. image:: ac_response.png
-
-The plot is drawn by doc/plots.py from the ac bench's tt run (``make plots``, extracted section).
+While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile, for about 5 ms. With a 100 us supply ramp the function bench counts no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
 Characteristics
 ---------------
@@ -41,79 +74,79 @@ Characteristics
      - 11.52
      - nA
    * - CF, RANGE = 0
-     - 1014
-     - 886
-     - 1167
+     - 1016
+     - 887
+     - 1169
      - Hz
    * - CF, RANGE = 1
-     - 9297
-     - 8107
-     - 10734
+     - 9304
+     - 8104
+     - 10755
      - Hz
    * - Q, RANGE = 0 / 1
-     - 1.27 / 1.37
+     - 1.27 / 1.38
      - 1.23 / 1.32
-     - 1.31 / 1.44
+     - 1.31 / 1.45
      -
    * - damping ratio after a 10 mV step, worse range
      - 0.37
-     - 0.39
-     - 0.36
+     - 0.38
+     - 0.35
      -
    * - rest V1 - V2, nominal
-     - -0.55
-     - -0.18
+     - -0.63
+     - -0.21
      - -2.01
      - mV
-   * - rest V1 - V2, sigma over 30 samples (idle bench)
-     - 1.62
-     - 1.61
-     - 1.65
-     - mV
    * - THD, 100 mVpp at CF, RANGE = 0
-     - 3.22
-     - 2.60
-     - 3.49
+     - 3.04
+     - 2.44
+     - 3.33
+     - %
+   * - second / third harmonic of the same tone
+     - 2.87 / 0.99
+     - 2.18 / 1.08
+     - 3.21 / 0.88
      - %
    * - return to rest after a 200 mVpp burst
-     - 1.51
-     - 1.69
-     - 1.33
+     - 1.50
+     - 1.68
+     - 1.32
      - ms
    * - V1 - V2 peak-to-peak over the last 5 ms of the window after the burst
-     - 6.5
-     - 7.4
-     - 26
+     - 6.7
+     - 4.2
+     - 19.5
      - nV
    * - events in 20 ms, 60 mVpp at CF, RANGE = 0
+     - 142
      - 118
-     - 114
-     - 100
+     - 157
      -
    * - events in 5 ms, 60 mVpp at CF, RANGE = 1
-     - 112
-     - 100
-     - 123
+     - 119
+     - 97
+     - 164
      -
-   * - events in the first 10 ms after a 100 us supply ramp, no input
+   * - events in the first 10 ms after a 100 us supply ramp, no input, either range
      - 0
      - 0
      - 0
      -
    * - charge per event (neuron bench, 1 nA input)
-     - 48.4
-     - 50.5
-     - 45.4
+     - 46.2
+     - 54.8
+     - 34.4
      - fC
    * - refractory time
-     - 10.1
-     - 10.6
-     - 9.3
+     - 12.0
+     - 12.3
+     - 10.9
      - us
    * - membrane leak I_LK, with the power-on hold device off
-     - 24.4
+     - 24.3
      - 20.5
-     - 34.8
+     - 34.7
      - pA
    * - off-state current into the membrane
      - 2.2
@@ -125,51 +158,242 @@ Characteristics
      - 3.74 / 37.0
      - 4.82 / 47.5
      - nA
+   * - IR and I_TH, RANGE = 0
+     - 10.3 / 0.87
+     - 9.33 / 0.79
+     - 12.0 / 1.02
+     - nA
    * - RANGE step settling to 2 %, up / down
      - 186 / 83
      - 196 / 90
      - 168 / 74
      - us
+   * - smallest V_DS of the WLR tails and input devices, RANGE = 1
+     - 4.79
+     - 4.52
+     - 4.47
+     - U_T
    * - power, RANGE = 1, no input
-     - 0.77
-     -
-     -
+     - 0.79
+     - 0.64
+     - 1.01
+     - uW
+   * - power, RANGE = 0, 30 mVpp at CF
+     - 0.125
+     - 0.098
+     - 0.155
      - uW
 
-The offset row's own figure is 1.83 mV sigma, from the offset bench on the section alone. Its 30 samples draw other mismatch values than the idle bench's, because the two benches hold different devices.
+The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.83 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak, off-state current, bias currents and RANGE settling come from the neuron and bias benches, which run on schematics. Every other line holds the extracted section.
 
-The charge per event, refractory time, leak, off-state current, bias currents and RANGE settling come from the neuron and bias benches, which run on schematics. Every other line holds the extracted section.
+Frequency response
+------------------
 
-Threshold
----------
+.. image:: ac_response.png
 
-The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank, with the membrane held at its rest level of 0.3 V, and finds the difference at which the current into the membrane equals the leak I_LK. I_LK comes from the bias bank through the neuron's own leak devices in the same deck. The project's threshold row holds every one of 30 mismatch samples at every corner between two bounds.
+The plot is drawn by doc/plots.py (``make plots``) from the ac bench's runs at the three corners in the CI run, extracted section.
+
+Threshold and offset
+--------------------
+
+The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank, with the membrane held at its rest level of 0.3 V, and finds the difference at which the current into the membrane equals the leak I_LK. The project's threshold row holds every one of 30 mismatch samples at every corner between 5.48 mV, three times the offset row's sigma, and 19.0 mV. Scratch runs of the function bench on the extracted section, with extra current added to ITH, counted 20 events in 20 ms for 60 mVpp at CF once the threshold reached about 24.5 mV at ss_cold, so the upper bound is 24.5 mV less the same three sigma, rounded down. These scratch runs were made before the rectifier clamp and the starved first inverter, and were not repeated.
 
 .. list-table::
    :header-rows: 1
 
-   * - Threshold over 30 samples
+   * - Over 30 mismatch samples
      - tt
      - ss_cold
      - ff_hot
      - Unit
-   * - least / greatest
-     - 8.42 / 16.10
-     - 7.68 / 15.19
-     - 10.14 / 18.11
+   * - threshold, least / greatest
+     - 8.40 / 16.07
+     - 7.68 / 15.18
+     - 10.11 / 18.07
      - mV
-   * - mean / sigma
-     - 12.89 / 1.77
-     - 12.06 / 1.73
-     - 14.80 / 1.83
+   * - threshold, mean / sigma
+     - 12.87 / 1.76
+     - 12.05 / 1.73
+     - 14.75 / 1.83
      - mV
-   * - I_LK, least / greatest
-     - 20.4 / 24.8
-     - 16.1 / 19.9
-     - 26.6 / 31.6
-     - pA
+   * - rest V1 - V2 of the section alone, least / greatest / sigma
+     - -3.29 / 5.11 / 1.83
+     -
+     -
+     - mV
 
-The lower bound, 5.48 mV, is three times the offset row's sigma (1.83 mV on the extracted section), so every sample clears three sigma of the section's offset. The upper bound, 19.0 mV, keeps the tone row met. Scratch runs of the function bench on the extracted section, with extra current added to ITH, counted 20 events in 20 ms for 60 mVpp at CF once the threshold reached about 24.5 mV at ss_cold, 25.8 mV at tt and 26.1 mV at ff_hot. A section offset of three sigma away from firing raises the threshold that the tone sees by 5.48 mV, so the bound is 24.5 mV less 5.48 mV, rounded down. The threshold bench runs on schematics, because it holds no section.
+.. image:: spread.png
+
+The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the CI run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle_mismatch row drew 30 other samples of the whole channel at every corner, and none of them fired.
+
+Event rate
+----------
+
+The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after 3 ms and the first event of the last burst, and divides by the time between them. A burst starts after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The runs last 100 ms at 30 mVpp, 20 ms at 45 mVpp, 14 ms at 60 mVpp and 9 ms above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone at CF, RANGE = 0, tt
+     - 30
+     - 45
+     - 60
+     - 100
+     - 150
+     - 200
+     - mVpp
+   * - transistors (events counted)
+     - 1254 (122)
+     - 4666 (82)
+     - 7010 (77)
+     - 12169 (73)
+     - 15235 (91)
+     - 16782 (100)
+     - 1/s
+   * - model
+     - 1016
+     - 4316
+     - 7159
+     - 12361
+     - 16254
+     - 18286
+     - 1/s
+   * - model error
+     - 19.0
+     - 7.5
+     - 2.1
+     - 1.6
+     - 6.7
+     - 9.0
+     - %
+
+The model row of the specification holds the worst of these errors to 10 %, and it is not met (see Open items).
+
+.. image:: event_rate.png
+
+The curves come from doc/records/rate_level.csv (``make record-level``), which the model computed from the parameters that its bench took at each corner. The points are the transistor rates above.
+
+Model
+-----
+
+model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer less I_TH, followed by the rectifier node, which swings from its clamp level to the diode's conduction on a capacitance measured from a step. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter at tt (model bench, CI run)
+     - Value
+     - Taken from
+   * - CF and Q, RANGE = 0
+     - 1015.7 Hz, 1.238
+     - AC response of the section with its readout load
+   * - CF and Q, RANGE = 1, and the mirror pole
+     - 9304 Hz, 1.326, 171 kHz
+     - the same, with a from RANGE = 0
+   * - feedback ratio a
+     - 1.192
+     - Q in RANGE = 0
+   * - tanh scale of A1 and A2 / of A3
+     - 142.4 / 70.8 mV
+     - DC transfer of each transconductor alone
+   * - rest V1 - V2
+     - -0.55 mV
+     - operating point of the section
+   * - readout I_R, tanh scale and offset
+     - 10.40 nA, 146.5 mV, 0.15 mV
+     - DC transfer of the readout into the membrane at 0.3 V
+   * - I_TH
+     - 0.889 nA
+     - current that the bias bank delivers where the diode carries 1 nA
+   * - rectifier clamp level and conduction at 1 nA (source-gate voltage)
+     - 484 / 733 mV
+     - the same DC transfer
+   * - rectifier node capacitance
+     - 113 fF
+     - fall of the node after a step of V1 - V2 from -20 to 40 mV
+   * - I_LK
+     - 24.4 pA
+     - whole neuron's sink with the membrane at 0.3 V
+   * - charge per event / dead time
+     - 31.2 fC / 12.5 us
+     - event intervals of four neurons fed 0.7 to 9 nA
+   * - output noise of V1 - V2, 10 Hz to 100 kHz
+     - 133 uV rms
+     - .noise of the section, without KLU
+
+The fitted charge per event is below the neuron bench's 46.2 fC, which divides the current by the whole event interval, refractory time included.
+
+Noise
+-----
+
+ngspice's devices are silent in transient, so noise is an estimate from .noise. The section's output noise at V1 - V2, integrated from 10 Hz to 100 kHz, sets the rate at which V1 - V2 crosses the threshold, by Rice's formula. One crossing holds far less than the charge per event, so this rate is an upper bound on noise-driven events.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise estimate (model, ``make record-noise``)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - output noise of V1 - V2
+     - 133
+     - 118
+     - 156
+     - uV rms
+   * - threshold less the rest V1 - V2, in noise sigmas
+     - 102
+     - 106
+     - 109
+     -
+   * - noise-driven events in an hour, upper bound
+     - 0
+     - 0
+     - 0
+     -
+
+The noise record lies in doc/records/noise_idle.csv. The mismatch of the threshold and of the section's rest level is far larger than the noise, and the threshold row keeps every sample at least three offset sigmas clear (see Threshold and offset). The record of the event rate across the low band at tt is doc/records/rate_frequency.csv (``make record-frequency``). The three records were made on revision 7d18c67 with the README edited and not yet committed, which changes no model input.
+
+Power by block
+--------------
+
+The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit da43db2, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No input, RANGE = 0 / 1
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - bias bank
+     - 0.083 / 0.425
+     - 0.067 / 0.347
+     - 0.105 / 0.544
+     - uW
+   * - section
+     - 0.019 / 0.181
+     - 0.016 / 0.146
+     - 0.025 / 0.236
+     - uW
+   * - readout
+     - 0.019 / 0.178
+     - 0.015 / 0.143
+     - 0.024 / 0.233
+     - uW
+   * - neuron
+     - 0.0006 / 0.0004
+     - 0.0004 / 0.0003
+     - 0.0006 / 0.0006
+     - uW
+   * - whole channel
+     - 0.122 / 0.785
+     - 0.099 / 0.635
+     - 0.155 / 1.013
+     - uW
+
+With a 30 mVpp tone at CF in the low range the whole channel draws 0.125 uW at tt (power bench), so a tone near the threshold costs almost nothing over silence.
 
 Layout
 ------
@@ -180,7 +404,7 @@ The section is drawn by layout/sos.tcl, a Magic script that places the kit's dev
 
 The picture is drawn by doc/layout_png.py from build/layout/sos.gds (``make plots``).
 
-The whole ``signoff run signoff/sos.toml`` of the same CI run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 27551 um2. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
+The whole ``signoff run signoff/sos.toml`` of the CI run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 27551 um2. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
 
 .. list-table::
    :header-rows: 1
@@ -191,22 +415,24 @@ The whole ``signoff run signoff/sos.toml`` of the same CI run finds no DRC error
      - ff_hot
      - Unit
    * - CF, RANGE = 0 / 1
-     - 1014 / 9298
-     - 886 / 8107
-     - 1167 / 10735
+     - 1016 / 9305
+     - 887 / 8105
+     - 1169 / 10756
      - Hz
    * - CF error, worse range (cf row, at most 25)
-     - 7.0
-     - 18.9
-     - 16.7
+     - 6.95
+     - 18.95
+     - 16.90
      - %
 
 Each of V1 and V2 carried about 250 fF more on the extracted section than on the schematic with the first, larger units (scratch extraction), most of it the metal4 plate over the MIM bottom plate. The MIM units were sized on the extracted section, so the schematic alone now reads CF about 6 % higher.
 
 Crossed corners
+
+Crossed corners
 ---------------
 
-Each block's shortest bench was run once, outside CI, at the crossings of process, supply and temperature that the locked corners leave out, with the reference current set to 10 nA x T / 298.15 K for each temperature. The runs used ``signoff sim`` on this revision's extracted section, one nominal sample each (for example ``signoff sim signoff/channel.toml ac --corner ss_cold --at temp=70 --at iref=11.509e-9``). The passive crossings used a scratch configuration whose corners swap res and cap, which is not part of the project.
+Each block's shortest bench was run once, outside CI, at the crossings of process, supply and temperature that the locked corners leave out, with the reference current set to 10 nA x T / 298.15 K for each temperature. The runs used ``signoff sim`` on the extracted section of commit 818d68d, before the neuron's first inverter was starved and the rectifier clamp was added, one nominal sample each, and were not repeated for this revision (for example ``signoff sim signoff/channel.toml ac --corner ss_cold --at temp=70 --at iref=11.509e-9``). The passive crossings used a scratch configuration whose corners swap res and cap, which is not part of the project.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +519,11 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
 No block stopped working at a crossing, and every row held there except the project's leak row, which the configuration judges at tt alone. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above that row's 30 pA. The smallest margin of a judged row is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
 
 Power-up
---------
-
-While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile. The supply ramp couples onto a 100 fF capacitor that a copy of the leak current then discharges, and the hold lasts while that node is high, about 5 ms by design. With a 100 us supply ramp the function bench counts no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project. Each must turn a passing check into a failing one. The same CI run applied all three.
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run applied all four.
 
 .. list-table::
    :header-rows: 1
@@ -312,19 +535,30 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
    * - ith_unconnected.patch
      - the readout's rectifier node is left off the bias bank's ITH output
      - idle_mismatch
-     - up to 183 events in 20 ms (20 of 90 samples fired)
+     - up to 172 events in 20 ms (20 of 90 samples fired)
    * - mirror_sixteenth.patch
      - the WLR mirror devices are drawn at a sixteenth of their area, in the layout script and in the schematic together, so LVS still matches
      - offset
      - 4.60 mV sigma against 4 mV
+   * - readout_to_in.patch
+     - the readout compares V1 with IN instead of V2 in the channel top
+     - model
+     - not judged, because the model row fails without the fault too (pending)
    * - c2_half.patch
      - the C2 units of the section are drawn at half their area
      - LVS of the section
-     - LVS mismatch
+     - LVS mismatch (a C2 unit of 950 um2 against 1901 um2)
 
-C2 at half its area raises CF by about 36 % (1375 Hz and 12.6 kHz at tt, cf error 37.5 % at tt, 20.5 % at ss_cold and 57.5 % at ff_hot). These figures come from scratch runs of the section bench on the patched layout, extracted against a copy of the schematic patched to match, so that the extraction's own match held. The cf row alone would therefore catch it at tt and ff_hot too.
+The readout fault leaves every block run that gives the model its parameters unchanged, so only the comparison with the whole channel can see it. C2 at half its area raised CF by about 36 % in scratch runs of the section bench on the patched layout (before the rectifier clamp), so the cf row alone would catch it at tt and ff_hot too.
 
 Open items
 ----------
 
-The Python model, its agreement row (model) and the planted fault that wires the readout to IN are not built yet, and stand in signoff/pending.
+Every item below is printed by CI from signoff/pending or stated here, with its reason.
+
+- The model row is not met. The worst error is 19.0 % at 30 mVpp, where the model locks to one event a period and the transistors give 1.23. The model holds the rectifier node with the clamp's stiff DC law, while in the channel the clamp's sense loop, biased at a copy of I_LK, stays partly released during a tone. Four attempts are recorded in the design notes. The readout fault's check waits on this row, because a fault must turn a passing row into a failing one.
+- The crossed corners were run on commit 818d68d, before the neuron's first inverter was starved and the rectifier clamp was added, and were not repeated for this revision.
+- Power by block comes from one run of the power_blocks bench outside CI, because no row uses it.
+- A3 is drawn in plain rows, without common centroid.
+- The membrane leak reads 34.7 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
+- CI took 3755 s (63 minutes) on 8 cores, over its aim of 30 minutes. The planted faults took 2581 s of it, most of them the ith_unconnected fault, whose firing samples of the idle_mismatch row simulate hundreds of events each. The spec rows took 1086 s, of which the model bench's six channel runs take about 5 minutes. Aiming that fault at a shorter bench is the next step.

@@ -21,47 +21,37 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit 818d68d on 2026-12-20. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron and bias benches hold no section and run on schematics alone. Rows marked "project" are the project's own rows beside the specification's.
+The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit da43db2 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| cf, section alone (CF error, %) | at most 25 | 7.0 | 18.9 | 16.7 | extracted | met |
-| cf_low (Hz) | 750 to 1250 | 1014 | 886 | 1167 | extracted | met |
-| cf_high (Hz) | 7500 to 12500 | 9297 | 8107 | 10734 | extracted | met |
+| cf, section alone (CF error, %) | at most 25 | 6.95 | 18.95 | 16.90 | extracted | met |
+| cf_low (Hz) | 750 to 1250 | 1016 | 887 | 1169 | extracted | met |
+| cf_high (Hz) | 7500 to 12500 | 9304 | 8104 | 10755 | extracted | met |
 | q_low | 0.9 to 1.8 | 1.27 | 1.23 | 1.31 | extracted | met |
-| q_high | 0.9 to 1.8 | 1.37 | 1.32 | 1.44 | extracted | met |
-| stability (zeta, worse range) | at least 0.2 | 0.37 | 0.39 | 0.36 | extracted | met |
+| q_high | 0.9 to 1.8 | 1.38 | 1.32 | 1.45 | extracted | met |
+| stability (zeta, worse range) | at least 0.2 | 0.37 | 0.38 | 0.35 | extracted | met |
 | offset (sigma of 30 samples, mV) | at most 4 | 1.83 | | | extracted | met |
 | offset_stretch (mV) | at most 2 | 1.83 | | | extracted | met (stretch, gates nothing) |
-| thd (%) | at most 5 | 3.22 | 2.60 | 3.49 | extracted | met |
-| burst (ms) | at most 5 | 1.51 | 1.69 | 1.33 | extracted | met |
+| thd (%) | at most 5 | 3.04 | 2.44 | 3.33 | extracted | met |
+| burst (ms) | at most 5 | 1.50 | 1.68 | 1.32 | extracted | met |
 | idle (events in 20 ms) | 0 | 0 | 0 | 0 | extracted | met |
 | idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | extracted | met |
-| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 118 | 114 | 100 | extracted | met |
-| function_typical | at least 20 | 118 | | | extracted | met |
-| power (uW, high range) | at most 2 | 0.77 | | | extracted | met |
-| model (%) | at most 10 | | | | | pending, the model is not built yet |
+| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 142 | 118 | 157 | extracted | met |
+| function_typical | at least 20 | 142 | | | extracted | met |
+| power (uW, high range) | at most 2 | 0.79 | | | extracted | met |
+| model (%) | at most 10 | 19.0 | | | model against extracted | not met, pending |
 | headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | extracted | met |
-| ringing (mV peak-to-peak after the burst, project) | at most 0.01 | 6.5e-6 | 7.4e-6 | 2.6e-5 | extracted | met |
-| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 8.42 to 16.10 | 7.68 to 15.19 | 10.14 to 18.11 | schematic | met |
+| ringing (mV peak-to-peak after the burst, project) | at most 0.01 | 6.7e-6 | 4.2e-6 | 2.0e-5 | extracted | met |
+| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 8.40 to 16.07 | 7.68 to 15.18 | 10.11 to 18.07 | schematic | met |
 | powerup (events before the tone, project) | 0 | 0 | 0 | 0 | extracted | met |
 | powerup_high (project) | 0 | 0 | 0 | 0 | extracted | met |
 | range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | schematic | met |
 | late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | schematic | met |
-| leak (pA, project) | at most 30 | 24.4 | | | schematic | met |
+| leak (pA, project) | at most 30 | 24.3 | | | schematic | met |
+| power_tone (uW, low range, 30 mVpp at CF, project) | at most 0.2 | 0.125 | 0.098 | 0.155 | extracted | met |
 
-The section's own configuration, signoff/sos.toml, also passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault, and its verdict is SIGNOFF PASS. The channel's verdict is SIGNOFF OPEN, because the model row and its planted fault are still open (signoff/pending). That run applied both planted faults of the channel, and each made its row fail, as it must. The datasheet lists the crossed corners, which were run once outside CI.
-
-## Pins
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
-| IN | analog input | rests at 1.05 V, 30 to 200 mVpp | preamplifier output, 50 kOhm source resistance |
-| IREF | bias input | 10 nA at 25 C, PTAT | sink the current from this pin, which is a PMOS diode at VDD |
-| RANGE | digital input | CMOS | 0 selects the speech band (CF 1 kHz), 1 the high band (CF 10 kHz) |
-| REQ | digital output | CMOS | high while an event waits for ACK |
-| ACK | digital input | CMOS | high resets the neuron; it may follow REQ after any delay |
+The section's own configuration, signoff/sos.toml, passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault, and its verdict is SIGNOFF PASS. The channel's verdict is SIGNOFF OPEN, because the model row (19.0 % against 10 %) and the planted readout fault, which waits on that row, stand in signoff/pending. That run applied the channel's other two planted faults, and each made its row fail, as it must. The datasheet (doc/datasheet.rst) gives the pins, the characteristics at every corner, the model and its records, the crossed corners and the planted faults.
 
 ## Getting started
 
@@ -79,7 +69,7 @@ Run the tests of the project's own measurement code:
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The clean-clone run of `.ci/run` that made the figures above took 1258 s (21 minutes) on 8 cores, with an empty HOME. The channel's planted faults took 761 s of it, because they rerun the idle_mismatch and offset rows.
+The clean-clone run of `.ci/run` that made the figures above took 3755 s (63 minutes) on 8 cores, with an empty HOME, which is over the aim of 30 minutes. The channel's planted faults took 2581 s of it, most of them the ith_unconnected fault, whose firing mismatch samples simulate hundreds of events each.
 
 ## Open items
 
