@@ -16,7 +16,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - A mismatch sample whose rest offset sits above V_TH fires during settling; with an ACK that never answers, REQ stays high and the window counts no edge.
      - serious
      - Every event-counting bench closes the handshake with a receiver of kit cells. A REQ already high when the window opens counts as an event, and settling events are printed apart.
-     - idle and idle_mismatch rows; the planted fault that leaves the readout's threshold source unconnected
+     - idle and idle_mismatch rows; the planted fault that leaves the readout's threshold current off its rectifier node, caught by the threshold row
    * - DR2
      - A sink on an NMOS reference diode drives IREF below VSS, and a 1 GOhm shunt shifts every bias by 10 to 15 %, so CF leaves its window at ff_hot.
      - serious
