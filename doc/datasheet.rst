@@ -523,7 +523,7 @@ Power-up
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run applied all four.
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of da43db2 applied all four. The later CI run of c9179b6, whose only change aims the unconnected-threshold fault at the threshold row instead of idle_mismatch, applied them again and gave the same figures for every row. In the first run that fault, on idle_mismatch, was caught with up to 172 events in 20 ms (20 of 90 samples fired).
 
 .. list-table::
    :header-rows: 1
@@ -533,9 +533,9 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
      - Check that must fail
      - Seen in the CI run
    * - ith_unconnected.patch
-     - the readout's rectifier node is left off the bias bank's ITH output
-     - idle_mismatch
-     - up to 172 events in 20 ms (20 of 90 samples fired)
+     - the readout names its threshold port ITHB while its devices use ITH, so the bias bank's I_TH never reaches the rectifier node
+     - threshold
+     - threshold of -3.9 to 4.6 mV, all 90 samples under 5.48 mV (CI run of c9179b6)
    * - mirror_sixteenth.patch
      - the WLR mirror devices are drawn at a sixteenth of their area, in the layout script and in the schematic together, so LVS still matches
      - offset
@@ -561,4 +561,4 @@ Every item below is printed by CI from signoff/pending or stated here, with its 
 - Power by block comes from one run of the power_blocks bench outside CI, because no row uses it.
 - A3 is drawn in plain rows, without common centroid.
 - The membrane leak reads 34.7 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
-- CI took 3755 s (63 minutes) on 8 cores, over its aim of 30 minutes. The planted faults took 2581 s of it, most of them the ith_unconnected fault, whose firing samples of the idle_mismatch row simulate hundreds of events each. The spec rows took 1086 s, of which the model bench's six channel runs take about 5 minutes. Aiming that fault at a shorter bench is the next step.
+- CI took 2410 s (40 minutes) on 8 cores in the run of c9179b6, over its aim of 30 minutes. The spec rows took 1266 s and the planted faults 1045 s, most of it the model bench under the readout fault, whose 100 ms run at 30 mVpp fires far more often than the clean channel. The run of da43db2 took 3755 s, while the unconnected-threshold fault still reran the idle_mismatch row.

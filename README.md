@@ -69,7 +69,7 @@ Run the tests of the project's own measurement code:
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The clean-clone run of `.ci/run` that made the figures above took 3755 s (63 minutes) on 8 cores, with an empty HOME, which is over the aim of 30 minutes. The channel's planted faults took 2581 s of it, most of them the ith_unconnected fault, whose firing mismatch samples simulate hundreds of events each.
+The clean-clone run of `.ci/run` that made the figures above took 3755 s (63 minutes) on 8 cores, with an empty HOME, while the unconnected-threshold fault still reran the idle_mismatch row, whose firing samples simulate hundreds of events each. That fault now aims at the threshold row. A later clean-clone run of commit c9179b6, which made only that change, gave the same figures for every row and took 2410 s (40 minutes), which is still over the aim of 30 minutes: the model bench under the readout fault takes most of the faults' 1045 s.
 
 ## Open items
 
