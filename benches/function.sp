@@ -13,6 +13,10 @@ vrange rsel 0 0
 vin src 0 dc 1.05 ac 1 sin(1.05 0.03 1k 10m)
 xrig vdd vbench 0 src rsel req ack rig
 
+* Gear integration: trapezoidal steps ring on the neuron's nodes after a reset, and the
+* ringing can fire a second event that the circuit does not make
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -12,6 +12,10 @@ vrange rsel 0 0
 vin src 0 1.05
 xrig vdd vbench 0 src rsel req ack rig
 
+* Gear integration: trapezoidal steps ring on the neuron's nodes after a reset, and the
+* ringing can fire a second event that the circuit does not make
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -46,6 +46,10 @@ xpoff outoff vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58
 * and the operating point can land in it.
 .ic v(mema)=0 v(memb)=0
 
+* Gear integration: trapezoidal steps ring on the neuron's nodes after a reset, and the
+* ringing can fire a second event that the circuit does not make
+.option method=gear
+
 .control
 let half = vsupply/2
 

@@ -38,6 +38,10 @@ cw_ack ack 0 10f
 
 .csparam supply={vdd}
 
+* Gear integration: trapezoidal steps ring on the neuron's nodes after a reset, and the
+* ringing can fire a second event that the circuit does not make
+.option method=gear
+
 .control
 set num_threads=1
 

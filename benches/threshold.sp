@@ -10,15 +10,8 @@ vbench vbench 0 {vdd}
 vrange rsel 0 0
 vsrc src 0 1.05
 
-* bias bank through the bench fixture
-xfix vbench 0 src rsel in iref range fixture
-xbias vdd 0 iref range it1 it2 iq ir ith ilk irf bias
-
-* section tail diodes and the refractory diode as loads
-xlit1 it1 it1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xlit2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xliq iq iq 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xlrf irf irf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* bias bank through the bench fixture, loaded as in the channel
+xbias vdd vbench 0 src rsel ir ith ilk bias_rig
 
 * inputs about the section's rest level, V1 - V2 = v(diff)
 vcm cm 0 1.05
@@ -30,8 +23,7 @@ ev2 cm v2 diff 0 0.5
 xro vdd 0 v1 v2 ir ith ilk mem readout
 vmem mem 0 0.3
 
-* neuron leak from the same diode and leak device, drain at the membrane rest level
-xlkdiode ilk ilk 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+* neuron leak device, drain at the membrane rest level
 xlk leak ilk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 vleak leak 0 0.3
 

@@ -19,8 +19,8 @@ from model import channel  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 
 # tones at CF, peak to peak, with the run length that resolves each rate
-# The 30 mVpp tone fires about once in 13 periods, so its run is the longest.
-LEVELS = [(0.030, 100e-3), (0.045, 20e-3), (0.060, 14e-3), (0.100, 9e-3), (0.150, 9e-3), (0.200, 9e-3)]
+# The rate is taken over whole bursts, so each run holds at least 6 periods after SETTLE.
+LEVELS = [(0.030, 20e-3), (0.045, 20e-3), (0.060, 14e-3), (0.100, 9e-3), (0.150, 9e-3), (0.200, 9e-3)]
 
 # events before this time belong to the section's settling
 SETTLE = 3e-3
@@ -187,7 +187,8 @@ def ota_parameters(folder):
 
 
 def readout_parameters(folder):
-    v, membrane, node, delivered = columns(folder / "readout.dat", ["v-sweep", "membrane", "node", "threshold_current"])
+    v, membrane, delivered, gate, clamp = columns(
+        folder / "readout.dat", ["v-sweep", "membrane", "threshold_current", "gate", "clamp"])
 
     # I_TH as the bias bank delivers it where the rectifier diode carries 1 nA
     ith = float(delivered[int(np.argmin(np.abs(membrane - 1e-9)))])
@@ -206,43 +207,73 @@ def readout_parameters(folder):
     if not found.success:
         fail(f"readout fit did not converge: {found.message}")
     ir, vl, vos = found.x
-    ir = ir * 1e-9
+    p = {"ir_a": ir * 1e-9, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith}
 
-    # rectifier diode: exponential law where it conducts
-    conducting = (membrane > 0.1e-9) & (membrane < 0.8e-9 * top)
-    if conducting.sum() < 5:
-        fail("rectifier diode law has too few points")
-    slope, intercept = np.polyfit(np.log(membrane[conducting] / 1e-9), node[conducting], 1)
+    # clamp: exponential in its gate voltage, where it holds the node below threshold
+    holding = (clamp > 20e-12) & (clamp < 5e-9)
+    if holding.sum() < 5:
+        fail("clamp law has too few points")
+    slope, intercept = np.polyfit(gate[holding] - channel.CLAMP_GATE, np.log(clamp[holding]), 1)
+    if not slope > 0:
+        fail(f"clamp current does not grow with its gate voltage ({slope})")
+    p.update(clamp_a=math.exp(intercept), clamp_slope_v=1 / slope)
 
-    # hold current of the node below threshold: what the diode and the pair leave over at DC
-    level = channel.threshold(ir, vl, vos, ith, 0.0)
-    below = v < level - 2e-3
-    hold_current = channel.diode_current(node[below], intercept, slope) - (ir * np.tanh((v[below] - vos) / vl) - ith)
-    if below.sum() < 5 or np.any(hold_current <= 0):
-        fail("rectifier node below threshold does not fit a hold current")
-    hold_slope, hold_at = np.polyfit(-np.log(hold_current / 1e-9), node[below], 1)
-    if hold_slope <= 0:
-        fail(f"hold current of the rectifier node does not fall with its voltage ({hold_slope})")
+    # membrane mirror: the EKV diode law over the forced node, above the floor at 0.3 V
+    forced, mirror = columns(folder / "mirror.dat", ["v-sweep", "membrane"])
+    floor = float(mirror[0])
+    above = (mirror - floor > 5e-12) & (mirror < 5e-9)
+    if above.sum() < 10 or not floor >= 0:
+        fail(f"membrane mirror law has {above.sum()} points and floor {floor}")
+    def law(x):
+        return np.log(channel.mirror_current(forced[above], {
+            "mirror_spec_a": math.exp(x[0]), "mirror_vt_v": x[1], "mirror_slope_v": x[2], "mirror_floor_a": 0.0}))
+    found = optimize.least_squares(lambda x: law(x) - np.log(mirror[above] - floor), [math.log(1e-9), 0.7, 0.04],
+                                   bounds=([math.log(1e-12), 0.2, 0.01], [math.log(1e-6), 1.5, 0.2]))
+    if not found.success or np.max(np.abs(found.fun)) > 0.2:
+        fail(f"membrane mirror law does not fit: {found.message}, worst {np.max(np.abs(found.fun)):.3g}")
+    p.update(mirror_spec_a=math.exp(found.x[0]), mirror_vt_v=found.x[1], mirror_slope_v=found.x[2],
+             mirror_floor_a=floor)
 
-    # rectifier node capacitance from its fall after the step, before the diode conducts
-    time, fall = columns(folder / "rectifier.dat", ["time", "node"])
-    low, high = node[0] + 0.1 * (intercept - node[0]), node[0] + 0.8 * (intercept - node[0])
-    t_low, t_high = crossing(time, fall, low), crossing(time, fall, high)
-    demand = channel.readout_current(0.04, ir, vl, vos, ith)
-    cap = demand * (t_high - t_low) / (high - low)
-    return {"ir_a": ir, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith,
-            "rectifier_hold_v": hold_at, "rectifier_hold_slope_v": hold_slope,
-            "rectifier_on_v": intercept, "rectifier_slope_v": slope,
-            "rectifier_cap_f": cap, "offstate_a": float(membrane[0])}
+    # pair lag: one pole, from the phase of the pair's output current up to 3 kHz
+    frequency, real, imaginary = columns(folder / "pair.dat", ["frequency", "pair_re", "pair_im"])
+    low = frequency <= 3e3
+    phase = np.unwrap(np.arctan2(imaginary, real))[low]
+    if low.sum() < 5 or not np.all(np.abs(real[low]) > 0):
+        fail("pair response has too few points below 3 kHz")
+    omega = 2 * math.pi * frequency[low]
+    lag = float(np.sum(omega * np.tan(-phase)) / np.sum(omega ** 2))
+    if not lag > 0:
+        fail(f"pair lag {lag} not positive")
+    p["pair_lag_s"] = lag
 
-
-def crossing(time, level, value):
-    """First time that level rises through value."""
-    above = np.flatnonzero((level[:-1] < value) & (level[1:] >= value))
-    if len(above) == 0:
-        fail(f"level {value:.3g} never crossed")
-    n = above[0]
-    return time[n] + (value - level[n]) * (time[n + 1] - time[n]) / (level[n + 1] - level[n])
+    # clamp loop and capacitances from the step, with every current into the two nodes
+    time, w, g, clamp, sense, sink, diode, pair, source = columns(
+        folder / "rectifier.dat", ["time", "node", "gate", "clamp", "sense", "sink", "diode", "pair", "source"])
+    saturated = g > 0.2
+    sensing = (sense > 1e-14) & (sense < 1e-10)
+    if saturated.sum() < 10 or sensing.sum() < 10:
+        fail("clamp loop law has too few points")
+    p["sink_a"] = float(np.median(sink[saturated]))
+    slope, intercept = np.polyfit(w[sensing], np.log(sense[sensing]), 1)
+    if not slope < 0:
+        fail(f"sense current does not fall as the node leaves rest ({slope})")
+    p["sense_slope_v"] = -1 / slope
+    p["sense_hold_v"] = (math.log(p["sink_a"]) - intercept) / slope
+    if np.sum(sink < 0.8 * p["sink_a"]) < 10:
+        fail("the clamp gate sink never leaves saturation, so its knee is not seen")
+    found = optimize.least_squares(lambda x: (channel.sink_current(g, dict(p, sink_knee_v=x[0])) - sink) / p["sink_a"],
+                                   [0.03], bounds=([1e-3], [0.5]))
+    p["sink_knee_v"] = float(found.x[0])
+    # C_n dw/dt + C_F dg/dt = pair - source + clamp + sense - diode and C_g dg/dt + C_F dw/dt = sense - sink
+    dw, dg = np.gradient(w, time), np.gradient(g, time)
+    zero = np.zeros_like(time)
+    matrix = np.r_[np.c_[dw, zero, dg], np.c_[zero, dg, dw]]
+    currents = np.r_[pair - source + clamp + sense - diode, sense - sink]
+    (cn, cg, cf), *_ = np.linalg.lstsq(matrix, currents, rcond=None)
+    if not (cn > cf > 0 and cg > cf):
+        fail(f"rectifier capacitances {cn:.3g}, {cg:.3g}, {cf:.3g} F are not physical")
+    p.update(node_cap_f=cn, gate_cap_f=cg, coupling_cap_f=cf)
+    return p
 
 
 def rising(time, level, half):
@@ -331,10 +362,14 @@ def main():
             ("a", "a", 1), ("mirror_pole_high_khz", "mirror_pole_high_hz", 1e-3),
             ("vl_wlr_mv", "vl_wlr_v", 1e3), ("vl_plain_mv", "vl_plain_v", 1e3), ("rest_mv", "rest_v", 1e3),
             ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
-            ("ith_na", "ith_a", 1e9), ("rectifier_hold_mv", "rectifier_hold_v", 1e3),
-            ("rectifier_hold_slope_mv", "rectifier_hold_slope_v", 1e3),
-            ("rectifier_on_mv", "rectifier_on_v", 1e3), ("rectifier_slope_mv", "rectifier_slope_v", 1e3),
-            ("rectifier_cap_ff", "rectifier_cap_f", 1e15), ("offstate_pa", "offstate_a", 1e12), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
+            ("ith_na", "ith_a", 1e9), ("pair_lag_us", "pair_lag_s", 1e6),
+            ("mirror_spec_na", "mirror_spec_a", 1e9), ("mirror_vt_mv", "mirror_vt_v", 1e3),
+            ("mirror_slope_mv", "mirror_slope_v", 1e3), ("mirror_floor_pa", "mirror_floor_a", 1e12),
+            ("clamp_na", "clamp_a", 1e9), ("clamp_slope_mv", "clamp_slope_v", 1e3),
+            ("sense_hold_mv", "sense_hold_v", 1e3), ("sense_slope_mv", "sense_slope_v", 1e3),
+            ("sink_pa", "sink_a", 1e12), ("sink_knee_mv", "sink_knee_v", 1e3),
+            ("node_cap_ff", "node_cap_f", 1e15), ("gate_cap_ff", "gate_cap_f", 1e15),
+            ("coupling_cap_ff", "coupling_cap_f", 1e15), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
             ("refractory_us", "refractory_s", 1e6)]:
         report(f"{label} = {p[name] * scale:.6g}")
     level = channel.threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])

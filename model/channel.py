@@ -22,12 +22,20 @@ PARAMETERS = {
     "vl_readout_v": "tanh scale of the readout pair",
     "vos_readout_v": "readout offset",
     "ith_a": "rectifier threshold current I_TH",
-    "rectifier_hold_v": "source-gate voltage of the rectifier diode at which the node's hold current is 1 nA",
-    "rectifier_hold_slope_v": "rectifier diode voltage per e-fold of the node's hold current",
-    "rectifier_on_v": "source-gate voltage of the rectifier diode at 1 nA",
-    "rectifier_slope_v": "rectifier diode voltage per e-fold of current",
-    "rectifier_cap_f": "capacitance of the rectifier node",
-    "offstate_a": "current into the membrane with the rectifier off",
+    "pair_lag_s": "lag of the readout pair's output current, from its mirror pole",
+    "mirror_spec_a": "specific current I_S of the membrane mirror",
+    "mirror_vt_v": "source-gate threshold V_T0 of the membrane mirror",
+    "mirror_slope_v": "slope n U_T of the membrane mirror",
+    "mirror_floor_a": "membrane current with the rectifier node pulled to 0.3 V",
+    "clamp_a": "clamp current at a gate voltage of 0.4 V",
+    "clamp_slope_v": "clamp gate voltage per e-fold of current",
+    "sense_hold_v": "rectifier node voltage at which the sense device passes the sink current",
+    "sense_slope_v": "rectifier node voltage per e-fold of the sense current",
+    "sink_a": "clamp gate sink current, a copy of I_LK",
+    "sink_knee_v": "gate voltage below which the clamp gate sink leaves saturation",
+    "node_cap_f": "capacitance of the rectifier node",
+    "gate_cap_f": "capacitance of the clamp gate",
+    "coupling_cap_f": "capacitance between the rectifier node and the clamp gate",
     "ilk_a": "membrane leak I_LK",
     "charge_c": "membrane charge per event",
     "refractory_s": "dead time after an event, handshake and refractory hold",
@@ -153,55 +161,103 @@ def even_order(wave, amplitude, p):
 # Readout
 
 def readout_current(vd, ir, vl, vos, ith):
-    """Membrane current: the pair's tanh transfer less I_TH, passed by the rectifier."""
+    """Static membrane current: the pair's tanh transfer less I_TH, passed by the rectifier."""
     return np.maximum(0.0, ir * np.tanh((np.asarray(vd, dtype=float) - vos) / vl) - ith)
 
 
-def diode_current(w, on, slope):
-    """Rectifier diode current at source-gate voltage w, exponential about 1 nA."""
-    return 1e-9 * np.exp((w - on) / slope)
+def lagged(wave, frequency, lag):
+    """One period of a periodic wave through a one-pole lag: harmonic k divided by 1 + j k w lag."""
+    spectrum = np.fft.rfft(np.asarray(wave, dtype=float))
+    spectrum /= 1 + 2j * math.pi * frequency * lag * np.arange(len(spectrum))
+    return np.fft.irfft(spectrum, len(wave))
 
 
-def rectifier_current(vd, step, p, periods=3):
-    """Membrane current over the last of several repeats of a V1 - V2 wave.
+def mirror_current(w, p):
+    """Membrane current at source-gate voltage w of the rectifier diode, the EKV diode law:
 
-    w is the source-gate voltage of the rectifier diode. The pair's output demands
-    I_R tanh((vd - V_OS)/V_L) - I_TH from the node, the diode supplies I_D(w), and below threshold
-    the clamp holds the node with a current I_H(w) that grows exponentially as w falls:
-
-        C_r dw/dt = I_R tanh((vd - V_OS)/V_L) - I_TH + I_H(w) - I_D(w)
-
-    So the node must swing from its hold level to the diode's conduction before current reaches
-    the membrane, to which the mirror adds its off-state current. Each step is backward Euler,
-    solved by Newton's method inside a bracket.
+        I = I_S ln^2(1 + exp((w - V_T0) / (2 n U_T))) + I_floor
     """
-    t = np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"])
-    demand = p["ir_a"] * t - p["ith_a"]
-    cap, on, slope = p["rectifier_cap_f"], p["rectifier_on_v"], p["rectifier_slope_v"]
-    hold, hold_slope = p["rectifier_hold_v"], p["rectifier_hold_slope_v"]
-    rate = cap / step
+    x = (np.asarray(w, dtype=float) - p["mirror_vt_v"]) / (2 * p["mirror_slope_v"])
+    return p["mirror_spec_a"] * np.logaddexp(0.0, x) ** 2 + p["mirror_floor_a"]
+
+
+def clamp_current(g, p):
+    """Current that the clamp sinks from the rectifier node at gate voltage g, exponential."""
+    return p["clamp_a"] * np.exp((np.asarray(g, dtype=float) - CLAMP_GATE) / p["clamp_slope_v"])
+
+
+def sense_current(w, p):
+    """Current of the clamp's common-gate sense device, which falls as the node leaves its rest level."""
+    return p["sink_a"] * np.exp((p["sense_hold_v"] - np.asarray(w, dtype=float)) / p["sense_slope_v"])
+
+
+def sink_current(g, p):
+    """Current of the clamp's I_LK sink, which leaves saturation as the gate nears ground."""
+    return p["sink_a"] * -np.expm1(-np.asarray(g, dtype=float) / p["sink_knee_v"])
+
+
+# gate voltage at which clamp_a is stated
+CLAMP_GATE = 0.4
+
+
+def rectifier_node(demand, step, p, periods=6):
+    """Rectifier node and clamp gate over the last of several repeats of a demand wave.
+
+    w is the source-gate voltage of the rectifier diode and g the clamp's gate. The pair sinks
+    I_pair = demand + I_TH from the node, the bias sources I_TH, the diode sources I_D(w), the clamp
+    sinks I_C(g), and the sense device passes I_S(w) from the node to the gate, which its I_LK sink
+    discharges. The coupling capacitor C_F joins the two nodes:
+
+        C_n dw/dt + C_F dg/dt = demand + I_C(g) + I_S(w) - I_D(w)
+        C_g dg/dt + C_F dw/dt = I_S(w) - I_K(g)
+
+    with C_n and C_g the whole capacitance of each node. Each step is backward Euler, solved by
+    Newton's method with a bounded step.
+    """
+    demand = np.asarray(demand, dtype=float)
+    cn, cg, cf = p["node_cap_f"] / step, p["gate_cap_f"] / step, p["coupling_cap_f"] / step
+    i0, vt, n2 = p["mirror_spec_a"], p["mirror_vt_v"], 2 * p["mirror_slope_v"]
+    ca, cs = p["clamp_a"], p["clamp_slope_v"]
+    sa, hold, ss, knee = p["sink_a"], p["sense_hold_v"], p["sense_slope_v"], p["sink_knee_v"]
+    # start at rest: the node at its hold level, the clamp sinking what the pair leaves
     w = hold
+    g = CLAMP_GATE + cs * math.log(max(-demand[0], 1e-15) / ca)
     count = len(demand)
-    current = np.empty(count)
+    nodes, gates = np.empty(count), np.empty(count)
     for n in range(periods * count):
         need = demand[n % count]
-        low, high, x = 0.0, 2.0, w
-        for _ in range(60):
-            diode = 1e-9 * math.exp((x - on) / slope)
-            restore = 1e-9 * math.exp(min((hold - x) / hold_slope, 50.0))
-            error = rate * (x - w) - need - restore + diode
-            if abs(error) < 1e-17:
+        x, y = w, g
+        for _ in range(100):
+            e = math.exp(min((x - vt) / n2, 300.0))
+            log = math.log1p(e)
+            diode, diode_dx = i0 * log * log, i0 * log * e / ((1 + e) * (n2 / 2))
+            clamp = ca * math.exp(min((y - CLAMP_GATE) / cs, 300.0))
+            sense = sa * math.exp(min((hold - x) / ss, 300.0))
+            sink = sa * -math.expm1(-y / knee)
+            f1 = cn * (x - w) + cf * (y - g) - (need + clamp + sense - diode)
+            f2 = cg * (y - g) + cf * (x - w) - (sense - sink)
+            a11, a12 = cn + sense / ss + diode_dx, cf - clamp / cs
+            a21, a22 = cf + sense / ss, cg + sa * math.exp(-y / knee) / knee
+            det = a11 * a22 - a12 * a21
+            dx = (f1 * a22 - a12 * f2) / det
+            dy = (a11 * f2 - a21 * f1) / det
+            dx, dy = max(-0.02, min(0.02, dx)), max(-0.02, min(0.02, dy))
+            x, y = x - dx, y - dy
+            if abs(dx) < 1e-8 and abs(dy) < 1e-8:
                 break
-            if error > 0:
-                high = x
-            else:
-                low = x
-            x -= error / (rate + restore / hold_slope + diode / slope)
-            if not low < x < high:
-                x = 0.5 * (low + high)
-        w = x
-        current[n % count] = 1e-9 * math.exp((w - on) / slope)
-    return current + p["offstate_a"]
+        else:
+            raise ArithmeticError("rectifier node did not converge")
+        w, g = x, y
+        nodes[n % count], gates[n % count] = w, g
+    return nodes, gates
+
+
+def rectifier_current(vd, frequency, p, periods=6):
+    """Membrane current over one period of a periodic V1 - V2 wave at frequency."""
+    pair = lagged(p["ir_a"] * np.tanh((np.asarray(vd, dtype=float) - p["vos_readout_v"]) / p["vl_readout_v"]),
+                  frequency, p["pair_lag_s"])
+    nodes, _ = rectifier_node(pair - p["ith_a"], 1 / (frequency * len(pair)), p, periods)
+    return mirror_current(nodes, p)
 
 
 def threshold(ir, vl, vos, ith, ilk):
@@ -288,19 +344,20 @@ def membrane_wave(amplitude, frequency, p, tau_key="tau_low_s", points=2000):
     vd = section_wave(amplitude, frequency, p[tau_key], p["a"], p["vl_wlr_v"], p["vl_plain_v"], p["rest_v"],
                       points=points)
     vd = even_order(vd, amplitude, p)
-    return rectifier_current(vd, 1 / (frequency * points), p)
+    return rectifier_current(vd, frequency, p)
 
 
 def high_range(p):
     """Parameters of the high range as the low range's model sees them.
 
-    The mirror pole is folded into an effective feedback ratio with the same Q, and I_R and I_TH
-    follow the section's currents, which scale by the ratio of the time constants.
+    The mirror pole is folded into an effective feedback ratio with the same Q. I_R and I_TH
+    follow the section's currents, which scale by the ratio of the time constants, and the
+    pair's lag, set by a subthreshold mirror pole, falls by the same ratio.
     """
     cf, q = section_peak(p["tau_high_s"], p["a"], p["mirror_pole_high_hz"])
     ratio = p["tau_low_s"] / p["tau_high_s"]
     return dict(p, tau_low_s=1 / (2 * math.pi * cf), a=2 - 1 / q,
-                ir_a=p["ir_a"] * ratio, ith_a=p["ith_a"] * ratio)
+                ir_a=p["ir_a"] * ratio, ith_a=p["ith_a"] * ratio, pair_lag_s=p["pair_lag_s"] / ratio)
 
 
 def event_rate(amplitude, frequency, p, periods=200, tau_key="tau_low_s"):

@@ -19,8 +19,9 @@ PARAMETERS = {
     "tau_low_s": TAU, "tau_high_s": TAU / 10, "a": 1.2, "mirror_pole_high_hz": 1e12,
     "vl_wlr_v": 0.15, "vl_plain_v": 0.075, "rest_v": 0.0,
     "ir_a": 10e-9, "vl_readout_v": 0.15, "vos_readout_v": 0.0, "ith_a": 0.85e-9,
-    "rectifier_hold_v": 0.02, "rectifier_hold_slope_v": 0.026, "rectifier_on_v": 0.73, "rectifier_slope_v": 0.05, "rectifier_cap_f": 80e-15,
-    "offstate_a": 0.0,
+    "pair_lag_s": 5e-6, "mirror_spec_a": 2e-9, "mirror_vt_v": 0.72, "mirror_slope_v": 0.035, "mirror_floor_a": 0.0,
+    "clamp_a": 1.4e-9, "clamp_slope_v": 0.035, "sense_hold_v": 0.48, "sense_slope_v": 0.028,
+    "sink_a": 22e-12, "sink_knee_v": 0.027, "node_cap_f": 67e-15, "gate_cap_f": 19e-15, "coupling_cap_f": 10e-15,
     "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
     "noise_v": 100e-6, "noise_hz": 1500.0,
     **{f"h2_re_{n}mvpp": 0.0 for n in (20, 40, 80, 160, 300)},
@@ -99,27 +100,66 @@ def test_readout_conducts_only_above_i_th():
     assert current[3] == pytest.approx(10e-9 * math.tanh(0.1 / 0.15) - 0.85e-9)
 
 
+def test_lag_delays_a_sine_by_one_pole():
+    count, frequency, lag = 1000, 1000.0, 20e-6
+    phase = 2 * math.pi * np.arange(count) / count
+    out = channel.lagged(np.sin(phase), frequency, lag)
+    wt = 2 * math.pi * frequency * lag
+    expected = np.sin(phase - math.atan(wt)) / math.hypot(1, wt)
+    assert out == pytest.approx(expected, abs=1e-9)
+    # a constant passes unchanged
+    assert channel.lagged(np.full(count, 2.0), frequency, lag) == pytest.approx(np.full(count, 2.0))
+
+
+def test_mirror_law_weak_and_strong_inversion():
+    p = dict(PARAMETERS, mirror_floor_a=0.0)
+    slope, vt, spec = p["mirror_slope_v"], p["mirror_vt_v"], p["mirror_spec_a"]
+    # weak inversion: one e-fold per n U_T
+    low = channel.mirror_current(np.array([vt - 0.6, vt - 0.6 + slope]), p)
+    assert low[1] / low[0] == pytest.approx(math.e, rel=1e-3)
+    assert low[0] == pytest.approx(spec * math.exp(-0.6 / slope), rel=1e-3)
+    # strong inversion: square law in (w - V_T0) / (2 n U_T)
+    assert channel.mirror_current(vt + 0.5, p) == pytest.approx(spec * (0.5 / (2 * slope)) ** 2, rel=1e-3)
+    assert channel.mirror_current(vt - 1.0, dict(p, mirror_floor_a=1.5e-12)) == pytest.approx(1.5e-12, rel=1e-3)
+
+
 def test_rectifier_settles_to_the_static_transfer():
+    # with the pair sinking more than I_TH, the sink empties the clamp gate and the diode takes the rest
     vd = np.full(1000, 0.05)
-    current = channel.rectifier_current(vd, 1e-6, PARAMETERS, periods=2)
+    current = channel.rectifier_current(vd, 1000.0, PARAMETERS, periods=2)
     static = channel.readout_current(0.05, 10e-9, 0.15, 0.0, 0.85e-9)
-    assert current[-1] == pytest.approx(static, rel=1e-3)
+    assert current[-1] == pytest.approx(static, rel=1e-2)
 
 
-def test_rectifier_node_slews_before_it_conducts():
-    # demand of 1 nA: the node needs C (w_on - w_rest) / 1 nA = 56 us to reach conduction
-    level = 0.15 * math.atanh(1.85e-9 / 10e-9)
-    vd = np.concatenate([np.full(100, -0.02), np.full(900, level)])
-    current = channel.rectifier_current(vd, 1e-6, PARAMETERS, periods=1)
-    start = np.flatnonzero(current > 0.5e-9)[0] - 100
-    assert start * 1e-6 == pytest.approx(80e-15 * 0.70 / 1e-9, rel=0.1)
-    assert current[99] < 1e-12
+def test_rectifier_holds_the_node_at_rest():
+    # below threshold the clamp loop holds the node where the sense device passes the sink current
+    vd = np.full(1000, -0.02)
+    nodes, gates = channel.rectifier_node(10e-9 * np.tanh(vd / 0.15) - 0.85e-9, 1e-6, PARAMETERS, periods=3)
+    assert nodes[-1] == pytest.approx(PARAMETERS["sense_hold_v"], abs=2e-3)
+    clamp = channel.clamp_current(gates[-1], PARAMETERS)
+    assert clamp == pytest.approx(0.85e-9 - 10e-9 * math.tanh(-0.02 / 0.15), rel=2e-2)
+    current = channel.rectifier_current(vd, 1000.0, PARAMETERS, periods=3)
+    assert current[-1] == pytest.approx(channel.mirror_current(nodes[-1], PARAMETERS), rel=1e-6)
 
 
-def test_rectifier_off_passes_only_the_offstate_current():
-    vd = np.full(500, -0.02)
-    current = channel.rectifier_current(vd, 1e-6, dict(PARAMETERS, offstate_a=1.5e-12), periods=1)
-    assert current == pytest.approx(np.full(500, 1.5e-12), rel=1e-3)
+def test_rectifier_node_slews_on_its_capacitance():
+    # clamp and sense off: a 1 nA demand slews the node by C_n - C_F^2 / C_g, since the gate follows
+    p = dict(PARAMETERS, clamp_a=1e-24, sink_a=1e-24)
+    demand = np.concatenate([np.full(10, 0.0), np.full(990, 1e-9)])
+    nodes, gates = channel.rectifier_node(demand, 1e-7, p, periods=1)
+    rate = (nodes[60] - nodes[20]) / (40 * 1e-7)
+    cap = p["node_cap_f"] - p["coupling_cap_f"] ** 2 / p["gate_cap_f"]
+    assert rate == pytest.approx(1e-9 / cap, rel=1e-2)
+    assert (gates[60] - gates[20]) / (nodes[60] - nodes[20]) == pytest.approx(-p["coupling_cap_f"] / p["gate_cap_f"], rel=1e-2)
+
+
+def test_sink_and_sense_laws():
+    p = PARAMETERS
+    assert channel.sense_current(p["sense_hold_v"], p) == pytest.approx(p["sink_a"])
+    assert channel.sense_current(p["sense_hold_v"] + p["sense_slope_v"], p) == pytest.approx(p["sink_a"] / math.e)
+    assert channel.sink_current(1.0, p) == pytest.approx(p["sink_a"], rel=1e-9)
+    assert channel.sink_current(p["sink_knee_v"], p) == pytest.approx(p["sink_a"] * (1 - 1 / math.e))
+    assert channel.clamp_current(channel.CLAMP_GATE - p["clamp_slope_v"], p) == pytest.approx(p["clamp_a"] / math.e)
 
 
 def test_high_range_scales_the_readout():
@@ -127,6 +167,7 @@ def test_high_range_scales_the_readout():
     assert high["ir_a"] == pytest.approx(100e-9)
     assert high["ith_a"] == pytest.approx(8.5e-9)
     assert high["ilk_a"] == PARAMETERS["ilk_a"]
+    assert high["pair_lag_s"] == pytest.approx(0.5e-6)
     assert 1 / (2 * math.pi * high["tau_low_s"]) == pytest.approx(10e3, rel=1e-3)
 
 
@@ -294,3 +335,71 @@ def test_records_read_the_printed_rates(tmp_path):
     log.write_text("nothing printed\n")
     with pytest.raises(SystemExit):
         records.measured_rates(tmp_path)
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def readout_files(folder, p):
+    """Block runs of a readout that follows the model's laws exactly."""
+    v = np.arange(-0.02, 0.25, 1e-3)
+    membrane = channel.readout_current(v, p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"])
+    gate = np.linspace(0.2, 0.45, len(v))
+    write_table(folder / "readout.dat", ["v-sweep", "membrane", "node", "threshold_current", "gate", "clamp"],
+                [v, membrane, np.full(len(v), 0.5), np.full(len(v), p["ith_a"]), gate, channel.clamp_current(gate, p)])
+    forced = np.arange(0.3, 0.9, 2e-3)
+    write_table(folder / "mirror.dat", ["v-sweep", "membrane"], [forced, channel.mirror_current(forced, p)])
+    frequency = np.logspace(2, 5, 61)
+    pair = 70e-9 / (1 + 2j * math.pi * frequency * p["pair_lag_s"])
+    write_table(folder / "pair.dat", ["frequency", "pair_re", "pair_im"], [frequency, pair.real, pair.imag])
+    # the node rests high, so the sink empties the gate, then dips through the sense device's range,
+    # and the gate follows its own equation
+    fine = 2e-8
+    time = np.arange(0, 800e-6, fine)
+    dip = np.where((time > 200e-6) & (time < 600e-6), np.sin(math.pi * (time - 200e-6) / 400e-6) ** 2, 0.0)
+    w = 0.75 - 0.33 * dip
+    dw = np.gradient(w, time)
+    g = np.empty(len(time))
+    g[0] = 0.1
+    for n in range(1, len(time)):
+        sense = channel.sense_current(w[n - 1], p)
+        sink = channel.sink_current(g[n - 1], p)
+        g[n] = g[n - 1] + fine * (sense - sink - p["coupling_cap_f"] * dw[n - 1]) / p["gate_cap_f"]
+    keep = slice(0, len(time), 5)
+    time, w, g = time[keep], w[keep], g[keep]
+    dw, dg = np.gradient(w, time), np.gradient(g, time)
+    clamp, sense, sink = channel.clamp_current(g, p), channel.sense_current(w, p), channel.sink_current(g, p)
+    diode = channel.mirror_current(w, p)
+    source = np.full(len(time), p["ith_a"])
+    pair = p["node_cap_f"] * dw + p["coupling_cap_f"] * dg - clamp - sense + diode + source
+    write_table(folder / "rectifier.dat", ["time", "node", "gate", "clamp", "sense", "sink", "diode", "pair", "source"],
+                [time, w, g, clamp, sense, sink, diode, pair, source])
+
+
+def test_readout_parameters_known_answer(tmp_path):
+    p = dict(PARAMETERS, vos_readout_v=1e-3, mirror_floor_a=1.5e-12)
+    readout_files(tmp_path, p)
+    found = bench.readout_parameters(tmp_path)
+    for name in ["ir_a", "vl_readout_v", "ith_a", "clamp_a", "clamp_slope_v", "mirror_spec_a", "mirror_vt_v",
+                 "mirror_slope_v", "mirror_floor_a", "sink_a", "sense_hold_v", "sense_slope_v", "sink_knee_v"]:
+        assert found[name] == pytest.approx(p[name], rel=2e-2), name
+    assert found["vos_readout_v"] == pytest.approx(1e-3, abs=2e-4)
+    assert found["pair_lag_s"] == pytest.approx(p["pair_lag_s"], rel=2e-2)
+    for name in ["node_cap_f", "gate_cap_f", "coupling_cap_f"]:
+        assert found[name] == pytest.approx(p[name], rel=3e-2), name
+
+
+@pytest.mark.parametrize("name", ["readout.dat", "mirror.dat", "pair.dat", "rectifier.dat"])
+def test_readout_parameters_refuse_a_missing_or_garbled_run(tmp_path, name):
+    readout_files(tmp_path, PARAMETERS)
+    (tmp_path / name).unlink()
+    with pytest.raises(SystemExit):
+        bench.readout_parameters(tmp_path)
+    readout_files(tmp_path, PARAMETERS)
+    text = (tmp_path / name).read_text().split("\n")
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / name).write_text("\n".join(text))
+    with pytest.raises(SystemExit):
+        bench.readout_parameters(tmp_path)

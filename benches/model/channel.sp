@@ -10,6 +10,10 @@ vrange rsel 0 0
 vin src 0 dc 1.05 ac 1 sin(1.05 0.015 1k)
 xrig vdd vbench 0 src rsel req ack rig
 
+* Gear integration: with trapezoidal steps the neuron's nodes ring after a reset, and near
+* the threshold the ringing fired second events that the circuit does not make
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

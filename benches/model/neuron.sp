@@ -11,6 +11,8 @@ xn VDD 0 MEM ILK IRF ACK REQ neuron
 xrx REQ ACK VDD 0 responder
 xload REQ 0 0 VDD VDD LOAD sky130_fd_sc_hd__buf_1
 cwire REQ 0 20f
+* the channel's wire load on the membrane
+cmem MEM 0 5f
 .ends fed
 
 iin1 in1 0 0.7n
@@ -39,6 +41,9 @@ ilk5 vdd ilk5 {iref/10}
 irf5 vdd irf5 {iref/10}
 x5 vdd 0 probe ilk5 irf5 0 req5 neuron
 xload5 req5 0 0 vdd vdd load5 sky130_fd_sc_hd__buf_1
+
+* Gear integration: trapezoidal steps ring after each reset and can fire a second event
+.option method=gear
 
 * start at rest, because the fired state is also a DC solution
 .ic v(mem1)=0 v(mem2)=0 v(mem3)=0 v(mem4)=0

@@ -1,60 +1,75 @@
-Readout transfer and rectifier node for the model
+Readout transfer, rectifier node, clamp and membrane mirror for the model
 
-* bias bank through the bench fixture, low range
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrange rsel 0 0
 vsrc src 0 1.05
-xfix vbench 0 src rsel in iref range fixture
-xbias vdd 0 iref range it1 it2 iq ir threshold ilk irf bias
-
-* threshold current delivered into the rectifier node
-vith threshold ith 0
-
-* section tail diodes and the refractory diode as loads
-xlit1 it1 it1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xlit2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xliq iq iq 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-xlrf irf irf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * inputs about the section's rest level, V1 - V2 = v(diff)
 vcm cm 0 1.05
-vdiff diff step 0
-vstep step 0 pwl(0 0 100u 0 100.1u 60m)
+vdiff diff step 0 ac 1
+vstep step 0 pwl(0 0 100u 0 100.1u 60m 1.6m 60m 1.6001m 0)
 ev1 v1 cm diff 0 0.5
 ev2 cm v2 diff 0 0.5
 
-* readout with the membrane at its rest level
+* readout as in the channel, with the threshold current delivered through vith
+xbias vdd vbench 0 src rsel ir threshold ilk bias_rig
+vith threshold ith 0
 xro vdd 0 v1 v2 ir ith ilk mem readout
 vmem mem 0 0.3
-
-* estimated wire loads, as in the channel
 cw_ir ir 0 15f
 cw_ith ith 0 15f
 
-* neuron leak diode as the load of the ILK output
-xlkdiode ilk ilk 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+* a second readout on its own bias bank, with the rectifier node forced by vforce
+* The pair's output current and the membrane mirror are read with the node held.
+xbias2 vdd vbench 0 src rsel ir2 threshold2 ilk2 bias_rig
+xro2 vdd 0 v1 v2 ir2 forced ilk2 mem2 readout
+vforce vdd forced 0.4834
+vmem2 mem2 0 0.3
 
 * current tolerance well below the membrane leak of about 25 pA
 .option abstol=1e-15
+* Gear integration: trapezoidal steps ring on the clamp gate and the rectifier node
+.option method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save all @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id] @m.xro.xsense.msky130_fd_pr__pfet_01v8[id] @m.xro.xsink.msky130_fd_pr__nfet_01v8[id] @m.xro.xd.msky130_fd_pr__pfet_01v8[id] @m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xro.xp.xp2b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xbias.xmith.msky130_fd_pr__pfet_01v8[id]
 
-* membrane current sourced by the readout mirror
+* membrane current and clamp against V1 - V2
 dc vdiff -20m 250m 1m
 let membrane = i(vmem)
 let node = v(vdd) - v(ith)
 let threshold_current = i(vith)
-wrdata readout.dat membrane node threshold_current
+let gate = v(xro.clamp_gate)
+let clamp = @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]
+wrdata readout.dat membrane node threshold_current gate clamp
 
-* step V1 - V2 from -20 to 40 mV, so the rectifier node falls at a known current
+* membrane mirror against the forced rectifier node
+dc vforce 0.3 0.9 2m
+let membrane = i(vmem2)
+wrdata mirror.dat membrane
+
+* pair output current into the forced node, over frequency
+ac dec 20 100 100k
+let pair_re = real(i(vforce))
+let pair_im = imag(i(vforce))
+wrdata pair.dat pair_re pair_im
+
+* step V1 - V2 from -20 to 40 mV for 1.5 ms, long enough for the sink to empty the clamp gate
+* at every corner, and back, with every current into the node and the clamp gate
 alter vdiff dc = -20m
-tran 0.1u 400u 0 0.1u
+tran 0.1u 1.9m 0 0.1u
 let node = v(vdd) - v(ith)
-let membrane = i(vmem)
-wrdata rectifier.dat node membrane
+let gate = v(xro.clamp_gate)
+let clamp = @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]
+let sense = @m.xro.xsense.msky130_fd_pr__pfet_01v8[id]
+let sink = @m.xro.xsink.msky130_fd_pr__nfet_01v8[id]
+let diode = @m.xro.xd.msky130_fd_pr__pfet_01v8[id]
+let pair = @m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xro.xp.xp2b.msky130_fd_pr__pfet_01v8_lvt[id]
+let source = @m.xbias.xbias.xmith.msky130_fd_pr__pfet_01v8[id]
+wrdata rectifier.dat node gate clamp sense sink diode pair source
 .endc
 .end
