@@ -1,4 +1,4 @@
-Channel events for a 60 mVpp tone at CF, powered up from a ramp
+Channel events for a 60 mVpp tone at CF, low range, powered up from a ramp
 
 .include cells/sos.spice
 .include cells/readout.spice
@@ -21,9 +21,6 @@ xrig vdd vbench 0 src rsel req ack rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
-set supply = "$&supply"
 
 * low range: CF, then the tone from 10 ms to 30 ms
 ac dec 200 100 10k
@@ -33,16 +30,5 @@ meas ac cf_low when slope=0 fall=1
 alter @vin[sin] = [ 1.05 0.03 $&cf_low 10m ]
 tran 5u 30m 0 5u
 wrdata events.dat v(req)
-
-* high range: the same tone at its own CF from 8 ms, counted over 5 ms
-* The window opens after the power-on hold, and is short because the high band's events make the run slow.
-alter vrange dc = $supply
-ac dec 200 1k 100k
-let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
-let slope = deriv(gain)
-meas ac cf_high when slope=0 fall=1
-alter @vin[sin] = [ 1.05 0.03 $&cf_high 8m ]
-tran 1u 13m 0 1u
-wrdata events_high.dat v(req)
 .endc
 .end

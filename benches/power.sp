@@ -17,6 +17,10 @@ xrig vdd vbench 0 src rsel req ack rig
 * ringing can fire a second event that the circuit does not make
 .option method=gear
 
+* REQ and ACK low in the operating point: the handshake loop also has a DC solution with
+* REQ and ACK near mid-supply, which the solver found at ff_hot in some runs and not in others
+.ic v(req)=0 v(ack)=0
+
 .control
 set num_threads=1
 

@@ -276,7 +276,7 @@ The curves come from doc/records/rate_level.csv (``make record-level``), which t
 Model
 -----
 
-model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer less I_TH, followed by the rectifier node, which swings from its clamp level to the diode's conduction on a capacitance measured from a step. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
+model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer, lagged by one pole for its mirror, less I_TH, into the rectifier node. The node and the clamp's gate are two states joined by the coupling capacitor: the clamp sinks from the node exponentially in its gate voltage, the sense device passes current from the node to the gate while the node stands above its hold level, and the gate's sink, a copy of I_LK, discharges the gate. The membrane current is the EKV diode law of the node voltage, with the mirror's floor. Each step of these two states is backward Euler. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
 
 .. list-table::
    :header-rows: 1

@@ -108,3 +108,8 @@ Second events from trapezoidal ringing
 --------------------------------------
 
 With a 30 mVpp tone at CF, the channel's transient runs gave 1.23 events a period at tt, in pairs 18 to 73 us apart, far sooner than the 0.3 nA membrane current can recharge 31 fC. In a 20 ms scratch run of the model bench's channel deck at tt, with ngspice's default trapezoidal integration at the deck's 5 us step, REQB stood at 2.14 V after one reset, above the 1.8 V supply, and alternated between 2.14 and 1.72 V on successive points, while the membrane jumped from -0.09 to 0.49 V within one step and fired again 100 us after the first event. The jump is trapezoidal ringing, not the circuit. A 1 us step still gave two pairs in 20 ms. With Gear integration the same run gives one event in every period, REQB stays within the supply, and the run is no slower. Every bench that runs the neuron now sets Gear integration: function, idle, power, power_blocks, neuron and the model bench's decks. The section benches, which run no neuron, keep the default.
+
+Handshake held at mid-supply by the operating point
+---------------------------------------------------
+
+The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in the CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the ringing of the first steps knocked the loop out of it; with Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone). The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench).

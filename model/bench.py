@@ -310,15 +310,23 @@ def neuron_parameters(folder, vdd):
 
 # Channel
 
-def channel_rate(folder, vdd):
+def measured_rate(events, frequency, window):
+    """Rate from whole bursts; with fewer than two bursts, an upper bound on the rate instead,
+    one event more than were counted over the window. The flag says which."""
+    rate = channel.burst_rate(events, frequency)
+    if rate is not None:
+        return rate, False
+    return (len(events) + 1) / window, True
+
+
+def channel_rate(folder, vdd, stop):
     text = (folder / "run.log").read_text()
     cf = printed(text, "cf_hz")
     time, req = columns(folder / "events.dat", ["time", "v(req)"])
     events = rising(time, req, vdd / 2)
-    rate = channel.burst_rate(events[events > SETTLE], cf)
-    if rate is None:
-        fail(f"{folder.name}: too few events to measure a rate")
-    return cf, rate, len(events[events > SETTLE])
+    events = events[events > SETTLE]
+    rate, bound = measured_rate(events, cf, stop - SETTLE)
+    return cf, rate, bound, len(events)
 
 
 def main():
@@ -383,18 +391,31 @@ def main():
         return
 
     # compare each tone's event rate
-    predictions, measurements = [], []
-    for amplitude, _ in LEVELS:
+    predictions, measurements, bounds, bounded = [], [], [], []
+    for amplitude, stop in LEVELS:
         name = f"channel_{round(amplitude * 1e3)}mv"
-        cf, measured, count = channel_rate(out / name, vdd)
+        cf, measured, bound, count = channel_rate(out / name, vdd, stop)
         predicted = channel.event_rate(amplitude, cf, p)
-        error = abs(predicted / measured - 1) * 100
+        error = channel.level_error(predicted, measured, bound)
+        if error is None:
+            fail(f"{name}: {count} events, too few to measure a rate, and the model's {predicted:.6g}/s "
+                 f"lies below the run's bound of {measured:.6g}/s")
         predictions.append(predicted)
         measurements.append(measured)
-        report(f"{name}: {count} events, transistors {measured:.6g}/s, model {predicted:.6g}/s, error {error:.3g} %")
-        report(f"rate_{round(amplitude * 1e3)}mv = {measured:.6g}")
-        report(f"model_rate_{round(amplitude * 1e3)}mv = {predicted:.6g}")
-    report(f"error_pct = {channel.worst_error(predictions, measurements):.6g}")
+        bounds.append(bound)
+        level = round(amplitude * 1e3)
+        if bound:
+            bounded.append(name)
+            report(f"{name}: {count} events, transistors below {measured:.6g}/s, model {predicted:.6g}/s, "
+                   f"error at least {error:.3g} %")
+            report(f"rate_below_{level}mv = {measured:.6g}")
+        else:
+            report(f"{name}: {count} events, transistors {measured:.6g}/s, model {predicted:.6g}/s, error {error:.3g} %")
+            report(f"rate_{level}mv = {measured:.6g}")
+        report(f"model_rate_{level}mv = {predicted:.6g}")
+    if bounded:
+        report("note: error_pct is a least value, because " + ", ".join(bounded) + " gave too few events for a rate")
+    report(f"error_pct = {channel.worst_error(predictions, measurements, bounds):.6g}")
 
 
 if __name__ == "__main__":

@@ -325,15 +325,30 @@ def burst_rate(times, frequency):
     return (last - first) / (times[last] - times[first])
 
 
-def worst_error(model_rates, transistor_rates):
-    """Largest of |model rate / transistor rate - 1| in percent."""
-    if len(model_rates) != len(transistor_rates) or not model_rates:
+def level_error(predicted, measured, bound=False):
+    """|model rate / transistor rate - 1| in percent.
+
+    Against an upper bound on the transistors' rate (a run with too few events for a rate) this is
+    the least error that the bound allows, which exists only where the model predicts more than
+    the bound; None otherwise.
+    """
+    if not measured > 0:
+        raise ValueError(f"transistor rate {measured} is not positive")
+    if not bound:
+        return abs(predicted / measured - 1) * 100
+    if predicted <= measured:
+        return None
+    return (predicted / measured - 1) * 100
+
+
+def worst_error(model_rates, transistor_rates, bounds=None):
+    """Largest of |model rate / transistor rate - 1| in percent, over levels paired in order."""
+    bounds = bounds or [False] * len(model_rates)
+    if not (len(model_rates) == len(transistor_rates) == len(bounds)) or not model_rates:
         raise ValueError("model and transistor rates do not pair up")
-    errors = []
-    for predicted, measured in zip(model_rates, transistor_rates):
-        if not measured > 0:
-            raise ValueError(f"transistor rate {measured} is not positive")
-        errors.append(abs(predicted / measured - 1) * 100)
+    errors = [level_error(*row) for row in zip(model_rates, transistor_rates, bounds)]
+    if None in errors:
+        raise ValueError("a model rate lies below the bound of a run with too few events")
     return max(errors)
 
 

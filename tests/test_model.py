@@ -230,6 +230,27 @@ def test_worst_error_in_both_orders():
         channel.worst_error([100.0, 1.0], [90.0])
 
 
+def test_error_against_a_bound():
+    # a run with too few events bounds the rate from above: the least error, only if the model is higher
+    assert channel.level_error(300.0, 100.0, bound=True) == pytest.approx(200.0)
+    assert channel.level_error(80.0, 100.0, bound=True) is None
+    assert channel.level_error(80.0, 100.0) == pytest.approx(20.0)
+    assert channel.worst_error([300.0, 105.0], [100.0, 100.0], [True, False]) == pytest.approx(200.0)
+    assert channel.worst_error([105.0, 300.0], [100.0, 100.0], [False, True]) == pytest.approx(200.0)
+    with pytest.raises(ValueError):
+        channel.worst_error([80.0, 105.0], [100.0, 100.0], [True, False])
+    with pytest.raises(ValueError):
+        channel.level_error(80.0, 0.0)
+
+
+def test_measured_rate_or_its_bound():
+    # one event a period over 10 periods gives the rate; a single event gives a bound of 2 / window
+    times = 1e-3 * np.arange(10) + 3.2e-3
+    assert bench.measured_rate(times, 1000.0, 0.017) == (pytest.approx(1000.0), False)
+    assert bench.measured_rate(times[:1], 1000.0, 0.017) == (pytest.approx(2 / 0.017), True)
+    assert bench.measured_rate(times[:0], 1000.0, 0.017) == (pytest.approx(1 / 0.017), True)
+
+
 def test_event_rate_grows_with_level():
     low = channel.event_rate(0.05, 1000.0, PARAMETERS, periods=60)
     high = channel.event_rate(0.2, 1000.0, PARAMETERS, periods=60)

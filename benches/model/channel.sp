@@ -14,6 +14,10 @@ xrig vdd vbench 0 src rsel req ack rig
 * the threshold the ringing fired second events that the circuit does not make
 .option method=gear
 
+* REQ and ACK low in the operating point: the handshake loop also has a DC solution with
+* REQ and ACK near mid-supply, which the solver found at ff_hot in some runs and not in others
+.ic v(req)=0 v(ack)=0
+
 .control
 set num_threads=1
 set wr_singlescale
