@@ -20,7 +20,7 @@ DECKS = ROOT / "benches" / "model"
 
 # tones at CF, peak to peak, with the run length that resolves each rate
 # The rate is taken over whole bursts, so each run holds at least 6 periods after SETTLE.
-LEVELS = [(0.030, 20e-3), (0.045, 20e-3), (0.060, 14e-3), (0.100, 9e-3), (0.150, 9e-3), (0.200, 9e-3)]
+LEVELS = [(0.030, 12e-3), (0.045, 12e-3), (0.060, 10e-3), (0.100, 9e-3), (0.150, 9e-3), (0.200, 9e-3)]
 
 # events before this time belong to the section's settling
 SETTLE = 3e-3

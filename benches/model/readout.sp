@@ -61,7 +61,7 @@ wrdata pair.dat pair_re pair_im
 * step V1 - V2 from -20 to 40 mV for 1.5 ms, long enough for the sink to empty the clamp gate
 * at every corner, and back, with every current into the node and the clamp gate
 alter vdiff dc = -20m
-tran 0.1u 1.9m 0 0.1u
+tran 0.2u 1.9m 0 0.2u
 let node = v(vdd) - v(ith)
 let gate = v(xro.clamp_gate)
 let clamp = @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]
