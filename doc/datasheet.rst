@@ -229,7 +229,7 @@ The histograms are drawn by doc/plots.py from the offset bench's samples at tt a
 Event rate
 ----------
 
-The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after 3 ms and the first event of the last burst, and divides by the time between them. A burst starts after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The runs last 100 ms at 30 mVpp, 20 ms at 45 mVpp, 14 ms at 60 mVpp and 9 ms above.
+The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after 3 ms and the first event of the last burst, and divides by the time between them. A burst starts after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The runs last 12 ms at 30 and 45 mVpp, 10 ms at 60 mVpp and 9 ms above, and use Gear integration, because trapezoidal steps fired second events after a reset near the threshold (design notes). A run with too few events for two bursts would give only an upper bound on its rate, one event more than it counted over its window, and the bench would then print the least error that the bound allows, and fail if the model predicted less than the bound. Near the threshold both the model and the transistors lock to whole events a period: one at 30 mVpp, four at 45 mVpp and seven at 60 mVpp.
 
 .. list-table::
    :header-rows: 1

@@ -76,7 +76,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - The model needs the rest offset and the large-signal tanh scales to predict event counts.
      - minor
      - Both become model parameters taken from block runs.
-     - the model row, which stays pending until the model is built
+     - the model row (model bench): rest_v, vl_wlr_v and vl_plain_v are parameters that the bench takes from the section's operating point and the transconductors' DC transfers
    * - R2.1
      - A slow receiver raises ACK 5 ms after REQ. The feedback is capacitive, so I_LK discharges the membrane in about 1.5 ms and REQ falls with no ACK.
      - serious
