@@ -24,12 +24,13 @@ cw_ith ith 0 15f
 * The pair's output current and the membrane mirror are read with the node held.
 xbias2 vdd vbench 0 src rsel ir2 threshold2 ilk2 bias_rig
 xro2 vdd 0 v1 v2 ir2 forced ilk2 mem2 readout
+* held 0.48 V below VDD, about the node's rest level at tt, for the AC run
 vforce vdd forced 0.4834
 vmem2 mem2 0 0.3
 
 * current tolerance well below the membrane leak of about 25 pA
 .option abstol=1e-15
-* Gear integration: trapezoidal steps ring on the clamp gate and the rectifier node
+* Gear integration, as in the channel runs that the model is compared with
 .option method=gear
 
 .control
