@@ -1,9 +1,9 @@
 Sound-activity channel datasheet
 ================================
 
-The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 46 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
+The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 45 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
 
-Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit da43db2 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
+Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit ad519f9 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
 
 Pins
 ----
@@ -55,7 +55,7 @@ The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. 
 
 RANGE switches the bias bank's reference between ten unit diodes and one, so every filter and readout current steps by ten while the neuron's leak and refractory currents stay put.
 
-While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile, for about 5 ms. With a 100 us supply ramp the function bench counts no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
+While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile, for about 5 ms. With a 100 us supply ramp the function and function_high benches count no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
 Characteristics
 ---------------
@@ -94,8 +94,8 @@ Characteristics
      - 0.35
      -
    * - rest V1 - V2, nominal
-     - -0.63
-     - -0.21
+     - -0.55
+     - -0.18
      - -2.01
      - mV
    * - THD, 100 mVpp at CF, RANGE = 0
@@ -119,14 +119,14 @@ Characteristics
      - 19.5
      - nV
    * - events in 20 ms, 60 mVpp at CF, RANGE = 0
-     - 142
-     - 118
-     - 157
+     - 137
+     - 108
+     - 160
      -
    * - events in 5 ms, 60 mVpp at CF, RANGE = 1
-     - 119
-     - 97
-     - 164
+     - 104
+     - 93
+     - 132
      -
    * - events in the first 10 ms after a 100 us supply ramp, no input, either range
      - 0
@@ -134,19 +134,19 @@ Characteristics
      - 0
      -
    * - charge per event (neuron bench, 1 nA input)
-     - 46.2
-     - 54.8
-     - 34.4
+     - 45.5
+     - 55.1
+     - 33.8
      - fC
    * - refractory time
-     - 12.0
+     - 11.9
      - 12.3
      - 10.9
      - us
    * - membrane leak I_LK, with the power-on hold device off
-     - 24.3
+     - 24.4
      - 20.5
-     - 34.7
+     - 34.8
      - pA
    * - off-state current into the membrane
      - 2.2
@@ -179,7 +179,7 @@ Characteristics
      - 1.01
      - uW
    * - power, RANGE = 0, 30 mVpp at CF
-     - 0.125
+     - 0.121
      - 0.098
      - 0.155
      - uW
@@ -198,6 +198,8 @@ Threshold and offset
 
 The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank, with the membrane held at its rest level of 0.3 V, and finds the difference at which the current into the membrane equals the leak I_LK. The project's threshold row holds every one of 30 mismatch samples at every corner between 5.48 mV, three times the offset row's sigma, and 19.0 mV. Scratch runs of the function bench on the extracted section, with extra current added to ITH, counted 20 events in 20 ms for 60 mVpp at CF once the threshold reached about 24.5 mV at ss_cold, so the upper bound is 24.5 mV less the same three sigma, rounded down. These scratch runs were made before the rectifier clamp and the starved first inverter, and were not repeated.
 
+The threshold bench now takes its bias bank and loads from a subcircuit that the model bench shares. That changes the order in which the devices draw their mismatch, so the same seeds give other samples than the runs before it: the sigma at tt reads 2.01 mV, against 1.76 mV in the CI run of da43db2.
+
 .. list-table::
    :header-rows: 1
 
@@ -207,14 +209,14 @@ The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank,
      - ff_hot
      - Unit
    * - threshold, least / greatest
-     - 8.40 / 16.07
-     - 7.68 / 15.18
-     - 10.11 / 18.07
+     - 9.03 / 16.94
+     - 8.28 / 16.04
+     - 10.78 / 18.97
      - mV
    * - threshold, mean / sigma
-     - 12.87 / 1.76
-     - 12.05 / 1.73
-     - 14.75 / 1.83
+     - 12.78 / 2.01
+     - 11.94 / 1.98
+     - 14.68 / 2.08
      - mV
    * - rest V1 - V2 of the section alone, least / greatest / sigma
      - -3.29 / 5.11 / 1.83
@@ -243,31 +245,31 @@ The event rate for a tone at CF rises steeply above about 25 mVpp and is limited
      - 200
      - mVpp
    * - transistors (events counted)
-     - 1254 (122)
-     - 4666 (82)
-     - 7010 (77)
-     - 12169 (73)
-     - 15235 (91)
-     - 16782 (100)
+     - 1016 (9)
+     - 4064 (36)
+     - 7111 (49)
+     - 12190 (73)
+     - 15578 (93)
+     - 17775 (106)
      - 1/s
    * - model
      - 1016
-     - 4316
-     - 7159
-     - 12361
-     - 16254
-     - 18286
+     - 4063
+     - 7111
+     - 11680
+     - 15238
+     - 17270
      - 1/s
    * - model error
-     - 19.0
-     - 7.5
-     - 2.1
-     - 1.6
-     - 6.7
-     - 9.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 4.2
+     - 2.2
+     - 2.9
      - %
 
-The model row of the specification holds the worst of these errors to 10 %, and it is not met (see Open items).
+The model row of the specification holds the worst of these errors to 10 %, and it reads 4.18 %, at 100 mVpp. The model's rates come from the model itself, fed its parameters from the same CI run, and the transistor rates from the whole channel on the extracted section.
 
 .. image:: event_rate.png
 
@@ -304,24 +306,41 @@ model/channel.py describes the channel block by block, and model/bench.py, the c
      - DC transfer of the readout into the membrane at 0.3 V
    * - I_TH
      - 0.889 nA
-     - current that the bias bank delivers where the diode carries 1 nA
-   * - rectifier clamp level and conduction at 1 nA (source-gate voltage)
-     - 484 / 733 mV
-     - the same DC transfer
-   * - rectifier node capacitance
-     - 113 fF
-     - fall of the node after a step of V1 - V2 from -20 to 40 mV
+     - current that the bias bank delivers where the mirror carries 1 nA
+   * - lag of the pair's output current
+     - 5.93 us
+     - phase of the pair's output current into a forced rectifier node, 100 Hz to 3 kHz (AC)
+   * - membrane mirror I_S, V_T0, n U_T
+     - 1.77 nA, 721 mV, 35.2 mV
+     - membrane current against a forced rectifier node, 5 pA to 5 nA (DC)
+   * - membrane current with the node at 0.3 V
+     - 1.51 pA
+     - the same sweep
+   * - clamp current at a 0.4 V gate, and its slope
+     - 1.42 nA, 35.3 mV/e-fold
+     - clamp device current against its gate in the readout's DC transfer
+   * - sense hold level and slope
+     - 480 mV, 28.1 mV/e-fold
+     - device currents in a 1.5 ms step of V1 - V2 from -20 to 40 mV and back
+   * - clamp gate sink and its knee
+     - 22.5 pA, 24.2 mV
+     - the same step
+   * - node, gate and coupling capacitance
+     - 66.0 / 18.5 / 9.7 fF
+     - charge balance of both nodes over the same step, least squares
    * - I_LK
      - 24.4 pA
      - whole neuron's sink with the membrane at 0.3 V
    * - charge per event / dead time
-     - 31.2 fC / 12.5 us
-     - event intervals of four neurons fed 0.7 to 9 nA
+     - 35.3 fC / 12.30 us
+     - event intervals of four neurons fed 0.7 to 9 nA, each with the channel's 5 fF wire load on its membrane
    * - output noise of V1 - V2, 10 Hz to 100 kHz
      - 133 uV rms
      - .noise of the section, without KLU
 
-The fitted charge per event is below the neuron bench's 46.2 fC, which divides the current by the whole event interval, refractory time included.
+The fitted charge per event is below the neuron bench's 45.5 fC, which divides the current by the whole event interval, refractory time included.
+
+The model's neuron deck feeds ILK and IRF from ideal sources of iref/10, 1 nA, as the neuron bench does, while the bias bank delivers 0.97 nA of each at tt (bias bench). The readout deck takes its bias from the bias bank.
 
 Noise
 -----
@@ -352,12 +371,12 @@ ngspice's devices are silent in transient, so noise is an estimate from .noise. 
      - 0
      -
 
-The noise record lies in doc/records/noise_idle.csv. The mismatch of the threshold and of the section's rest level is far larger than the noise, and the threshold row keeps every sample at least three offset sigmas clear (see Threshold and offset). The record of the event rate across the low band at tt is doc/records/rate_frequency.csv (``make record-frequency``). The three records were made on revision 7d18c67 with the README edited and not yet committed, which changes no model input.
+The noise record lies in doc/records/noise_idle.csv. The mismatch of the threshold and of the section's rest level is far larger than the noise, and the threshold row keeps every sample at least three offset sigmas clear (see Threshold and offset). The record of the event rate across the low band at tt is doc/records/rate_frequency.csv (``make record-frequency``). The three records were made by ``make records`` in the clean clone of revision ad519f9 after its CI run. The frequency and noise records name ad519f9-dirty in their headers, because the level record, made first, had rewritten its own CSV file in that clone; no model input changed.
 
 Power by block
 --------------
 
-The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit da43db2, outside CI.
+The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit ad519f9, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -368,32 +387,32 @@ The power_blocks bench rebuilds the channel top from its blocks, each on its own
      - ff_hot
      - Unit
    * - bias bank
-     - 0.083 / 0.425
+     - 0.082 / 0.425
      - 0.067 / 0.347
      - 0.105 / 0.544
      - uW
    * - section
      - 0.019 / 0.181
-     - 0.016 / 0.146
+     - 0.015 / 0.146
      - 0.025 / 0.236
      - uW
    * - readout
-     - 0.019 / 0.178
+     - 0.018 / 0.178
      - 0.015 / 0.143
      - 0.024 / 0.233
      - uW
    * - neuron
-     - 0.0006 / 0.0004
-     - 0.0004 / 0.0003
+     - 0.0004 / 0.0004
+     - 0.0003 / 0.0003
      - 0.0006 / 0.0006
      - uW
    * - whole channel
-     - 0.122 / 0.785
-     - 0.099 / 0.635
+     - 0.120 / 0.785
+     - 0.097 / 0.635
      - 0.155 / 1.013
      - uW
 
-With a 30 mVpp tone at CF in the low range the whole channel draws 0.125 uW at tt (power bench), so a tone near the threshold costs almost nothing over silence.
+With a 30 mVpp tone at CF in the low range the whole channel draws 0.121 uW at tt (power bench), so a tone near the threshold costs almost nothing over silence.
 
 Layout
 ------
@@ -523,7 +542,7 @@ Power-up
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of da43db2 applied all four. The later CI run of c9179b6, whose only change aims the unconnected-threshold fault at the threshold row instead of idle_mismatch, applied them again and gave the same figures for every row. In the first run that fault, on idle_mismatch, was caught with up to 172 events in 20 ms (20 of 90 samples fired).
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of ad519f9 applied all four, and each was caught.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +554,7 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
    * - ith_unconnected.patch
      - the readout names its threshold port ITHB while its devices use ITH, so the bias bank's I_TH never reaches the rectifier node
      - threshold
-     - threshold of -3.9 to 4.6 mV, all 90 samples under 5.48 mV (CI run of c9179b6)
+     - threshold of -3.3 to 5.1 mV, all 90 samples under 5.48 mV
    * - mirror_sixteenth.patch
      - the WLR mirror devices are drawn at a sixteenth of their area, in the layout script and in the schematic together, so LVS still matches
      - offset
@@ -543,7 +562,7 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
    * - readout_to_in.patch
      - the readout compares V1 with IN instead of V2 in the channel top
      - model
-     - not judged, because the model row fails without the fault too (pending)
+     - model error 70.0 % at 30 mVpp, against 10 %: the channel fires 3490 times a second where the model predicts 1047
    * - c2_half.patch
      - the C2 units of the section are drawn at half their area
      - LVS of the section
@@ -554,11 +573,11 @@ The readout fault leaves every block run that gives the model its parameters unc
 Open items
 ----------
 
-Every item below is printed by CI from signoff/pending or stated here, with its reason.
+signoff/pending is empty: every row of the specification and of the project is met in the CI run, and both configurations end in SIGNOFF PASS. The items below are stated here, with their reasons.
 
-- The model row is not met. The worst error is 19.0 % at 30 mVpp, where the model locks to one event a period and the transistors give 1.23. The model holds the rectifier node with the clamp's stiff DC law, while in the channel the clamp's sense loop, biased at a copy of I_LK, stays partly released during a tone. Four attempts are recorded in the design notes. The readout fault's check waits on this row, because a fault must turn a passing row into a failing one.
-- The crossed corners were run on commit 818d68d, before the neuron's first inverter was starved and the rectifier clamp was added, and were not repeated for this revision.
-- Power by block comes from one run of the power_blocks bench outside CI, because no row uses it.
+- The crossed corners were run on commit 818d68d, before the neuron's first inverter was starved, the rectifier clamp was added and the neuron benches moved to Gear integration, and were not repeated for this revision.
+- Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand, so a change to the top must be copied there.
+- The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid.
-- The membrane leak reads 34.7 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
-- CI took 2410 s (40 minutes) on 8 cores in the run of c9179b6, over its aim of 30 minutes. The spec rows took 1266 s and the planted faults 1045 s, most of it the model bench under the readout fault, whose 100 ms run at 30 mVpp fires far more often than the clean channel. The run of da43db2 took 3755 s, while the unconnected-threshold fault still reran the idle_mismatch row.
+- The membrane leak reads 34.8 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
+- CI took 1904 s (32 minutes) on 8 cores in the run of ad519f9, over its aim of 30 minutes: 1183 s for the channel's rows and 678 s for its planted faults. Four clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the readout fault. Starting the longest benches first and running the tests and the two configurations side by side did not shorten it.

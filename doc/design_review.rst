@@ -51,7 +51,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - With I_R fixed at 10 nA the rectifier node and the readout mirror cannot follow 10 kHz, and the high band gives 0 to 11 events.
      - serious
      - I_R and I_TH scale with the range, which keeps V_TH the same in volts.
-     - the high-band count printed by the function bench
+     - the high-band count printed by the function_high bench
    * - DR9
      - A planted offset fault of a quarter-area mirror passes a 30-sample sigma about a third of the time.
      - serious
@@ -61,7 +61,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - An AC sweep in a deck whose VDD ramps from 0 V sees an unpowered channel.
      - minor
      - VDD carries a DC value beside its ramp.
-     - function bench
+     - function and function_high benches
    * - DR11
      - A receiver inside the IP would draw about 2 uW.
      - minor

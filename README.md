@@ -21,7 +21,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit da43db2 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
+The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit ad519f9 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -37,21 +37,21 @@ The figures below come from one whole `signoff run signoff/channel.toml` and one
 | burst (ms) | at most 5 | 1.50 | 1.68 | 1.32 | extracted | met |
 | idle (events in 20 ms) | 0 | 0 | 0 | 0 | extracted | met |
 | idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | extracted | met |
-| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 142 | 118 | 157 | extracted | met |
-| function_typical | at least 20 | 142 | | | extracted | met |
+| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 137 | 108 | 160 | extracted | met |
+| function_typical | at least 20 | 137 | | | extracted | met |
 | power (uW, high range) | at most 2 | 0.79 | | | extracted | met |
-| model (%) | at most 10 | 19.0 | | | model against extracted | not met, pending |
+| model (%) | at most 10 | 4.18 | | | model against extracted | met |
 | headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | extracted | met |
 | ringing (mV peak-to-peak after the burst, project) | at most 0.01 | 6.7e-6 | 4.2e-6 | 2.0e-5 | extracted | met |
-| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 8.40 to 16.07 | 7.68 to 15.18 | 10.11 to 18.07 | schematic | met |
+| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 9.03 to 16.94 | 8.28 to 16.04 | 10.78 to 18.97 | schematic | met |
 | powerup (events before the tone, project) | 0 | 0 | 0 | 0 | extracted | met |
 | powerup_high (project) | 0 | 0 | 0 | 0 | extracted | met |
 | range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | schematic | met |
 | late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | schematic | met |
-| leak (pA, project) | at most 30 | 24.3 | | | schematic | met |
-| power_tone (uW, low range, 30 mVpp at CF, project) | at most 0.2 | 0.125 | 0.098 | 0.155 | extracted | met |
+| leak (pA, project) | at most 30 | 24.4 | | | schematic | met |
+| power_tone (uW, low range, 30 mVpp at CF, project) | at most 0.2 | 0.121 | 0.098 | 0.155 | extracted | met |
 
-The section's own configuration, signoff/sos.toml, passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault, and its verdict is SIGNOFF PASS. The channel's verdict is SIGNOFF OPEN, because the model row (19.0 % against 10 %) and the planted readout fault, which waits on that row, stand in signoff/pending. That run applied the channel's other two planted faults, and each made its row fail, as it must. The datasheet (doc/datasheet.rst) gives the pins, the characteristics at every corner, the model and its records, the crossed corners and the planted faults.
+The section's own configuration, signoff/sos.toml, passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault. Both configurations end in SIGNOFF PASS: every row of the specification and of the project is met, and each of the channel's three planted faults made its row fail, as it must. signoff/pending is empty. The datasheet (doc/datasheet.rst) gives the pins, the characteristics at every corner, the model and its records, the crossed corners and the planted faults.
 
 ## Getting started
 
@@ -65,15 +65,17 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
+`make signoff` runs `signoff run` on every configuration in signoff/ (`make -j2 signoff` runs them side by side), and `.ci/run` installs the system packages and runs `make test` beside `make -j2 signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The clean-clone run of `.ci/run` that made the figures above took 3755 s (63 minutes) on 8 cores, with an empty HOME, while the unconnected-threshold fault still reran the idle_mismatch row, whose firing samples simulate hundreds of events each. That fault now aims at the threshold row. A later clean-clone run of commit c9179b6, which made only that change, gave the same figures for every row and took 2410 s (40 minutes), which is still over the aim of 30 minutes: the model bench under the readout fault takes most of the faults' 1045 s.
+The clean-clone run of `.ci/run` that made the figures above took 1904 s (32 minutes) on 8 cores with an empty HOME, which is over the aim of 30 minutes; four clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the planted readout fault.
 
 ## Open items
 
 signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
+
+In this revision it is empty. The datasheet's open items list what stands outside it: the crossed corners not rerun, power by block measured outside CI, the model's neuron deck fed by ideal bias currents, A3 without common centroid, the leak at ff_hot, and the CI time.
 
 ## Layout of the repository
 
