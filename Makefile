@@ -35,12 +35,12 @@ build/layout/sos.gds: layout/sos.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/sos.tcl </dev/null
 
-# every configuration, whole; `make -j2 signoff` runs them side by side
-CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-signoff: $(addprefix signoff-,$(CONFIGS))
-
-signoff-%: $(STAMP) layout
-	signoff run signoff/$*.toml
+# every configuration, whole
+signoff: $(STAMP) layout
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 # the whole channel at the typical corner
 channel: $(STAMP) layout
