@@ -3,7 +3,7 @@ Sound-activity channel datasheet
 
 The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 45 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
 
-Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit ad519f9 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
+Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit ceac001 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
 
 Pins
 ----
@@ -376,7 +376,7 @@ The noise record lies in doc/records/noise_idle.csv. The mismatch of the thresho
 Power by block
 --------------
 
-The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit ad519f9, outside CI.
+The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit ad519f9, outside CI, with the extracted section and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +542,7 @@ Power-up
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of ad519f9 applied all four, and each was caught.
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of ceac001 applied all four, and each was caught.
 
 .. list-table::
    :header-rows: 1
@@ -580,4 +580,4 @@ signoff/pending is empty: every row of the specification and of the project is m
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid.
 - The membrane leak reads 34.8 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
-- CI took 1904 s (32 minutes) on 8 cores in the run of ad519f9, over its aim of 30 minutes: 1183 s for the channel's rows and 678 s for its planted faults. Four clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the readout fault. Starting the longest benches first and running the tests and the two configurations side by side did not shorten it.
+- CI took 1888 s (31 minutes) on 8 cores in the run of ceac001, over its aim of 30 minutes: 1178 s for the channel's rows and 590 s for its planted faults. Five clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the readout fault. Starting the longest benches first did not shorten it, nor did running the tests and the two configurations side by side (commit ad519f9, 1904 s), which was taken back.

@@ -102,14 +102,14 @@ The model row compares event rates for tones at CF from 30 to 200 mVpp at tt (mo
 2. With the node's slewing on a capacitance measured from a step, the error fell to 2 to 7 % from 45 to 200 mVpp, but stayed at 15 % at 30 mVpp (84.5 against 73.5 events/s), and rose to 30 % once the neuron's first inverter was starved. The mean membrane current at 30 mVpp sat within a few pA of the leak, so the rate hung on picoamperes.
 3. With the node's soft rest level, the whole neuron's sink as the leak and the section's second harmonic from a level sweep, a model fed the transistors' own V1 - V2 still gave 338 against 182 events/s at 30 mVpp. A change of 2 pA in the leak moved the predicted rate by a factor of 1.7, so no model could hold 10 % there. The circuit was mended instead: the rectifier clamp brought the transistors' rate at 30 mVpp to 1254 events/s.
 4. With the clamp's hold current fitted from the readout's DC sweep, the model first read 8.96 % at worst, but its readout fit had left I_TH free and settled on 0.81 nA. Taken as the bias bank delivers it (0.89 nA), I_TH gave 19.0 % at 30 mVpp (1016 against 1254 events/s) and at most 9 % from 45 to 200 mVpp.
-5. Three faults were found in attempt 4, one in the transistor reference and two in the model. First, most of the transistors' second events near the threshold came from trapezoidal ringing (design note on second events from trapezoidal ringing): with Gear integration the channel gives exactly one event a period at 30 mVpp (1015.8/s) and four at 45 mVpp (4064/s instead of 4666/s), while 60 to 200 mVpp move up by 0.2 to 6 %. Second, the model's readout was wrong in three places, each seen by comparing the model with device currents in the channel: the exponential mirror law read 15 % high at 0.2 nA, so the mirror is now the EKV diode law fitted over a forced-node sweep; the clamp's gate is a state of its own, with the clamp, sense and sink laws and the node, gate and coupling capacitances all fitted from device currents in a step of the readout alone; and the pair's output lags by about 6 us through its mirror pole, taken from an AC run of the pair into a forced node. At 30 mVpp the section model's V1 - V2 peaks at +17.5 and -19.0 mV against the transistors' +17.4 and -19.0 mV, and the new readout turns it into 55.8 pA of mean membrane current, against 56.7 pA from the channel's node voltage through the same mirror law (scratch runs at tt). Third, the model's neuron deck lacked the channel's 5 fF wire load on the membrane, which raises the charge per event from 31 to 35 fC. In a scratch run of the model bench's decks against Gear channel runs, the error is 0.0 % from 30 to 60 mVpp and at most 4.2 % (100 mVpp) above, and the CI run of ad519f9 reads the same, 4.18 % at worst, so the model row is met.
+5. Three faults were found in attempt 4, one in the transistor reference and two in the model. First, most of the transistors' second events near the threshold came from trapezoidal ringing (design note on second events from trapezoidal ringing): with Gear integration the channel gives exactly one event a period at 30 mVpp (1015.8/s) and four at 45 mVpp (4064/s instead of 4666/s), while 60 to 200 mVpp move up by 0.2 to 6 %. Second, the model's readout was wrong in three places, each seen by comparing the model with device currents in the channel: the exponential mirror law read 15 % high at 0.2 nA, so the mirror is now the EKV diode law fitted over a forced-node sweep; the clamp's gate is a state of its own, with the clamp, sense and sink laws and the node, gate and coupling capacitances all fitted from device currents in a step of the readout alone; and the pair's output lags by about 6 us through its mirror pole, taken from an AC run of the pair into a forced node. At 30 mVpp the section model's V1 - V2 peaks at +17.5 and -19.0 mV against the transistors' +17.4 and -19.0 mV, and the new readout turns it into 55.8 pA of mean membrane current, against 56.7 pA from the channel's node voltage through the same mirror law (scratch runs at tt, extracted section, other blocks as schematics). Third, the model's neuron deck lacked the channel's 5 fF wire load on the membrane, which raises the charge per event from 31 to 35 fC. In a scratch run of the model bench's decks against Gear channel runs, the error is 0.0 % from 30 to 60 mVpp and at most 4.2 % (100 mVpp) above, and the CI run of ceac001 reads the same, 4.18 % at worst, so the model row is met.
 
 Second events from trapezoidal ringing
 --------------------------------------
 
-With a 30 mVpp tone at CF, the channel's transient runs gave 1.23 events a period at tt, in pairs 18 to 73 us apart, far sooner than the 0.3 nA membrane current can recharge 31 fC. In a 20 ms scratch run of the model bench's channel deck at tt, with ngspice's default trapezoidal integration at the deck's 5 us step, REQB stood at 2.14 V after one reset, above the 1.8 V supply, and alternated between 2.14 and 1.72 V on successive points, while the membrane jumped from -0.09 to 0.49 V within one step and fired again 100 us after the first event. The jump is trapezoidal ringing, not the circuit. A 1 us step still gave two pairs in 20 ms. With Gear integration the same run gives one event in every period, REQB stays within the supply, and the run is no slower. Every bench that runs the neuron now sets Gear integration: function, function_high, idle, power, power_blocks, neuron and the model bench's decks. In the CI run of ad519f9 the 60 mVpp tone at CF gives 137, 108 and 160 events in 20 ms at tt, ss_cold and ff_hot, against 142, 118 and 157 with trapezoidal steps. The section benches, which run no neuron, keep the default.
+With a 30 mVpp tone at CF, the channel's transient runs gave 1.23 events a period at tt, in pairs 18 to 73 us apart, far sooner than the 0.3 nA membrane current can recharge 31 fC. In a 20 ms scratch run of the model bench's channel deck at tt (extracted section, other blocks as schematics), with ngspice's default trapezoidal integration at the deck's 5 us step, REQB stood at 2.14 V after one reset, above the 1.8 V supply, and alternated between 2.14 and 1.72 V on successive points, while the membrane jumped from -0.09 to 0.49 V within one step and fired again 100 us after the first event. The jump is trapezoidal ringing, not the circuit. A 1 us step still gave two pairs in 20 ms. With Gear integration the same run gives one event in every period, REQB stays within the supply, and the run is no slower. Every bench that runs the neuron now sets Gear integration: function, function_high, idle, power, power_blocks, neuron and the model bench's decks. In the CI run of ceac001 the 60 mVpp tone at CF gives 137, 108 and 160 events in 20 ms at tt, ss_cold and ff_hot, against 142, 118 and 157 with trapezoidal steps. The section benches, which run no neuron, keep the default.
 
 Handshake held at mid-supply by the operating point
 ---------------------------------------------------
 
-The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in a clean-clone CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the loop left that state during the run (the power bench read 1.01 uW at ff_hot from the same operating point in the CI run of c9179b6). With Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone), and REQ stood at 0.89 V for the whole 30 ms of the idle bench's nominal run at ff_hot. The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench).
+The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in a clean-clone CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the loop left that state during the run (the power bench read 1.01 uW at ff_hot from the same operating point in the CI run of c9179b6). With Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone), and REQ stood at 0.89 V for the whole 30 ms of the idle bench's nominal run at ff_hot. The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench, extracted section, other blocks as schematics).

@@ -21,7 +21,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit ad519f9 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
+The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit ceac001 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -65,11 +65,11 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/ (`make -j2 signoff` runs them side by side), and `.ci/run` installs the system packages and runs `make test` beside `make -j2 signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The clean-clone run of `.ci/run` that made the figures above took 1904 s (32 minutes) on 8 cores with an empty HOME, which is over the aim of 30 minutes; four clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the planted readout fault.
+The clean-clone run of `.ci/run` that made the figures above took 1888 s (31 minutes) on 8 cores with an empty HOME, which is over the aim of 30 minutes; five clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the planted readout fault.
 
 ## Open items
 
