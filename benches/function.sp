@@ -29,6 +29,6 @@ let slope = deriv(gain)
 meas ac cf_low when slope=0 fall=1
 alter @vin[sin] = [ 1.05 0.03 $&cf_low 10m ]
 tran 5u 30m 0 5u
-wrdata events.dat v(req)
+wrdata events.dat v(req) v(ack)
 .endc
 .end

@@ -30,6 +30,6 @@ let slope = deriv(gain)
 meas ac cf_high when slope=0 fall=1
 alter @vin[sin] = [ 1.05 0.03 $&cf_high 8m ]
 tran 1u 13m 0 1u
-wrdata events.dat v(req)
+wrdata events.dat v(req) v(ack)
 .endc
 .end

@@ -228,18 +228,73 @@ def rising_edges(time, req, vdd):
     return np.array(edges)
 
 
-def events(time, req, t_open, t_close, vdd):
-    if t_close <= t_open:
-        raise MeasureError(f"window closes at {t_close:.6g} s, not after it opens at {t_open:.6g} s")
+# Spans that a logic signal spends between its levels, from the piecewise-linear record
+def midrail_spans(time, signal, vdd, low=0.2, high=0.8):
+    v0, v1 = signal[:-1], signal[1:]
+    t0, dt = time[:-1], np.diff(time)
+    rising = v1 != v0
+    slope = np.where(rising, v1 - v0, 1.0)
+    enter_low = np.where(rising, (low * vdd - v0) / slope, -np.inf)
+    enter_high = np.where(rising, (high * vdd - v0) / slope, np.inf)
+    inside_flat = (v0 > low * vdd) & (v0 < high * vdd)
+    start = np.where(rising, np.minimum(enter_low, enter_high), np.where(inside_flat, 0.0, 1.0))
+    stop = np.where(rising, np.maximum(enter_low, enter_high), np.where(inside_flat, 1.0, 0.0))
+    start, stop = np.clip(start, 0, 1), np.clip(stop, 0, 1)
+    spans, open_span = [], False
+    for index in np.flatnonzero(stop > start):
+        begin = t0[index] + start[index] * dt[index]
+        end = t0[index] + stop[index] * dt[index]
+        # Join the pieces of one span that continues across a time point
+        if open_span and spans[-1][2] == index - 1 and start[index] == 0:
+            spans[-1] = (spans[-1][0], end, index)
+        else:
+            spans.append((begin, end, index))
+        open_span = stop[index] == 1
+    return [(begin, end) for begin, end, _ in spans]
+
+
+def longest_midrail(time, signal, t_open, t_close, vdd):
+    longest, at = 0.0, None
+    for begin, end in midrail_spans(time, signal, vdd):
+        length = min(end, t_close) - max(begin, t_open)
+        if length > longest:
+            longest, at = length, max(begin, t_open)
+    return longest, at
+
+
+def events(time, req, windows, vdd, ack=None, limit=2e-6):
+    if not windows:
+        raise MeasureError("no event window")
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"supply {vdd} is not a positive number")
-    require_span(time, t_open, t_close, "the event window")
+    for t_open, t_close in windows:
+        if t_close <= t_open:
+            raise MeasureError(f"window closes at {t_close:.6g} s, not after it opens at {t_open:.6g} s")
+        require_span(time, t_open, t_close, "the event window")
+    ordered = sorted(windows)
+    for (_, first_close), (second_open, _) in zip(ordered, ordered[1:]):
+        if second_open < first_close:
+            raise MeasureError(f"windows overlap at {second_open:.6g} s")
+
+    # A handshake that rests between its levels gives no edge, so it must not read as silence
+    signals = [("REQ", req)] + ([("ACK", ack)] if ack is not None else [])
+    for name, signal in signals:
+        for t_open, t_close in windows:
+            longest, at = longest_midrail(time, signal, t_open, t_close, vdd)
+            if longest > limit:
+                raise MeasureError(
+                    f"{name} stays between 0.2 and 0.8 VDD for {longest * 1e6:.4g} us from {at * 1e3:.6g} ms, "
+                    f"over {limit * 1e6:.3g} us: the handshake hangs")
+
+    # Count rising edges, and a REQ already high as a window opens
     edges = rising_edges(time, req, vdd)
-    count = int(np.count_nonzero((edges > t_open) & (edges <= t_close)))
-    if np.interp(t_open, time, req) >= 0.5 * vdd:
-        note("REQ is high when the window opens, counted as one event")
-        count += 1
-    settling = int(np.count_nonzero(edges <= t_open))
+    count = 0
+    for t_open, t_close in windows:
+        count += int(np.count_nonzero((edges > t_open) & (edges <= t_close)))
+        if np.interp(t_open, time, req) >= 0.5 * vdd:
+            note(f"REQ is high when the window at {t_open:.6g} s opens, counted as one event")
+            count += 1
+    settling = int(np.count_nonzero(edges <= ordered[0][0]))
     return count, settling
 
 
@@ -307,8 +362,10 @@ def run_events(folder, args):
             vdd = finite(os.environ["SIGNOFF_VDD"])
         except ValueError:
             raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
-    time, (req,) = read_wrdata(os.path.join(folder, args.file), [args.column])
-    count, settling = events(time, req, args.open, args.close, vdd)
+    if len(args.open) != len(args.close):
+        raise MeasureError(f"{len(args.open)} window openings and {len(args.close)} closings")
+    time, (req, ack) = read_wrdata(os.path.join(folder, args.file), [args.column, args.ack_column])
+    count, settling = events(time, req, list(zip(args.open, args.close)), vdd, ack)
     return [(f"{args.prefix}events", count), (f"{args.prefix}settling_events", settling)]
 
 
@@ -342,11 +399,12 @@ def parse(argv):
     burst.add_argument("--span", type=finite, default=5e-3, help="last part of the window judged for ringing, s")
     burst.add_argument("--column", default="vd")
 
-    count = kinds.add_parser("events", parents=[common], help="rising REQ edges")
+    count = kinds.add_parser("events", parents=[common], help="rising REQ edges in one or more windows")
     count.add_argument("--file", default="events.dat")
     count.add_argument("--column", default="v(req)")
-    count.add_argument("--open", type=finite, required=True, help="window opening, s")
-    count.add_argument("--close", type=finite, required=True, help="window closing, s")
+    count.add_argument("--ack-column", default="v(ack)")
+    count.add_argument("--open", type=finite, action="append", required=True, help="window opening, s (repeat for more windows)")
+    count.add_argument("--close", type=finite, action="append", required=True, help="window closing, s (one for each --open)")
     count.add_argument("--vdd", type=finite, help="supply, V (default: $SIGNOFF_VDD)")
     count.add_argument("--prefix", default="")
 

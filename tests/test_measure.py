@@ -52,7 +52,22 @@ def burst(time, t_start, t_end, tail, rest=1.9e-3):
     return wave
 
 
-def req_wave(time, edges, start_high=False, edge=20e-6):
+# Edges as fast as the solver resolves them, with time points on each edge's ends as ngspice puts them
+EDGE = 0.1e-6
+ACK_DELAY = 1e-6
+
+
+def event_time(t_stop, edges, seed=1):
+    knots = [t + shift for t in edges for shift in (0, EDGE, ACK_DELAY, ACK_DELAY + EDGE)]
+    time = np.union1d(uneven_time(t_stop, 10e-6, seed), [t for t in knots if t < t_stop])
+    return time
+
+
+def handshake(time, edges, start_high=False, delay=ACK_DELAY):
+    return {"v(req)": req_wave(time, edges, start_high), "v(ack)": req_wave(time - delay, edges, start_high)}
+
+
+def req_wave(time, edges, start_high=False, edge=EDGE):
     level = VDD if start_high else 0.0
     knots_t, knots_v = [0.0], [level]
     for t in edges:
@@ -309,8 +324,8 @@ def test_ringing_span_longer_than_window_fails():
 # Events
 
 def count(edges, start_high=False, t_stop=22e-3, t_open=5e-3, t_close=20e-3):
-    time = uneven_time(t_stop, 10e-6)
-    return measure.events(time, req_wave(time, edges, start_high), t_open, t_close, VDD)
+    time = event_time(t_stop, edges)
+    return measure.events(time, req_wave(time, edges, start_high), [(t_open, t_close)], VDD)
 
 
 def test_events_pulse_train():
@@ -334,17 +349,90 @@ def test_events_falling_edge_does_not_count():
 
 
 def test_events_slow_edge_with_ripple_counts_once():
-    time = uneven_time(22e-3, 10e-6)
-    ramp = np.clip((time - 8e-3) / 2e-3, 0, 1) * VDD
-    req = ramp + 0.05 * VDD * np.sin(2 * math.pi * 20e3 * time)
-    assert measure.events(time, req, 5e-3, 20e-3, VDD) == (1, 0)
+    time = np.union1d(uneven_time(22e-3, 10e-6), np.linspace(8e-3, 8.002e-3, 201))
+    ramp = np.clip((time - 8e-3) / 1.5e-6, 0, 1) * VDD
+    req = ramp + 0.05 * VDD * np.sin(2 * math.pi * 20e6 * time)
+    assert measure.events(time, req, [(5e-3, 20e-3)], VDD) == (1, 0)
 
 
 def test_events_glitch_without_rearm_counts_once():
+    knots = [0, 8e-3, 8.0001e-3, 9e-3, 9.0001e-3, 9.001e-3, 9.0011e-3, 1]
+    time = np.union1d(uneven_time(22e-3, 10e-6), knots[1:-1])
+    req = np.interp(time, knots, [0, 0, VDD, VDD, 0.45 * VDD, 0.45 * VDD, VDD, VDD])
+    assert measure.events(time, req, [(5e-3, 20e-3)], VDD) == (1, 0)
+
+
+def test_events_windows_add_up():
+    edges = [1e-3, 1.1e-3, 6e-3, 6.1e-3, 9e-3, 9.1e-3, 14e-3, 14.1e-3, 16e-3, 16.1e-3, 17e-3]
+    time = event_time(22e-3, edges)
+    req = req_wave(time, edges)
+    assert measure.events(time, req, [(5e-3, 10e-3), (15e-3, 20e-3)], VDD) == (4, 1)
+    assert measure.events(time, req, [(15e-3, 20e-3), (5e-3, 10e-3)], VDD) == (4, 1)
+
+
+def test_events_high_at_second_window_counts_one():
+    time = event_time(22e-3, [14e-3, 16e-3])
+    req = req_wave(time, [14e-3, 16e-3])
+    assert measure.events(time, req, [(5e-3, 10e-3), (15e-3, 20e-3)], VDD) == (1, 0)
+
+
+def test_events_overlapping_windows_fail():
+    time = event_time(22e-3, [8e-3])
+    with pytest.raises(measure.MeasureError, match="overlap"):
+        measure.events(time, req_wave(time, [8e-3]), [(5e-3, 10e-3), (9e-3, 12e-3)], VDD)
+
+
+def test_events_normal_handshake_passes():
+    edges = [6e-3, 6.05e-3, 8e-3, 8.05e-3, 12e-3, 12.05e-3]
+    time = event_time(22e-3, edges)
+    signals = handshake(time, edges)
+    assert measure.events(time, signals["v(req)"], [(5e-3, 20e-3)], VDD, signals["v(ack)"]) == (3, 0)
+
+
+# REQ or ACK parked at mid-supply, as the handshake's second DC solution does
+@pytest.mark.parametrize("level", [0.3, 0.5, 0.75])
+@pytest.mark.parametrize("stuck", ["req", "ack"])
+def test_events_midrail_fails(level, stuck):
+    time = event_time(22e-3, [6e-3, 6.05e-3, 9e-3, 9.5e-3])
+    signals = handshake(time, [6e-3, 6.05e-3])
+    signals[f"v({stuck})"] = np.where((time >= 9e-3) & (time <= 9.5e-3), level * VDD, signals[f"v({stuck})"])
+    with pytest.raises(measure.MeasureError, match=stuck.upper() + " stays between"):
+        measure.events(time, signals["v(req)"], [(5e-3, 20e-3)], VDD, signals["v(ack)"])
+
+
+def test_events_midrail_for_the_whole_window_fails():
     time = uneven_time(22e-3, 10e-6)
-    req = np.interp(time, [0, 8e-3, 8.02e-3, 9e-3, 9.02e-3, 9.5e-3, 9.52e-3, 1],
-                    [0, 0, VDD, VDD, 0.45 * VDD, 0.45 * VDD, VDD, VDD])
-    assert measure.events(time, req, 5e-3, 20e-3, VDD) == (1, 0)
+    req = np.full_like(time, 0.89)
+    ack = np.full_like(time, 0.6)
+    with pytest.raises(measure.MeasureError, match="REQ stays between"):
+        measure.events(time, req, [(5e-3, 20e-3)], VDD, ack)
+
+
+def test_events_midrail_just_over_limit_fails_and_just_under_passes():
+    time = np.linspace(0, 22e-3, 22001)
+    time = np.sort(np.concatenate((time, [9e-3 + 0.5e-6, 9e-3 + 2.5e-6, 9e-3 + 1.5e-6])))
+    def pulse(length):
+        return np.interp(time, [0, 9e-3, 9e-3 + 1e-9, 9e-3 + length, 9e-3 + length + 1e-9, 1],
+                         [0, 0, 0.5 * VDD, 0.5 * VDD, 0, 0])
+    low = np.zeros_like(time)
+    assert measure.events(time, pulse(1.5e-6), [(5e-3, 20e-3)], VDD, low) == (1, 0)
+    with pytest.raises(measure.MeasureError, match="REQ stays between"):
+        measure.events(time, pulse(2.5e-6), [(5e-3, 20e-3)], VDD, low)
+
+
+def test_events_midrail_outside_window_passes():
+    time = uneven_time(22e-3, 10e-6)
+    req = np.where((time > 1e-3) & (time < 2e-3), 0.45 * VDD, 0.0)
+    assert measure.events(time, req, [(5e-3, 20e-3)], VDD, np.zeros_like(time)) == (0, 0)
+
+
+def test_midrail_span_joins_across_time_points():
+    time = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    signal = np.array([0, 0.5, 0.6, 0.7, 0.5, 0]) * VDD
+    spans = measure.midrail_spans(time, signal, VDD)
+    assert len(spans) == 1
+    assert spans[0][0] == pytest.approx(0.4e-6)
+    assert spans[0][1] == pytest.approx(4.6e-6)
 
 
 # Valid run folders, one a kind
@@ -372,9 +460,9 @@ def case_burst(folder):
 
 
 def case_events(folder):
-    time = uneven_time(22e-3, 10e-6)
-    req = req_wave(time, [1e-3, 1.2e-3, 6e-3, 6.1e-3, 8e-3, 8.1e-3, 12e-3, 12.1e-3])
-    write_wrdata(folder / "events.dat", time, {"v(req)": req})
+    edges = [1e-3, 1.2e-3, 6e-3, 6.1e-3, 8e-3, 8.1e-3, 12e-3, 12.1e-3]
+    time = event_time(22e-3, edges)
+    write_wrdata(folder / "events.dat", time, handshake(time, edges))
     return {"options": ["--open", 5e-3, "--close", 20e-3, "--vdd", VDD], "file": "events.dat",
             "column": "v(req)", "cut": 19e-3}
 
@@ -472,8 +560,8 @@ def test_cli_burst_sustained_oscillation(tmp_path):
 
 def test_cli_events_with_prefix(tmp_path):
     case = case_events(tmp_path)
-    time = uneven_time(22e-3, 10e-6, seed=4)
-    write_wrdata(tmp_path / "events_high.dat", time, {"v(req)": req_wave(time, [4.9e-3, 5.2e-3, 15e-3])})
+    time = event_time(22e-3, [4.9e-3, 5.2e-3, 15e-3], seed=4)
+    write_wrdata(tmp_path / "events_high.dat", time, handshake(time, [4.9e-3, 5.2e-3, 15e-3]))
     done, figures = run("events", tmp_path, *case["options"])
     assert done.returncode == 0, done.stderr
     assert figures == {"events": 3, "settling_events": 1}
@@ -481,6 +569,37 @@ def test_cli_events_with_prefix(tmp_path):
                         "--open", 5e-3, "--close", 20e-3, env={"SIGNOFF_VDD": str(VDD)})
     assert done.returncode == 0, done.stderr
     assert figures == {"high_events": 2, "high_settling_events": 1}
+
+
+def test_cli_events_two_windows(tmp_path):
+    case_events(tmp_path)
+    done, figures = run("events", tmp_path, "--open", 5e-3, "--close", 7e-3, "--open", 11e-3, "--close", 20e-3,
+                        "--vdd", VDD)
+    assert done.returncode == 0, done.stderr
+    assert figures == {"events": 2, "settling_events": 1}
+
+
+def test_cli_events_unpaired_window_fails(tmp_path):
+    case_events(tmp_path)
+    done, _ = run("events", tmp_path, "--open", 5e-3, "--close", 7e-3, "--open", 11e-3, "--vdd", VDD)
+    assert_fails(done, "events")
+
+
+def test_cli_events_without_ack_column_fails(tmp_path):
+    time = event_time(22e-3, [6e-3, 6.1e-3])
+    write_wrdata(tmp_path / "events.dat", time, {"v(req)": req_wave(time, [6e-3, 6.1e-3])})
+    done, _ = run("events", tmp_path, "--open", 5e-3, "--close", 20e-3, "--vdd", VDD)
+    assert_fails(done, "events")
+
+
+def test_cli_events_midrail_ack_fails(tmp_path):
+    time = event_time(22e-3, [6e-3, 6.1e-3])
+    signals = handshake(time, [6e-3, 6.1e-3])
+    signals["v(ack)"] = np.where(time > 15e-3, 0.6, signals["v(ack)"])
+    write_wrdata(tmp_path / "events.dat", time, signals)
+    done, figures = run("events", tmp_path, "--open", 5e-3, "--close", 20e-3, "--vdd", VDD)
+    assert_fails(done, "events")
+    assert "ACK stays between" in done.stderr
 
 
 # Inputs that must fail
