@@ -23,7 +23,7 @@ XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 
 XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 
 * self-cascoded mirror
-* 256 um2 each: the mirror carries about three quarters of the offset variance
+* 256 um2 each: the offset sigma rose from 1.83 to 4.60 mV with these two at a sixteenth of the area
 XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 * wide short upper device: output resistance for a DC gain near 900
 XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58

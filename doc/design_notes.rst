@@ -113,3 +113,8 @@ Handshake held at mid-supply by the operating point
 ---------------------------------------------------
 
 The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in a clean-clone CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the loop left that state during the run (the power bench read 1.01 uW at ff_hot from the same operating point in the CI run of c9179b6). With Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone), and REQ stood at 0.89 V for the whole 30 ms of the idle bench's nominal run at ff_hot. The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench, extracted section, other blocks as schematics).
+
+Offset fault caught by a thin margin
+------------------------------------
+
+The planted fault that draws the long mirror devices XP1 and XP2 of A1 and A2 at a sixteenth of their area read 4.60 mV against the offset row's 4 mV, while a sigma over 30 samples spreads by about 13 %. The fault now draws them at a sixty-fourth of their area. Drawn as 2 x 2 um, the halves were 1 um wide, and the layout script's source and drain tracks, which it spreads over the diffusion, fell onto one height, so X1 and X2 were shorted and LVS failed. An offset run on that broken extraction read 4.43 mV, which looked like a catch. The fault therefore draws 3.2 x 1.25 um, which LVS matches, and the offset row reads 5.82 mV over 30 samples at tt on the extracted section (scratch run). By the area law the plan expected about 9 mV. The two fault runs disagree on the mirror's share of the offset variance (about a third from the sixteenth, a seventh from the sixty-fourth at another W/L), so the comment in the OTA keeps only the measured figures. With the short upper devices XP1B and XP2B at a sixteenth of their area as well, the schematic read 5.58 mV, and with them alone 1.68 mV (scratch runs), so the long devices carry the mirror's mismatch.
