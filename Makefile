@@ -11,7 +11,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise clean
+.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise crossed clean
 
 all: test signoff
 
@@ -78,6 +78,10 @@ record-frequency: $(RECORD_RUNS)
 
 record-noise: $(RECORD_RUNS)
 	$(PYTHON) model/records.py noise --output doc/records/noise_idle.csv
+
+# every bench that a row judges beyond tt, at the crossed corners, too long for CI
+crossed: $(STAMP) layout
+	$(PYTHON) doc/crossed.py --output doc/records/crossed.csv
 
 clean:
 	rm -rf build
