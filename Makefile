@@ -11,7 +11,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise crossed clean
+.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise crossed tables clean
 
 all: test signoff
 
@@ -78,6 +78,11 @@ record-frequency: $(RECORD_RUNS)
 
 record-noise: $(RECORD_RUNS)
 	$(PYTHON) model/records.py noise --output doc/records/noise_idle.csv
+
+# datasheet tables from the runs of the last `make signoff` and the crossed-corner record
+REVISION ?= $(shell git rev-parse --short HEAD)
+tables: $(STAMP)
+	$(PYTHON) doc/tables.py --revision $(REVISION)
 
 # every bench that a row judges beyond tt, at the crossed corners, too long for CI
 crossed: $(STAMP) layout

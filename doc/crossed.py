@@ -24,7 +24,8 @@ CROSSINGS = [
     ("ff, 1.98 V, 70 C, res and cap high", "ff_hot_rc_high", None, None),
 ]
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+# echo lines (name = value) and meas lines (name    =  value, maybe followed by at=)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$")
 
 
 class CrossedError(Exception):

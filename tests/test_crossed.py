@@ -26,9 +26,13 @@ def test_benches_judged_at_tt_alone_are_left_out():
 
 
 def test_figures_come_from_the_logs(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: x\ncf_low_hz = 1015.9\nnote = here\nq = nan\n")
+    (tmp_path / "run.log").write_text("Circuit: x\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                                      "cf_low_hz = 1015.9\nnote = here\nq = nan\n"
+                                      "cf_high_hz          =  9.304006e+03\n"
+                                      "settle_up_us        =  1.86e+02 at= 2.1e-03\n")
     (tmp_path / "post.log").write_text("measure: events.dat: 3 rows\nevents = 0\n")
-    assert crossed.figures_of(tmp_path) == {"cf_low_hz": 1015.9, "events": 0.0}
+    assert crossed.figures_of(tmp_path) == {"cf_low_hz": 1015.9, "cf_high_hz": 9304.006, "settle_up_us": 186.0,
+                                            "events": 0.0}
 
 
 def test_no_log_gives_no_figure(tmp_path):

@@ -1,0 +1,76 @@
+# Tests of the datasheet's table generator
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import tables  # noqa: E402
+
+
+def write_run(root, bench, corner, text):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_nominal_cell_joins_and_scales(tmp_path):
+    write_run(tmp_path, "ac", "tt", "q_low = 1.26574\nq_high = 1.37786\n")
+    write_run(tmp_path, "burst", "tt", "ringing_mv = 6.7e-6\n")
+    assert tables.cell(tmp_path, "tt", ["ac.q_low", "ac.q_high"], "{:.2f}") == "1.27 / 1.38"
+    assert tables.cell(tmp_path, "tt", ["ac.q_high", "ac.q_low"], "{:.2f}") == "1.38 / 1.27"
+    assert tables.cell(tmp_path, "tt", ["burst.ringing_mv*1000"], "{:.4f}") == "0.0067"
+
+
+@pytest.mark.parametrize("order", [[9.0, 17.5, 12.25], [17.5, 12.25, 9.0]])
+def test_sample_cell_gives_least_and_greatest(tmp_path, order):
+    for index, value in enumerate(order, start=1):
+        write_run(tmp_path, "threshold", f"ff_hot_sample_{index}", f"vth_mv = {value}\n")
+    assert tables.cell(tmp_path, "ff_hot", ["threshold.vth_mv@samples"], "{:.2f}") == "9.00 to 17.50"
+
+
+@pytest.mark.parametrize("order", [[0, 2, 0], [2, 0, 0]])
+def test_sample_events_give_the_greatest(tmp_path, order):
+    for index, value in enumerate(order, start=1):
+        write_run(tmp_path, "idle", f"tt_sample_{index}", f"events = {value}\n")
+    assert tables.cell(tmp_path, "tt", ["idle.events@samples"], "{:.0f}") == "2"
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no run of ac"):
+        tables.cell(tmp_path, "tt", ["ac.q_low"], "{:.2f}")
+
+
+def test_missing_figure_fails(tmp_path):
+    write_run(tmp_path, "ac", "tt", "q_low = garbled\n")
+    with pytest.raises(tables.TableError, match="printed no q_low"):
+        tables.cell(tmp_path, "tt", ["ac.q_low"], "{:.2f}")
+
+
+def test_crossed_table_reads_the_record(tmp_path):
+    path = tmp_path / "crossed.csv"
+    path.write_text("# crossed corners, written by doc/crossed.py from revision abc1234\n"
+                    "crossing,bench,figure,value\n"
+                    '"ss, 1.62 V, 70 C",op,headroom_ut,4.03503\n'
+                    '"ff, 1.62 V, 0 C",op,headroom_ut,5.4251\n')
+    text = tables.crossed_table(path)
+    assert "     - 4.04" in text and "     - 5.43" in text
+    assert "not run" in text
+
+
+@pytest.mark.parametrize("body", ["# failed: op at ss: crash\ncrossing,bench,figure,value\n",
+                                  "crossing,bench,figure,value\n",
+                                  'crossing,bench,figure,value\n"ss, 1.62 V, 70 C",op,headroom_ut,abc\n',
+                                  'crossing,bench,figure,value\n"ss, 1.62 V, 70 C",op,headroom_ut,nan\n'])
+def test_crossed_table_refuses_bad_records(tmp_path, body):
+    path = tmp_path / "crossed.csv"
+    path.write_text(body)
+    with pytest.raises(tables.TableError):
+        tables.crossed_table(path)
+
+
+def test_crossed_table_without_record_fails(tmp_path):
+    with pytest.raises(OSError):
+        tables.crossed_table(tmp_path / "missing.csv")
