@@ -60,6 +60,8 @@ While the supply ramps and the section's nodes charge to the input level, V1 lea
 Characteristics
 ---------------
 
+.. characteristics table begins
+
 .. list-table::
    :header-rows: 1
 
@@ -183,6 +185,8 @@ Characteristics
      - 0.098
      - 0.155
      - uW
+
+.. characteristics table ends
 
 The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.83 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak, off-state current, bias currents and RANGE settling come from the neuron and bias benches, which run on schematics. Every other line holds the extracted section.
 
@@ -447,11 +451,11 @@ The whole ``signoff run signoff/sos.toml`` of the CI run finds no DRC error (KLa
 Each of V1 and V2 carried about 250 fF more on the extracted section than on the schematic with the first, larger units (scratch extraction), most of it the metal4 plate over the MIM bottom plate. The MIM units were sized on the extracted section, so the schematic alone now reads CF about 6 % higher.
 
 Crossed corners
-
-Crossed corners
 ---------------
 
 Each block's shortest bench was run once, outside CI, at the crossings of process, supply and temperature that the locked corners leave out, with the reference current set to 10 nA x T / 298.15 K for each temperature. The runs used ``signoff sim`` on the extracted section of commit 818d68d, before the neuron's first inverter was starved and the rectifier clamp was added, one nominal sample each, and were not repeated for this revision (for example ``signoff sim signoff/channel.toml ac --corner ss_cold --at temp=70 --at iref=11.509e-9``). The passive crossings used a scratch configuration whose corners swap res and cap, which is not part of the project.
+
+.. crossed corners table begins
 
 .. list-table::
    :header-rows: 1
@@ -535,9 +539,9 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
      - all
      - all but leak
 
-No block stopped working at a crossing, and every row held there except the project's leak row, which the configuration judges at tt alone. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above that row's 30 pA. The smallest margin of a judged row is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
+.. crossed corners table ends
 
-Power-up
+No block stopped working at a crossing, and every row held there except the project's leak row, which the configuration judges at tt alone. The leak reads 34.8 pA at ff, 1.98 V, 70 C, above that row's 30 pA. The smallest margin of a judged row is the headroom at ss, 1.62 V, 70 C, where A1's and A2's input devices keep about 119 mV with the input at 1.0 V. It reads the same at the locked ff_hot corner, because res and cap do not reach the leak path. The leak bias is PTAT by design and the leak mirror's ratio follows process, so the leak of 24.4 pA at tt rises at ff and 70 C. No binding row moves with it. The neuron and bias benches hold no section and ran on schematics. The offset, THD, burst, power and threshold benches and the mismatch rows were not run at the crossings.
 
 Planted faults
 --------------

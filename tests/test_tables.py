@@ -74,3 +74,18 @@ def test_crossed_table_refuses_bad_records(tmp_path, body):
 def test_crossed_table_without_record_fails(tmp_path):
     with pytest.raises(OSError):
         tables.crossed_table(tmp_path / "missing.csv")
+
+
+def test_splice_replaces_only_the_marked_table():
+    text = "Head\n.. crossed corners table begins\nold\n.. crossed corners table ends\nTail\n"
+    spliced = tables.splice(text, "crossed corners", "new\n")
+    assert spliced == "Head\n.. crossed corners table begins\n\nnew\n\n.. crossed corners table ends\nTail\n"
+    assert tables.splice(spliced, "crossed corners", "new\n") == spliced
+
+
+@pytest.mark.parametrize("text", ["no markers\n", ".. characteristics table begins\n",
+                                  ".. characteristics table begins\n.. characteristics table ends\n"
+                                  ".. characteristics table begins\n.. characteristics table ends\n"])
+def test_splice_without_one_pair_of_markers_fails(text):
+    with pytest.raises(tables.TableError):
+        tables.splice(text, "characteristics", "new\n")
