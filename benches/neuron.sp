@@ -14,7 +14,7 @@ xpoa outa ina vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS
 vina outa mema 0
 ilka vdd ilka {iref/10}
 irfa vdd irfa {iref/10}
-xa vdd vss mema ilka irfa acka reqa neuron
+xa vdd vss mema ilka irfa vss acka reqa neuron
 xra reqa acka vdd vss responder
 xloada reqa vss vss vdd vdd loada sky130_fd_sc_hd__buf_1
 cwirea reqa vss 20f
@@ -25,7 +25,7 @@ xpdb inb inb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=
 xpob memb inb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 ilkb vdd ilkb {iref/10}
 irfb vdd irfb {iref/10}
-xb vdd vss memb ilkb irfb ackb reqb neuron
+xb vdd vss memb ilkb irfb vss ackb reqb neuron
 xloadb reqb vss vss vdd vdd loadb sky130_fd_sc_hd__buf_1
 cwireb reqb vss 20f
 vlate late 0 pwl(0 0 21.0004m 0 21.0005m {vdd})
@@ -35,7 +35,7 @@ xlate late vss vss vdd vdd ackb sky130_fd_sc_hd__buf_1
 vmemc memc 0 pwl(0 0 10m 0 10.1m 0.3)
 ilkc vdd ilkc {iref/10}
 irfc vdd irfc {iref/10}
-xc vdd vss memc ilkc irfc vss reqc neuron
+xc vdd vss memc ilkc irfc vss vss reqc neuron
 xloadc reqc vss vss vdd vdd loadc sky130_fd_sc_hd__buf_1
 
 * readout mirror output at rest

@@ -19,10 +19,11 @@ xrx req ack vbench 0 responder
 xbias vddbias 0 iref range it1 it2 iq ir ith ilk irf bias
 xsos vddsection 0 in v1 v2 it1 it2 iq sos
 xro vddreadout 0 v1 v2 ir ith ilk mem readout
-xn vddneuron 0 mem ilk irf ack req neuron
+xn vddneuron 0 mem ilk irf range ack req neuron
 
 * estimated wire loads, as in the channel
 cw_in in 0 10f
+cw_range range 0 10f
 cw_v1 v1 0 20f
 cw_v2 v2 0 20f
 cw_it1 it1 0 10f

@@ -11,11 +11,12 @@ XSOS VDD VSS IN V1 V2 IT1 IT2 IQ sos
 XRO VDD VSS V1 V2 IR ITH ILK MEM readout
 
 * neuron
-XN VDD VSS MEM ILK IRF ACK REQ neuron
+XN VDD VSS MEM ILK IRF RANGE ACK REQ neuron
 
 * estimated wire loads
 * about 0.1 fF/um of metal 2 over the planned routes between blocks
 CW_IN IN VSS 10f
+CW_RANGE RANGE VSS 10f
 CW_V1 V1 VSS 20f
 CW_V2 V2 VSS 20f
 CW_IT1 IT1 VSS 10f

@@ -1,5 +1,5 @@
 * Integrate-and-fire neuron
-.subckt neuron VDD VSS MEM ILK IRF ACK REQ
+.subckt neuron VDD VSS MEM ILK IRF RANGE ACK REQ
 
 * membrane
 XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: with XC2, XC5 and the gates 46 fC an event at tt, 34 to 55 fC over the corners
@@ -12,7 +12,7 @@ XC2 MEM REQ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: positive feedback on
 XM1 REQB MEM NS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ W=4: finishes the REQB edge before ACK returns; at W=0.42 some REQ pulses stayed below half VDD
 XM21 NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ diode as wide as XM1: a second gate-source drop lifts the threshold to 0.56 V at tt (0.37 V ff_hot, 0.69 V ss_cold)
 XM22 NS REQ VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ shorts XM21 once REQ rises, so XM1 completes the REQB edge at full strength
-XM2 REQB MEM PS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small gate load on MEM, off while the keeper holds MEM high
+XM2 REQB MEM PS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small gate load on MEM; with MEM a threshold below VDD under the keeper it still conducts, and XM18 limits that to I_ST
 XM18 PS PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ 1:1 copy of XM19: caps the first inverter's current at I_ST
 XM19 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ diode as XM18, because the kit's narrow PMOS do not scale with W
 XM20 PB ILK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ a fifth of the ILK diode XM8: I_ST about 0.2 nA, the only new standing current
@@ -66,5 +66,19 @@ XC4 VDD PON sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XM16 PON ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * as XM15: sinks several nA from MEM
 XM17 MEM PON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* range hold
+* A RANGE edge moves every section and readout current by ten. The section's outputs swing
+* by up to 21 mV within 150 us of a rise, and ring back by up to 5 mV within about 1 ms of a fall,
+* while the bias bank settles. Each edge couples onto a hold node, which a copy of the leak
+* diode discharges and which holds MEM low meanwhile, as PON does at power-up.
+XM29 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ RANGE inverter, long L for low leakage
+XM30 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ twice the NMOS width
+XC7 RANGE RISE sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ RISE hold: 20 fF
+XM31 RISE ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ a tenth of the ILK diode XM8: about 0.1 nA
+XM32 MEM RISE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM17
+XC8 RANGEB FALL sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ FALL hold: 60 fF
+XM33 FALL ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ L=8: about half of XM31's current
+XM34 MEM FALL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM17
 
 .ends neuron

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 xpd IN IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 xpo OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 vin OUT MEM 0
-xn VDD 0 MEM ILK IRF ACK REQ neuron
+xn VDD 0 MEM ILK IRF 0 ACK REQ neuron
 xrx REQ ACK VDD 0 responder
 xload REQ 0 0 VDD VDD LOAD sky130_fd_sc_hd__buf_1
 cwire REQ 0 20f
@@ -39,7 +39,7 @@ x4 vdd mem4 ilk4 irf4 ack4 req4 in4 fed
 vprobe probe 0 0.3
 ilk5 vdd ilk5 {iref/10}
 irf5 vdd irf5 {iref/10}
-x5 vdd 0 probe ilk5 irf5 0 req5 neuron
+x5 vdd 0 probe ilk5 irf5 0 0 req5 neuron
 xload5 req5 0 0 vdd vdd load5 sky130_fd_sc_hd__buf_1
 
 * Gear integration: trapezoidal steps ring after each reset and can fire a second event
