@@ -113,3 +113,27 @@ Handshake held at mid-supply by the operating point
 ---------------------------------------------------
 
 The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in a clean-clone CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the loop left that state during the run (the power bench read 1.01 uW at ff_hot from the same operating point in the CI run of c9179b6). With Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone), and REQ stood at 0.89 V for the whole 30 ms of the idle bench's nominal run at ff_hot. The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench, extracted section, other blocks as schematics).
+
+High band of the model scaled from the low range
+------------------------------------------------
+
+The model's high range took the low range's readout and scaled I_R, I_TH and the pair's lag by the ratio of the section's time constants, 9.08 at tt. The mirror, clamp and node laws stayed as fitted in the low range, although the clamp sinks 8.6 nA at rest in the high range, outside the 20 pA to 5 nA over which its law was fitted, and nothing compared the high band with the transistors. Run in the high range, the model bench's readout deck gives I_R 101.8 nA against the scaled 94.4 nA, I_TH 8.96 nA against 8.06 nA, a pair lag of 0.88 us against 0.65 us, a mirror V_T0 of 773 mV against 721 mV and a node capacitance of 75 fF against 66 fF. With the scaled parameters the model gave 23261 events/s for a 60 mVpp tone at CF in the high range, 8.3 % above the whole channel's 21480 events/s (model bench at tt, extracted section, other blocks as schematics, scratch run).
+
+The model bench now runs its readout, tone and transconductor decks in the high range too, and takes every parameter that depends on the range from those runs. The readout's current windows and the band of its pair lag grow by the ratio of the two ranges' largest membrane currents, 9.52 at tt. The section deck adds the rest offset and the output noise in the high range. Three runs of the whole channel in the high range, at 60, 100 and 200 mVpp at CF with a 0.5 us step, are compared with the model over the time after 1 ms, and the model_high row holds the worst error to 10 %. It reads 0.99 % at tt, at 60 mVpp (21692 against 21480 events/s). At 100 and 200 mVpp the model and the transistors both lock to 3 and 4 events a period. The model's high-band curves in the records now come from these parameters.
+
+Rate taken from a burst cut by the settling time
+------------------------------------------------
+
+The rate from event intervals took the first event after the settling time as the start of a burst. When that time fell inside a burst, the span began at a later event of it and the count lost that burst's first events. In a 4 ms scratch run of the whole channel in the high range at 100 mVpp (three events a period at tt), the rate read 27498 events/s with the cut at 1 ms and 27913 events/s with the cut at 0.5 ms. Only an event that follows a gap of over half a period now starts a burst, in the transistors' rates and the model's alike. The same cut now gives 27913 events/s at 1 and 2.5 ms. In the low range at tt the transistors' rates moved by up to 0.4 % (15634 against 15578 events/s at 150 mVpp, 17700 against 17775 events/s at 200 mVpp, against the CI run of ceac001), and the model row reads 4.17 % (model bench, tt, scratch run).
+
+Threshold shares misjudged at the operating point
+-------------------------------------------------
+
+The model's threshold sigma adds up each device's share, its threshold sensitivity times its threshold sigma. The first cut took each sensitivity from the excess membrane current in one operating point at the threshold, divided by the slope of that current. The matched halves of the readout pair then came out unequal (XP1 -1.35 against XP2 +0.35 V/V, XD1 -1.37 against XD2 +0.35 V/V), and the sigma read 1.27 mV. Threshold searches by DC sweep with one device shifted by 2 mV gave equal halves (XP1 -1.19, XP2 +1.20, XD1 -1.19, XD2 +1.20 V/V, scratch runs at tt on schematics). The threshold deck now finds the threshold of every shifted device by its own DC sweep 2 mV either side of the unshifted one, as the threshold bench finds it.
+
+Offset and threshold sigma of the model
+---------------------------------------
+
+The model bench takes the section's offset sigma and the threshold's sigma from the device shares. Each MOSFET below the deck's instances, read from the netlists that the deck includes, is shifted by 1 mV in turn (the extracted section's fingers and the bias bank's units each on their own), and its share is that sensitivity times its threshold sigma from the kit's matching law, A_VT over the square root of W L, with the matching constants of the kit's model files. At tt the offset sigma reads 1.62 mV, against the offset row's 1.83 mV over 30 samples of the extracted section, and the threshold sigma reads 1.51 mV, against 2.01 mV over the threshold bench's 30 samples on schematics. The mirror devices of A2 carry two thirds of the offset's variance, and the readout pair's mirror and degeneration diodes carry 87 % of the threshold's.
+
+The threshold's gap is the sampling of 30 draws. With each sample's own threshold shifts, read back from that sample's deck, the shares give every sample's threshold within 0.03 mV (correlation 0.99999), and the 30 values spread by 2.01 mV, as the bench found. The draws of the readout pair's main devices spread 4 to 16 % wider than the kit's sigma, and their chance correlations (XP1 with XP2 -0.22, XD1 with XD2 -0.26) add a third of the samples' variance. The two sigmas imply an idle-event probability of 4.1e-10 a sample at tt, a margin of 6.1 combined sigmas between the rest V1 - V2 and the threshold.

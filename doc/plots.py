@@ -102,8 +102,12 @@ def plot_rate(record, output):
             axes.plot(level, [float(row["rate_high_per_s"]) for row in model], ":", color=COLOURS[corner],
                       label="model, tt, RANGE = 1")
     points = [row for row in rows if row["source"] == "transistors"]
-    axes.plot([float(row["level_mvpp"]) for row in points], [float(row["rate_low_per_s"]) for row in points],
+    low = [row for row in points if row["rate_low_per_s"]]
+    high = [row for row in points if row["rate_high_per_s"]]
+    axes.plot([float(row["level_mvpp"]) for row in low], [float(row["rate_low_per_s"]) for row in low],
               "ko", markersize=4, label="transistors, tt, RANGE = 0")
+    axes.plot([float(row["level_mvpp"]) for row in high], [float(row["rate_high_per_s"]) for row in high],
+              "ks", markersize=4, markerfacecolor="none", label="transistors, tt, RANGE = 1")
     axes.set_xlabel("tone level at CF (mVpp)")
     axes.set_ylabel("event rate (1/s)")
     axes.set_yscale("symlog", linthresh=10)

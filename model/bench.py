@@ -25,6 +25,37 @@ LEVELS = [(0.030, 12e-3), (0.045, 12e-3), (0.060, 10e-3), (0.100, 9e-3), (0.150,
 # events before this time belong to the section's settling
 SETTLE = 3e-3
 
+# tones at CF in the high range, with the run length that resolves each rate
+# 60 mVpp does not lock to whole events a period at tt, so it runs longest.
+LEVELS_HIGH = [(0.060, 4e-3), (0.100, 3e-3), (0.200, 3e-3)]
+
+# events before this time belong to the high range's settling, about nine periods
+SETTLE_HIGH = 1e-3
+
+# time step of the high range's runs, a tenth of the low range's
+STEP_HIGH = 0.5e-6
+
+# RANGE high, and the AC sweep that holds the high range's CF
+HIGH = {r"^vrange rsel 0 0$": "vrange rsel 0 {vdd}"}
+HIGH_SWEEP = {r"^ac dec 200 100 10k$": "ac dec 200 1k 100k"}
+
+# threshold shift of one device at a time
+SHIFT = 1e-3
+
+# bench cells, whose mismatch the offset and threshold leave out
+BENCH_CELLS = ("sky130_fd_sc_",)
+
+# rest V1 - V2, and the threshold found by a sweep about the unshifted one
+OFFSET_PROBE = "op\nlet probe = v(xrig.v1) - v(xrig.v2)"
+THRESHOLD_PROBE = """dc vdiff $low $high 0.2m
+let excess = i(vmem) + i(vleak)
+let probe = 1e99
+meas dc probe when excess=0 rise=1
+if probe > 1e98
+  echo "error: threshold not found within 2 mV of the coarse sweep"
+  quit 1
+end"""
+
 # project files above the listed cells
 PROJECT = ["cells/readout.spice", "cells/channel.spice", "benches/rig.spice", "benches/responder.spice"]
 
@@ -62,6 +93,16 @@ def write_deck(name, folder, env, replace=None):
     deck = folder / "run.sp"
     deck.write_text(title + "\n" + "".join(f".include {path}\n" for path in includes) + body)
     return deck
+
+
+def jobs():
+    """Simulations at a time: MODEL_JOBS, or every deck at once."""
+    value = os.environ.get("MODEL_JOBS", "")
+    if not value:
+        return None
+    if not value.isdigit() or int(value) < 1:
+        fail(f"MODEL_JOBS={value!r} is not a positive count")
+    return int(value)
 
 
 def simulate(deck):
@@ -120,6 +161,15 @@ def peak(frequency, gain):
     return math.exp(x[1] + shift), c - b * b / (4 * a)
 
 
+def band_noise(path):
+    """Output noise over the band and its mean frequency, from a noise density table."""
+    frequency, density = columns(path, ["frequency", "density"])
+    power = np.trapezoid(density ** 2, frequency)
+    if not power > 0:
+        fail(f"{path.name}: no noise power")
+    return math.sqrt(power), math.sqrt(np.trapezoid(frequency ** 2 * density ** 2, frequency) / power)
+
+
 def section_parameters(folder):
     text = (folder / "run.log").read_text()
     frequency, real, imag = columns(folder / "ac_low.dat", ["frequency", "vd_re", "vd_im"])
@@ -142,15 +192,15 @@ def section_parameters(folder):
             fail(f"high-range fit left {found.fun}")
         tau_high, mirror = math.exp(found.x[0]), math.exp(found.x[1])
 
-    frequency, density = columns(folder / "noise_low.dat", ["frequency", "density"])
-    power = np.trapezoid(density ** 2, frequency)
-    noise_hz = math.sqrt(np.trapezoid(frequency ** 2 * density ** 2, frequency) / power)
-    return {
+    noise, noise_hz = band_noise(folder / "noise_low.dat")
+    noise_high, noise_high_hz = band_noise(folder / "noise_high.dat")
+    low = {
         "cf_low_hz": cf_low, "q_low": q_low, "cf_high_hz": cf_high, "q_high": q_high,
         "tau_low_s": tau_low, "tau_high_s": tau_high, "a": a, "mirror_pole_high_hz": mirror,
-        "rest_v": printed(text, "rest_mv") * 1e-3,
-        "noise_v": math.sqrt(power), "noise_hz": noise_hz,
+        "rest_v": printed(text, "rest_mv") * 1e-3, "noise_v": noise, "noise_hz": noise_hz,
     }
+    high = {"rest_v": printed(text, "rest_high_mv") * 1e-3, "noise_v": noise_high, "noise_hz": noise_high_hz}
+    return low, high
 
 
 def tone_parameters(folder, rest):
@@ -186,12 +236,22 @@ def ota_parameters(folder):
     return {"vl_wlr_v": tanh_scale(v, wlr), "vl_plain_v": tanh_scale(v, plain)}
 
 
-def readout_parameters(folder):
+def full_current(folder):
+    """Largest membrane current of the readout's DC transfer, the scale of the range's currents."""
+    membrane, = columns(folder / "readout.dat", ["membrane"])
+    if not membrane.max() > 0:
+        fail(f"{folder.name}: no membrane current")
+    return float(membrane.max())
+
+
+def readout_parameters(folder, ratio=1.0):
+    """Readout laws. The current windows and the pair's band are stated for the low range and
+    grow by ratio, that of the range's currents to the low range's."""
     v, membrane, delivered, gate, clamp = columns(
         folder / "readout.dat", ["v-sweep", "membrane", "threshold_current", "gate", "clamp"])
 
     # I_TH as the bias bank delivers it where the rectifier diode carries 1 nA
-    ith = float(delivered[int(np.argmin(np.abs(membrane - 1e-9)))])
+    ith = float(delivered[int(np.argmin(np.abs(membrane - 1e-9 * ratio)))])
     if not ith > 0:
         fail(f"threshold current {ith} not positive")
 
@@ -210,7 +270,7 @@ def readout_parameters(folder):
     p = {"ir_a": ir * 1e-9, "vl_readout_v": vl, "vos_readout_v": vos, "ith_a": ith}
 
     # clamp: exponential in its gate voltage, where it holds the node below threshold
-    holding = (clamp > 20e-12) & (clamp < 5e-9)
+    holding = (clamp > 20e-12 * ratio) & (clamp < 5e-9 * ratio)
     if holding.sum() < 5:
         fail("clamp law has too few points")
     slope, intercept = np.polyfit(gate[holding] - channel.CLAMP_GATE, np.log(clamp[holding]), 1)
@@ -221,7 +281,7 @@ def readout_parameters(folder):
     # membrane mirror: the EKV diode law over the forced node, above the floor at 0.3 V
     forced, mirror = columns(folder / "mirror.dat", ["v-sweep", "membrane"])
     floor = float(mirror[0])
-    above = (mirror - floor > 5e-12) & (mirror < 5e-9)
+    above = (mirror - floor > 5e-12) & (mirror < 5e-9 * ratio)
     if above.sum() < 10 or not floor >= 0:
         fail(f"membrane mirror law has {above.sum()} points and floor {floor}")
     def law(x):
@@ -236,7 +296,7 @@ def readout_parameters(folder):
 
     # pair lag: one pole, from the phase of the pair's output current up to 3 kHz
     frequency, real, imaginary = columns(folder / "pair.dat", ["frequency", "pair_re", "pair_im"])
-    low = frequency <= 3e3
+    low = frequency <= 3e3 * ratio
     phase = np.unwrap(np.arctan2(imaginary, real))[low]
     if low.sum() < 5 or not np.all(np.abs(real[low]) > 0):
         fail("pair response has too few points below 3 kHz")
@@ -308,6 +368,138 @@ def neuron_parameters(folder, vdd):
     return {"charge_c": charge, "refractory_s": refractory, "ilk_a": ilk}
 
 
+# Mismatch
+
+def statements(text):
+    """Netlist lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for line in text.lower().split("\n"):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                fail("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def netlist(texts):
+    """Subcircuits by name, each a list of its instance lines, and the lines outside every subcircuit."""
+    cells, top, current = {}, [], None
+    for text in texts:
+        for line in statements(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = cells.setdefault(words[1], [])
+            elif words[0] == ".ends":
+                current = None
+            elif words[0][0] == "x":
+                (top if current is None else current).append(words)
+    return cells, top
+
+
+def devices(texts):
+    """Every kit MOSFET below the instances outside the subcircuits, as
+    (ngspice path, model, W, L, m), leaving out devices with drain, gate and source on one net."""
+    cells, top = netlist(texts)
+    found = []
+
+    def walk(words, prefix, depth):
+        if depth > 20:
+            fail("subcircuits nest too deep")
+        name = words[0]
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1]
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model):
+            if model not in channel.SIZE_FACTOR:
+                fail(f"{prefix}{name}: no mismatch law for {model}")
+            if len(nodes) != 5:
+                fail(f"{prefix}{name}: {len(nodes) - 1} nodes on a MOSFET")
+            if len(set(nodes[:3])) == 1:
+                return
+            try:
+                w, l = float(values["w"]), float(values["l"])
+                mult = float(values.get("m", values.get("mult", "1")))
+            except (KeyError, ValueError):
+                fail(f"{prefix}{name}: size not readable from {' '.join(words)}")
+            found.append((f"m.{prefix}{name}.m{model}", model, w, l, mult))
+        elif model in cells:
+            for inner in cells[model]:
+                walk(inner, f"{prefix}{name}.", depth + 1)
+        elif not model.startswith(BENCH_CELLS) and not model.startswith("sky130_fd_pr__"):
+            fail(f"{prefix}{name}: subcircuit {model} not found")
+
+    for words in top:
+        walk(words, "", 0)
+    if not found:
+        fail("no kit MOSFET found below the deck's instances")
+    return found
+
+
+def mismatch_coefficients(header):
+    """The kit's threshold matching constants sw_mm_vth0_MODEL (V um) and the mismatch factor,
+    from the model files that the corner's header includes."""
+    text = Path(header).read_text()
+    factor = re.findall(r"^\.param\s+mismatch_factor\s*=\s*(\S+)", text, re.M | re.I)
+    if len(factor) != 1:
+        fail(f"{header}: mismatch_factor set {len(factor)} times")
+    coefficients = {}
+    for include in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        if Path(include).name != "models_global.spice":
+            continue
+        for model, value in re.findall(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)", Path(include).read_text()):
+            coefficients[model] = float(value)
+    missing = [model for model in channel.SIZE_FACTOR if model not in coefficients]
+    if missing:
+        fail(f"{header}: no threshold matching constant for " + ", ".join(missing))
+    return coefficients, float(factor[0])
+
+
+def shift_lines(found, probe):
+    """Control lines that shift each device's threshold by SHIFT in turn and print the probe."""
+    lines = []
+    for index, (path, *_) in enumerate(found, 1):
+        lines += [f"let nominal = @{path}[delvto]",
+                  'set nominal = "$&nominal"',
+                  f"alter @{path}[delvto] = $nominal + {SHIFT:g}",
+                  probe,
+                  f'echo "shift {index} = $&probe"',
+                  f"alter @{path}[delvto] = $nominal"]
+    return "\n".join(lines)
+
+
+def shift_deck(name, folder, env, probe):
+    """A shift deck with its devices, read from the netlists that it includes."""
+    body = (DECKS / f"{name}.sp").read_text()
+    texts = [Path(env["SIGNOFF_NETLIST"]).read_text()] + [(ROOT / f).read_text() for f in PROJECT] + [body]
+    found = devices(texts)
+    deck = write_deck(name, folder, env, {r"^\* device shifts$": shift_lines(found, probe)})
+    return deck, found
+
+
+def sensitivities(folder, count):
+    """Change of the probe per volt of threshold shift, one a device, from the shift deck's log."""
+    text = (folder / "run.log").read_text()
+    try:
+        shifts = {int(index): float(value) for index, value in re.findall(r"^shift (\d+) = (\S+)", text, re.M)}
+    except ValueError as error:
+        fail(f"{folder.name}: {error}")
+    if sorted(shifts) != list(range(count + 1)):
+        fail(f"{folder.name}: {len(shifts)} of {count + 1} shifts printed")
+    if not all(math.isfinite(value) for value in shifts.values()):
+        fail(f"{folder.name}: a shift printed a non-finite value")
+    return np.array([shifts[index] - shifts[0] for index in range(1, count + 1)]) / SHIFT
+
+
+def device_sigmas(found, coefficients, factor):
+    return np.array([channel.threshold_mismatch(model, w, l, mult, coefficients[model], factor)
+                     for _, model, w, l, mult in found])
+
+
 # Channel
 
 def measured_rate(events, frequency, window):
@@ -319,82 +511,22 @@ def measured_rate(events, frequency, window):
     return (len(events) + 1) / window, True
 
 
-def channel_rate(folder, vdd, stop):
+def channel_rate(folder, vdd, stop, settle=SETTLE):
     text = (folder / "run.log").read_text()
     cf = printed(text, "cf_hz")
     time, req = columns(folder / "events.dat", ["time", "v(req)"])
     events = rising(time, req, vdd / 2)
-    events = events[events > SETTLE]
-    rate, bound = measured_rate(events, cf, stop - SETTLE)
+    events = events[events > settle]
+    rate, bound = measured_rate(events, cf, stop - settle)
     return cf, rate, bound, len(events)
 
 
-def main():
-    env = environment()
-    out = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    typical = env["SIGNOFF_CORNER"] == "tt"
-
-    # write every deck
-    decks = {name: write_deck(name, out / name, env) for name in ["section", "tone", "ota", "readout", "neuron"]}
-    if typical:
-        for amplitude, stop in LEVELS:
-            name = f"channel_{round(amplitude * 1e3)}mv"
-            decks[name] = write_deck("channel", out / name, env, {
-                r"^\.csparam half=.*$": f".csparam half={amplitude / 2:g}",
-                r"^\.csparam stop=.*$": f".csparam stop={stop:g}",
-            })
-
-    # run them side by side, one thread each
-    report(f"model bench: {len(decks)} runs at {env['SIGNOFF_CORNER']}")
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        list(pool.map(simulate, decks.values()))
-
-    # take the parameters
-    p = section_parameters(out / "section")
-    p.update(tone_parameters(out / "tone", p["rest_v"]))
-    p.update(ota_parameters(out / "ota"))
-    p.update(readout_parameters(out / "readout"))
-    p.update(neuron_parameters(out / "neuron", vdd))
-    channel.save(out / "parameters.json", p)
-    p = channel.load(out / "parameters.json")
-
-    # print the parameters in the datasheet's units
-    cf_low, q_low = channel.section_peak(p["tau_low_s"], p["a"])
-    cf_high, q_high = channel.section_peak(p["tau_high_s"], p["a"], p["mirror_pole_high_hz"])
-    report(f"cf_low_hz = {cf_low:.6g}")
-    report(f"q_low = {q_low:.6g}")
-    report(f"cf_high_hz = {cf_high:.6g}")
-    report(f"q_high = {q_high:.6g}")
-    for label, name, scale in [
-            ("a", "a", 1), ("mirror_pole_high_khz", "mirror_pole_high_hz", 1e-3),
-            ("vl_wlr_mv", "vl_wlr_v", 1e3), ("vl_plain_mv", "vl_plain_v", 1e3), ("rest_mv", "rest_v", 1e3),
-            ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
-            ("ith_na", "ith_a", 1e9), ("pair_lag_us", "pair_lag_s", 1e6),
-            ("mirror_spec_na", "mirror_spec_a", 1e9), ("mirror_vt_mv", "mirror_vt_v", 1e3),
-            ("mirror_slope_mv", "mirror_slope_v", 1e3), ("mirror_floor_pa", "mirror_floor_a", 1e12),
-            ("clamp_na", "clamp_a", 1e9), ("clamp_slope_mv", "clamp_slope_v", 1e3),
-            ("sense_hold_mv", "sense_hold_v", 1e3), ("sense_slope_mv", "sense_slope_v", 1e3),
-            ("sink_pa", "sink_a", 1e12), ("sink_knee_mv", "sink_knee_v", 1e3),
-            ("node_cap_ff", "node_cap_f", 1e15), ("gate_cap_ff", "gate_cap_f", 1e15),
-            ("coupling_cap_ff", "coupling_cap_f", 1e15), ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15),
-            ("refractory_us", "refractory_s", 1e6)]:
-        report(f"{label} = {p[name] * scale:.6g}")
-    level = channel.threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])
-    report(f"threshold_mv = {level * 1e3:.6g}")
-    report(f"noise_uv = {p['noise_v'] * 1e6:.6g}")
-    report(f"noise_margin_sigma = {(level - p['rest_v']) / p['noise_v']:.6g}")
-    report(f"noise_events_per_hour = {3600 * channel.noise_event_rate(p):.6g}")
-
-    if not typical:
-        report("note: the whole channel is compared with the model at tt only")
-        return
-
-    # compare each tone's event rate
+def compare(out, vdd, p, levels, settle, suffix=""):
+    """Each tone's event rate from the channel and the model; the worst error in percent."""
     predictions, measurements, bounds, bounded = [], [], [], []
-    for amplitude, stop in LEVELS:
-        name = f"channel_{round(amplitude * 1e3)}mv"
-        cf, measured, bound, count = channel_rate(out / name, vdd, stop)
+    for amplitude, stop in levels:
+        name = f"channel{suffix}_{round(amplitude * 1e3)}mv"
+        cf, measured, bound, count = channel_rate(out / name, vdd, stop, settle)
         predicted = channel.event_rate(amplitude, cf, p)
         error = channel.level_error(predicted, measured, bound)
         if error is None:
@@ -408,14 +540,130 @@ def main():
             bounded.append(name)
             report(f"{name}: {count} events, transistors below {measured:.6g}/s, model {predicted:.6g}/s, "
                    f"error at least {error:.3g} %")
-            report(f"rate_below_{level}mv = {measured:.6g}")
+            report(f"rate{suffix}_below_{level}mv = {measured:.6g}")
         else:
             report(f"{name}: {count} events, transistors {measured:.6g}/s, model {predicted:.6g}/s, error {error:.3g} %")
-            report(f"rate_{level}mv = {measured:.6g}")
-        report(f"model_rate_{level}mv = {predicted:.6g}")
+            report(f"rate{suffix}_{level}mv = {measured:.6g}")
+        report(f"model_rate{suffix}_{level}mv = {predicted:.6g}")
     if bounded:
-        report("note: error_pct is a least value, because " + ", ".join(bounded) + " gave too few events for a rate")
-    report(f"error_pct = {channel.worst_error(predictions, measurements, bounds):.6g}")
+        report(f"note: error{suffix}_pct is a least value, because " + ", ".join(bounded) + " gave too few events for a rate")
+    return channel.worst_error(predictions, measurements, bounds)
+
+
+def main():
+    env = environment()
+    out = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    typical = env["SIGNOFF_CORNER"] == "tt"
+    coefficients, factor = mismatch_coefficients(env["SIGNOFF_HEADER"])
+
+    # write every deck, the longest first
+    decks = {}
+    if typical:
+        for amplitude, stop in LEVELS:
+            name = f"channel_{round(amplitude * 1e3)}mv"
+            decks[name] = write_deck("channel", out / name, env, {
+                r"^\.csparam half=.*$": f".csparam half={amplitude / 2:g}",
+                r"^\.csparam stop=.*$": f".csparam stop={stop:g}",
+            })
+        for amplitude, stop in LEVELS_HIGH:
+            name = f"channel_high_{round(amplitude * 1e3)}mv"
+            decks[name] = write_deck("channel", out / name, env, {
+                r"^\.csparam half=.*$": f".csparam half={amplitude / 2:g}",
+                r"^\.csparam stop=.*$": f".csparam stop={stop:g}",
+                r"^\.csparam step=.*$": f".csparam step={STEP_HIGH:g}",
+                **HIGH, **HIGH_SWEEP,
+            })
+    for name in ["readout", "tone", "section", "ota", "neuron"]:
+        decks[name] = write_deck(name, out / name, env)
+    decks["readout_high"] = write_deck("readout", out / "readout_high", env, HIGH)
+    decks["tone_high"] = write_deck("tone", out / "tone_high", env, {**HIGH, **HIGH_SWEEP})
+    decks["ota_high"] = write_deck("ota", out / "ota_high", env, HIGH)
+    decks["offset"], offset_devices = shift_deck("offset", out / "offset", env, OFFSET_PROBE)
+    decks["threshold"], threshold_devices = shift_deck("threshold", out / "threshold", env, THRESHOLD_PROBE)
+
+    # run them side by side, one thread each
+    width = jobs() or len(decks)
+    report(f"model bench: {len(decks)} runs at {env['SIGNOFF_CORNER']}, {width} at a time")
+    with ThreadPoolExecutor(max_workers=width) as pool:
+        list(pool.map(simulate, decks.values()))
+
+    # take the parameters
+    p, high = section_parameters(out / "section")
+    p.update(tone_parameters(out / "tone", p["rest_v"]))
+    p.update(ota_parameters(out / "ota"))
+    p.update(readout_parameters(out / "readout"))
+    p.update(neuron_parameters(out / "neuron", vdd))
+
+    # offset and threshold sigmas from each device's share
+    offset_shares = sensitivities(out / "offset", len(offset_devices))
+    offset_sigmas = device_sigmas(offset_devices, coefficients, factor)
+    p["offset_sigma_v"] = channel.mismatch_sigma(offset_shares, offset_sigmas)
+    threshold_shares = sensitivities(out / "threshold", len(threshold_devices))
+    threshold_sigmas = device_sigmas(threshold_devices, coefficients, factor)
+    p["threshold_sigma_v"] = channel.mismatch_sigma(threshold_shares, threshold_sigmas)
+    channel.save(out / "parameters.json", p)
+    p = channel.load(out / "parameters.json")
+
+    # high range from its own runs
+    high.update(tone_parameters(out / "tone_high", high["rest_v"]))
+    high.update(ota_parameters(out / "ota_high"))
+    ratio = full_current(out / "readout_high") / full_current(out / "readout")
+    high.update(readout_parameters(out / "readout_high", ratio))
+    channel.save(out / "parameters_high.json", channel.high_range(p, high))
+    p_high = channel.load(out / "parameters_high.json")
+
+    # print the parameters in the datasheet's units
+    cf_low, q_low = channel.section_peak(p["tau_low_s"], p["a"])
+    cf_high, q_high = channel.section_peak(p["tau_high_s"], p["a"], p["mirror_pole_high_hz"])
+    report(f"cf_low_hz = {cf_low:.6g}")
+    report(f"q_low = {q_low:.6g}")
+    report(f"cf_high_hz = {cf_high:.6g}")
+    report(f"q_high = {q_high:.6g}")
+    names = [
+        ("vl_wlr_mv", "vl_wlr_v", 1e3), ("vl_plain_mv", "vl_plain_v", 1e3), ("rest_mv", "rest_v", 1e3),
+        ("ir_na", "ir_a", 1e9), ("vl_readout_mv", "vl_readout_v", 1e3), ("vos_readout_mv", "vos_readout_v", 1e3),
+        ("ith_na", "ith_a", 1e9), ("pair_lag_us", "pair_lag_s", 1e6),
+        ("mirror_spec_na", "mirror_spec_a", 1e9), ("mirror_vt_mv", "mirror_vt_v", 1e3),
+        ("mirror_slope_mv", "mirror_slope_v", 1e3), ("mirror_floor_pa", "mirror_floor_a", 1e12),
+        ("clamp_na", "clamp_a", 1e9), ("clamp_slope_mv", "clamp_slope_v", 1e3),
+        ("sense_hold_mv", "sense_hold_v", 1e3), ("sense_slope_mv", "sense_slope_v", 1e3),
+        ("sink_pa", "sink_a", 1e12), ("sink_knee_mv", "sink_knee_v", 1e3),
+        ("node_cap_ff", "node_cap_f", 1e15), ("gate_cap_ff", "gate_cap_f", 1e15),
+        ("coupling_cap_ff", "coupling_cap_f", 1e15)]
+    for label, name, scale in [("a", "a", 1), ("mirror_pole_high_khz", "mirror_pole_high_hz", 1e-3)] + names + [
+            ("ilk_pa", "ilk_a", 1e12), ("charge_fc", "charge_c", 1e15), ("refractory_us", "refractory_s", 1e6)]:
+        report(f"{label} = {p[name] * scale:.6g}")
+    for label, name, scale in names:
+        report(f"high_{label} = {p_high[name] * scale:.6g}")
+    level = channel.threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])
+    report(f"threshold_mv = {level * 1e3:.6g}")
+    level_high = channel.threshold(p_high["ir_a"], p_high["vl_readout_v"], p_high["vos_readout_v"], p_high["ith_a"],
+                                   p_high["ilk_a"])
+    report(f"high_threshold_mv = {level_high * 1e3:.6g}")
+    report(f"noise_uv = {p['noise_v'] * 1e6:.6g}")
+    report(f"noise_margin_sigma = {(level - p['rest_v']) / p['noise_v']:.6g}")
+    report(f"noise_events_per_hour = {3600 * channel.noise_event_rate(p):.6g}")
+
+    # mismatch: the largest shares, the sigmas and the idle-event probability
+    for label, found, shares, sigmas in [("offset", offset_devices, offset_shares, offset_sigmas),
+                                         ("threshold", threshold_devices, threshold_shares, threshold_sigmas)]:
+        parts = (shares * sigmas) ** 2
+        total = parts.sum()
+        for index in np.argsort(parts)[::-1][:4]:
+            report(f"{label} share: {found[index][0]}, {shares[index]:+.3g} V/V x {sigmas[index] * 1e3:.3g} mV, "
+                   f"{100 * parts[index] / total:.3g} % of the variance")
+    report(f"offset_sigma_mv = {p['offset_sigma_v'] * 1e3:.6g}")
+    report(f"threshold_sigma_mv = {p['threshold_sigma_v'] * 1e3:.6g}")
+    report(f"idle_probability = {channel.idle_probability(p):.6g}")
+
+    if not typical:
+        report("note: the whole channel is compared with the model at tt only")
+        return
+
+    # compare each tone's event rate in both ranges
+    report(f"error_pct = {compare(out, vdd, p, LEVELS, SETTLE):.6g}")
+    report(f"error_high_pct = {compare(out, vdd, p_high, LEVELS_HIGH, SETTLE_HIGH, '_high'):.6g}")
 
 
 if __name__ == "__main__":

@@ -41,7 +41,21 @@ PARAMETERS = {
     "refractory_s": "dead time after an event, handshake and refractory hold",
     "noise_v": "output noise of V1 - V2 over the band",
     "noise_hz": "mean frequency of that noise",
+    "offset_sigma_v": "input-referred offset sigma of the section, low range",
+    "threshold_sigma_v": "sigma of the rectifier threshold, low range",
 }
+
+# parameters that the high range takes from its own block runs
+RANGE_PARAMETERS = [
+    "rest_v", "noise_v", "noise_hz", "vl_wlr_v", "vl_plain_v",
+    *[f"h2_re_{level}mvpp" for level in (20, 40, 80, 160, 300)],
+    *[f"h2_im_{level}mvpp" for level in (20, 40, 80, 160, 300)],
+    *[f"shift_{level}mvpp_v" for level in (20, 40, 80, 160, 300)],
+    "ir_a", "vl_readout_v", "vos_readout_v", "ith_a", "pair_lag_s",
+    "mirror_spec_a", "mirror_vt_v", "mirror_slope_v", "mirror_floor_a",
+    "clamp_a", "clamp_slope_v", "sense_hold_v", "sense_slope_v", "sink_a", "sink_knee_v",
+    "node_cap_f", "gate_cap_f", "coupling_cap_f",
+]
 
 
 def load(path):
@@ -313,12 +327,14 @@ def burst_rate(times, frequency):
 
     A burst starts with an event that follows a gap of over half a period, so
     the span holds whole periods whether a period holds many events or one.
+    The first event of a record is not taken as a start, because the record
+    may begin inside a burst.
     """
     times = np.sort(np.asarray(times, dtype=float))
     if len(times) < 2:
         return None
     gaps = np.diff(times)
-    starts = np.concatenate(([0], np.flatnonzero(gaps > 0.5 / frequency) + 1))
+    starts = np.flatnonzero(gaps > 0.5 / frequency) + 1
     if len(starts) < 2:
         return None
     first, last = starts[0], starts[-1]
@@ -362,17 +378,18 @@ def membrane_wave(amplitude, frequency, p, tau_key="tau_low_s", points=2000):
     return rectifier_current(vd, frequency, p)
 
 
-def high_range(p):
-    """Parameters of the high range as the low range's model sees them.
+def high_range(p, high):
+    """Parameters of the high range under the low range's names.
 
-    The mirror pole is folded into an effective feedback ratio with the same Q. I_R and I_TH
-    follow the section's currents, which scale by the ratio of the time constants, and the
-    pair's lag, set by a subthreshold mirror pole, falls by the same ratio.
+    The section's CF and Q come from its high-range time constant and mirror pole, folded into an
+    effective time constant and feedback ratio with the same CF and Q. Every other range-dependent
+    parameter comes from the high range's own block runs in high.
     """
+    missing = [name for name in RANGE_PARAMETERS if name not in high]
+    if missing:
+        raise ValueError("high range parameters missing: " + ", ".join(missing))
     cf, q = section_peak(p["tau_high_s"], p["a"], p["mirror_pole_high_hz"])
-    ratio = p["tau_low_s"] / p["tau_high_s"]
-    return dict(p, tau_low_s=1 / (2 * math.pi * cf), a=2 - 1 / q,
-                ir_a=p["ir_a"] * ratio, ith_a=p["ith_a"] * ratio, pair_lag_s=p["pair_lag_s"] / ratio)
+    return dict(p, **{name: high[name] for name in RANGE_PARAMETERS}, tau_low_s=1 / (2 * math.pi * cf), a=2 - 1 / q)
 
 
 def event_rate(amplitude, frequency, p, periods=200, tau_key="tau_low_s"):
@@ -385,9 +402,45 @@ def event_rate(amplitude, frequency, p, periods=200, tau_key="tau_low_s"):
     return 0.0 if rate is None else rate
 
 
-def idle_probability(sigma, p):
-    """Chance that a mismatch sample rests above its threshold, for a normal V1 - V2 spread."""
+# Mismatch
+
+# nfet_01v8 scales its whole threshold shift by its size, the mismatch term included; the
+# other three cards add the mismatch term after that scaling (kit model cards, continuous models)
+SIZE_FACTOR = {
+    "sky130_fd_pr__nfet_01v8": lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999),
+    "sky130_fd_pr__nfet_01v8_lvt": lambda w, l: 1.0,
+    "sky130_fd_pr__pfet_01v8": lambda w, l: 1.0,
+    "sky130_fd_pr__pfet_01v8_lvt": lambda w, l: 1.0,
+}
+
+
+def threshold_mismatch(model, w, l, mult, coefficient, factor=1.0):
+    """Threshold sigma of one device, the kit's law: A_VT / sqrt(W L m), W and L in um."""
+    if model not in SIZE_FACTOR:
+        raise ValueError(f"no mismatch law for {model}")
+    if not (w > 0 and l > 0 and mult > 0 and coefficient > 0):
+        raise ValueError(f"{model}: size {w} x {l} x {mult} or coefficient {coefficient} not positive")
+    return factor * coefficient * SIZE_FACTOR[model](w, l) / math.sqrt(w * l * mult)
+
+
+def mismatch_sigma(sensitivities, sigmas):
+    """sigma = sqrt(sum (dV / dV_T,i sigma_VT,i)^2) over independent devices."""
+    sensitivities, sigmas = np.asarray(sensitivities, dtype=float), np.asarray(sigmas, dtype=float)
+    if sensitivities.shape != sigmas.shape or not len(sigmas) or not np.all(np.isfinite(sensitivities * sigmas)):
+        raise ValueError("sensitivities and device sigmas do not pair up")
+    return float(np.sqrt(np.sum((sensitivities * sigmas) ** 2)))
+
+
+def idle_probability(p):
+    """Chance that a mismatch sample rests above its own threshold.
+
+    The section's rest V1 - V2 and the threshold spread independently, so their difference is
+    normal with the root sum of squares of the two sigmas.
+    """
     level = threshold(p["ir_a"], p["vl_readout_v"], p["vos_readout_v"], p["ith_a"], p["ilk_a"])
+    sigma = math.hypot(p["offset_sigma_v"], p["threshold_sigma_v"])
+    if not sigma > 0:
+        raise ValueError(f"mismatch sigma {sigma} not positive")
     return 0.5 * math.erfc((level - p["rest_v"]) / (sigma * math.sqrt(2)))
 
 

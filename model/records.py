@@ -29,21 +29,21 @@ def revision():
     return done.stdout.strip()
 
 
-def parameters(run, corner):
-    path = Path(run) / corner / "spec" / "model" / corner / "parameters.json"
+def parameters(run, corner, name="parameters.json"):
+    path = Path(run) / corner / "spec" / "model" / corner / name
     if not path.exists():
         raise SystemExit(f"records: {path} missing; run the model bench at {corner} first")
     return path, channel.load(path)
 
 
-def measured_rates(run):
-    """Transistor rates that the model bench printed at tt."""
+def measured_rates(run, prefix="rate"):
+    """Transistor rates that the model bench printed at tt, low range or with prefix rate_high."""
     log = Path(run) / "tt" / "spec" / "model" / "tt" / "command.log"
     if not log.exists():
         raise SystemExit(f"records: {log} missing")
-    found = re.findall(r"^rate_(\d+)mv = (\S+)", log.read_text(), re.M)
+    found = re.findall(rf"^{prefix}_(\d+)mv = (\S+)", log.read_text(), re.M)
     if not found:
-        raise SystemExit(f"records: no transistor rate in {log}")
+        raise SystemExit(f"records: no transistor rate {prefix} in {log}")
     return [(int(level) * 1e-3, float(rate)) for level, rate in found]
 
 
@@ -71,8 +71,8 @@ def record_level(run, output):
     levels = np.round(np.concatenate([np.arange(10, 60, 2.5), np.arange(60, 310, 10)]), 1) * 1e-3
     for corner in CORNERS:
         path, p = parameters(run, corner)
-        sources.append(str(path.relative_to(ROOT)))
-        high = channel.high_range(p)
+        high_path, high = parameters(run, corner, "parameters_high.json")
+        sources += [str(path.relative_to(ROOT)), str(high_path.relative_to(ROOT))]
         cf_low = 1 / (2 * math.pi * p["tau_low_s"])
         cf_high = 1 / (2 * math.pi * high["tau_low_s"])
         for level in levels:
@@ -82,8 +82,10 @@ def record_level(run, output):
         report(f"{corner}: {len(levels)} levels")
     for level, rate in measured_rates(run):
         rows.append(["tt", "transistors", level * 1e3, rate, ""])
+    for level, rate in measured_rates(run, "rate_high"):
+        rows.append(["tt", "transistors", level * 1e3, "", rate])
     header = provenance("record-level", sources) + [
-        "Transistor rows: the whole channel at tt, low range, extracted section, rate from event intervals."]
+        "Transistor rows: the whole channel at tt, extracted section, rate from event intervals."]
     write(output, header, ["corner", "source", "level_mvpp", "rate_low_per_s", "rate_high_per_s"], rows)
 
 

@@ -23,7 +23,7 @@ PARAMETERS = {
     "clamp_a": 1.4e-9, "clamp_slope_v": 0.035, "sense_hold_v": 0.48, "sense_slope_v": 0.028,
     "sink_a": 22e-12, "sink_knee_v": 0.027, "node_cap_f": 67e-15, "gate_cap_f": 19e-15, "coupling_cap_f": 10e-15,
     "ilk_a": 25e-12, "charge_c": 48e-15, "refractory_s": 10e-6,
-    "noise_v": 100e-6, "noise_hz": 1500.0,
+    "noise_v": 100e-6, "noise_hz": 1500.0, "offset_sigma_v": 1.5e-3, "threshold_sigma_v": 2e-3,
     **{f"h2_re_{n}mvpp": 0.0 for n in (20, 40, 80, 160, 300)},
     **{f"h2_im_{n}mvpp": 0.0 for n in (20, 40, 80, 160, 300)},
     **{f"shift_{n}mvpp_v": 0.0 for n in (20, 40, 80, 160, 300)},
@@ -162,13 +162,39 @@ def test_sink_and_sense_laws():
     assert channel.clamp_current(channel.CLAMP_GATE - p["clamp_slope_v"], p) == pytest.approx(p["clamp_a"] / math.e)
 
 
-def test_high_range_scales_the_readout():
-    high = channel.high_range(dict(PARAMETERS, tau_high_s=TAU / 10))
-    assert high["ir_a"] == pytest.approx(100e-9)
-    assert high["ith_a"] == pytest.approx(8.5e-9)
+def high_runs(scale):
+    """High-range block values: every range-dependent parameter of PARAMETERS times scale."""
+    return {name: PARAMETERS[name] * scale for name in channel.RANGE_PARAMETERS}
+
+
+def test_high_range_takes_its_own_runs():
+    p = dict(PARAMETERS, tau_high_s=TAU / 10, mirror_pole_high_hz=1e12)
+    high = channel.high_range(p, dict(high_runs(3.0), ir_a=100e-9, ith_a=9e-9, pair_lag_s=0.9e-6))
+    assert high["ir_a"] == 100e-9
+    assert high["ith_a"] == 9e-9
+    assert high["pair_lag_s"] == 0.9e-6
+    assert high["vl_readout_v"] == pytest.approx(3 * PARAMETERS["vl_readout_v"])
     assert high["ilk_a"] == PARAMETERS["ilk_a"]
-    assert high["pair_lag_s"] == pytest.approx(0.5e-6)
+    assert high["charge_c"] == PARAMETERS["charge_c"]
     assert 1 / (2 * math.pi * high["tau_low_s"]) == pytest.approx(10e3, rel=1e-3)
+    assert high["a"] == pytest.approx(1.2, rel=1e-4)
+
+
+def test_high_range_folds_the_mirror_pole_into_q():
+    p = dict(PARAMETERS, tau_high_s=TAU / 10, mirror_pole_high_hz=100e3)
+    high = channel.high_range(p, high_runs(1.0))
+    cf, q = channel.section_peak(TAU / 10, 1.2, 100e3)
+    assert 1 / (2 * math.pi * high["tau_low_s"]) == pytest.approx(cf)
+    assert 1 / (2 - high["a"]) == pytest.approx(q)
+    assert q > 1.3
+
+
+def test_high_range_refuses_a_missing_run():
+    for name in ["ir_a", "rest_v", "node_cap_f"]:
+        high = high_runs(1.0)
+        del high[name]
+        with pytest.raises(ValueError, match=name):
+            channel.high_range(PARAMETERS, high)
 
 
 def test_threshold_meets_the_leak():
@@ -214,8 +240,17 @@ def test_burst_rate_with_many_events_a_period():
 
 def test_burst_rate_with_one_event_in_several_periods():
     times = np.array([1e-3, 7e-3, 14e-3, 20e-3, 27e-3])
-    assert channel.burst_rate(times, 1000.0) == pytest.approx(4 / 26e-3)
+    assert channel.burst_rate(times, 1000.0) == pytest.approx(3 / 20e-3)
     assert channel.burst_rate(np.array([1e-3]), 1000.0) is None
+    assert channel.burst_rate(times[:2], 1000.0) is None
+
+
+def test_burst_rate_ignores_a_burst_cut_by_the_record():
+    # three events a period, 14.6 and 12.7 us apart; the record starts at the second event of a burst
+    frequency = 9304.56
+    bursts = [k / frequency + np.array([0.0, 14.6e-6, 27.3e-6]) for k in range(20)]
+    times = np.concatenate(bursts)[1:]
+    assert channel.burst_rate(times, frequency) == pytest.approx(3 * frequency, rel=1e-9)
 
 
 def test_worst_error_in_both_orders():
@@ -260,10 +295,53 @@ def test_event_rate_grows_with_level():
 
 def test_idle_probability_and_noise_rate():
     level = channel.threshold(10e-9, 0.15, 0.0, 0.85e-9, 25e-12)
-    assert channel.idle_probability(level / 3, PARAMETERS) == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)))
+    # a margin of three combined sigmas, with the sigmas in either order
+    for offset, spread in [(0.6 * level / 3, 0.8 * level / 3), (0.8 * level / 3, 0.6 * level / 3)]:
+        p = dict(PARAMETERS, offset_sigma_v=offset, threshold_sigma_v=spread)
+        assert channel.idle_probability(p) == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)))
+    # one sigma alone, and a rest level that moves toward the threshold
+    alone = dict(PARAMETERS, offset_sigma_v=level / 2, threshold_sigma_v=0.0)
+    assert channel.idle_probability(alone) == pytest.approx(0.5 * math.erfc(2 / math.sqrt(2)))
+    nearer = dict(alone, rest_v=level / 2)
+    assert channel.idle_probability(nearer) == pytest.approx(0.5 * math.erfc(1 / math.sqrt(2)))
+    farther = dict(alone, rest_v=-level / 2)
+    assert channel.idle_probability(farther) == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)))
+    with pytest.raises(ValueError):
+        channel.idle_probability(dict(PARAMETERS, offset_sigma_v=0.0, threshold_sigma_v=0.0))
     assert channel.noise_event_rate(PARAMETERS) < 1e-100
     loud = dict(PARAMETERS, noise_v=level)
     assert channel.noise_event_rate(loud) == pytest.approx(1500.0 * math.exp(-0.5))
+
+
+# Mismatch
+
+def test_threshold_mismatch_of_each_kit_device():
+    # A_VT / sqrt(W L m), with the nfet_01v8 card's size factor
+    assert channel.threshold_mismatch("sky130_fd_pr__pfet_01v8_lvt", 16, 16, 1, 10.89e-3) == pytest.approx(0.680625e-3)
+    assert channel.threshold_mismatch("sky130_fd_pr__pfet_01v8", 6, 6, 1, 5.856e-3) == pytest.approx(0.976e-3)
+    assert channel.threshold_mismatch("sky130_fd_pr__nfet_01v8_lvt", 16, 4, 1, 5.456e-3) == pytest.approx(0.682e-3)
+    factor = (0.008 * 2 + 0.992) * (0.035 * 7 / 16 + 0.965) * (0.001 * 56 / 64 + 0.999)
+    assert channel.threshold_mismatch("sky130_fd_pr__nfet_01v8", 16, 4, 1, 3.356e-3) == pytest.approx(
+        0.4195e-3 * factor)
+    assert factor == pytest.approx(0.988, abs=1e-3)
+    assert channel.threshold_mismatch("sky130_fd_pr__pfet_01v8", 6, 6, 4, 5.856e-3) == pytest.approx(0.488e-3)
+    assert channel.threshold_mismatch("sky130_fd_pr__pfet_01v8", 6, 6, 1, 5.856e-3, factor=2.0) == pytest.approx(1.952e-3)
+
+
+@pytest.mark.parametrize("model, w, l", [("sky130_fd_pr__pfet_01v8_hvt", 1, 1), ("sky130_fd_pr__pfet_01v8", 0, 1),
+                                         ("sky130_fd_pr__nfet_01v8", 1, -2)])
+def test_threshold_mismatch_refuses_an_unknown_device_or_size(model, w, l):
+    with pytest.raises(ValueError):
+        channel.threshold_mismatch(model, w, l, 1, 5e-3)
+
+
+def test_mismatch_sigma_adds_in_quadrature():
+    assert channel.mismatch_sigma([0.5, -1.0], [6e-3, 4e-3]) == pytest.approx(5e-3)
+    assert channel.mismatch_sigma([-1.0, 0.5], [4e-3, 6e-3]) == pytest.approx(5e-3)
+    assert channel.mismatch_sigma([2.0], [1e-3]) == pytest.approx(2e-3)
+    for sensitivities, sigmas in [([1.0, 2.0], [1e-3]), ([], []), ([float("nan")], [1e-3])]:
+        with pytest.raises(ValueError):
+            channel.mismatch_sigma(sensitivities, sigmas)
 
 
 # Parameter files
@@ -353,6 +431,11 @@ def test_records_read_the_printed_rates(tmp_path):
     log.parent.mkdir(parents=True)
     log.write_text("rate_30mv = 73.5\nmodel_rate_30mv = 84.5\nrate_200mv = 17255\n")
     assert records.measured_rates(tmp_path) == [(0.03, 73.5), (0.2, 17255.0)]
+    with pytest.raises(SystemExit):
+        records.measured_rates(tmp_path, "rate_high")
+    log.write_text("rate_30mv = 73.5\nrate_high_60mv = 18611\nmodel_rate_high_60mv = 18600\n")
+    assert records.measured_rates(tmp_path) == [(0.03, 73.5)]
+    assert records.measured_rates(tmp_path, "rate_high") == [(0.06, 18611.0)]
     log.write_text("nothing printed\n")
     with pytest.raises(SystemExit):
         records.measured_rates(tmp_path)
@@ -424,3 +507,110 @@ def test_readout_parameters_refuse_a_missing_or_garbled_run(tmp_path, name):
     (tmp_path / name).write_text("\n".join(text))
     with pytest.raises(SystemExit):
         bench.readout_parameters(tmp_path)
+
+
+def test_readout_parameters_of_a_range_ten_times_stronger(tmp_path):
+    p = dict(PARAMETERS, ir_a=100e-9, ith_a=8.5e-9, clamp_a=14e-9, pair_lag_s=0.5e-6)
+    readout_files(tmp_path, p)
+    found = bench.readout_parameters(tmp_path, 10.0)
+    for name in ["ir_a", "vl_readout_v", "ith_a", "clamp_a", "clamp_slope_v", "pair_lag_s"]:
+        assert found[name] == pytest.approx(p[name], rel=2e-2), name
+
+
+def test_band_noise_of_a_flat_density(tmp_path):
+    frequency = np.linspace(100.0, 10e3, 2001)
+    write_table(tmp_path / "noise.dat", ["frequency", "density"], [frequency, np.full(len(frequency), 1e-6)])
+    rms, mean = bench.band_noise(tmp_path / "noise.dat")
+    assert rms == pytest.approx(1e-6 * math.sqrt(9900.0), rel=1e-6)
+    assert mean == pytest.approx(math.sqrt((10e3 ** 3 - 100.0 ** 3) / (3 * 9900.0)), rel=1e-4)
+    with pytest.raises(SystemExit):
+        bench.band_noise(tmp_path / "absent.dat")
+
+
+# Mismatch runs
+
+NETLIST = """* cells
+.subckt pair A B OUT
+XM1 OUT A tail 0 sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1 AS=1 PD=1 PS=1
+XM2 OUT B tail 0 sky130_fd_pr__nfet_01v8_lvt w=8
++ l=1 m=2
+* dummy
+XDUM 0 0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
+XP1 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=16 $ mirror
+XC OUT 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+.ends pair
+.subckt block A B OUT
+XIN A B OUT pair
+.ends block
+"""
+
+
+def test_devices_below_the_deck():
+    deck = "title\nxtop in1 in2 out block\nxbuf a 0 0 vdd vdd y sky130_fd_sc_hd__buf_1\n.control\nop\n.endc\n"
+    found = bench.devices([NETLIST, deck])
+    assert found == [
+        ("m.xtop.xin.xm1.msky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8", 4.0, 2.0, 1.0),
+        ("m.xtop.xin.xm2.msky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", 8.0, 1.0, 2.0),
+        ("m.xtop.xin.xp1.msky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 16.0, 1.0),
+    ]
+
+
+@pytest.mark.parametrize("deck", ["xtop in1 in2 out missing_block\n",
+                                  "xtop d g s b sky130_fd_pr__pfet_01v8_hvt W=1 L=1\n",
+                                  "xtop d g s b sky130_fd_pr__pfet_01v8 W=1\n",
+                                  "xtop d g s sky130_fd_pr__pfet_01v8 W=1 L=1\n",
+                                  "* no instance\n"])
+def test_devices_refuse_an_unknown_or_garbled_instance(deck):
+    with pytest.raises(SystemExit):
+        bench.devices([NETLIST, "title\n" + deck])
+
+
+def kit_files(folder, factor="1", constants=None):
+    constants = constants or {"nfet_01v8": "3.356e-03", "nfet_01v8_lvt": "5.456e-03", "pfet_01v8": "5.856e-03",
+                              "pfet_01v8_lvt": "1.089e-02"}
+    models = folder / "models_global.spice"
+    models.write_text(".param\n" + "".join(f"+ sw_mm_vth0_sky130_fd_pr__{name} = {value} ;  VT\n"
+                                           for name, value in constants.items()))
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor={factor}\n.include {models}\n")
+    return header
+
+
+def test_mismatch_coefficients_from_the_kit(tmp_path):
+    coefficients, factor = bench.mismatch_coefficients(kit_files(tmp_path, "1.5"))
+    assert coefficients["sky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(10.89e-3)
+    assert coefficients["sky130_fd_pr__nfet_01v8"] == pytest.approx(3.356e-3)
+    assert factor == 1.5
+
+
+def test_mismatch_coefficients_refuse_a_missing_constant_or_factor(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.mismatch_coefficients(kit_files(tmp_path, constants={"nfet_01v8": "3.356e-03"}))
+    header = kit_files(tmp_path)
+    header.write_text(header.read_text().replace(".param mismatch_factor=1\n", ""))
+    with pytest.raises(SystemExit):
+        bench.mismatch_coefficients(header)
+    with pytest.raises(OSError):
+        bench.mismatch_coefficients(tmp_path / "absent.spice")
+
+
+def test_shift_lines_restore_each_device():
+    found = [("m.xa.xm1.msky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8", 4.0, 2.0, 1.0),
+             ("m.xa.xm2.msky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8", 4.0, 2.0, 1.0)]
+    lines = bench.shift_lines(found, "let probe = v(out)").split("\n")
+    assert lines.count("alter @m.xa.xm1.msky130_fd_pr__nfet_01v8[delvto] = $nominal + 0.001") == 1
+    assert lines.count("alter @m.xa.xm1.msky130_fd_pr__nfet_01v8[delvto] = $nominal") == 1
+    assert lines.count('echo "shift 2 = $&probe"') == 1
+    assert lines.index("alter @m.xa.xm1.msky130_fd_pr__nfet_01v8[delvto] = $nominal") < \
+        lines.index("let nominal = @m.xa.xm2.msky130_fd_pr__nfet_01v8[delvto]")
+
+
+def test_sensitivities_known_answer_and_refusals(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("shift 0 = -0.0005\nshift 1 = -1.0E-05\nshift 2 = -0.00075\n")
+    assert bench.sensitivities(tmp_path, 2) == pytest.approx([0.49, -0.25])
+    for text in ["shift 0 = -0.0005\nshift 2 = -0.00075\n", "shift 0 = -0.0005\nshift 1 = nan\nshift 2 = 0\n",
+                 "shift 0 = -0.0005\nshift 1 = 1x-3\nshift 2 = 0\n"]:
+        log.write_text(text)
+        with pytest.raises((SystemExit, ValueError)):
+            bench.sensitivities(tmp_path, 2)

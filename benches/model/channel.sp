@@ -1,8 +1,9 @@
 Whole channel with a tone at CF for the model
 
-* tone amplitude and run length, set by the model bench
+* tone amplitude, run length and time step, set by the model bench
 .csparam half=0.015
 .csparam stop=20e-3
+.csparam step=5e-6
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -37,7 +38,7 @@ echo "cf_hz = $&cf"
 
 * tone at CF from the operating point
 alter @vin[sin] = [ 1.05 $&half $&cf ]
-tran 5u $&stop 0 5u
+tran $&step $&stop 0 $&step
 let vd = v(xrig.xdut.v1) - v(xrig.xdut.v2)
 wrdata events.dat v(req) vd
 .endc

@@ -35,10 +35,17 @@ setplot noise2
 echo "noise_total_v = $&onoise_total"
 
 alter vrange dc = $supply
+op
+let rest_high_mv = (v(xrig.v1) - v(xrig.v2))*1000
+echo "rest_high_mv = $&rest_high_mv"
 ac dec 100 200 2meg
 let vd = v(xrig.v1) - v(xrig.v2)
 let vd_re = real(vd)
 let vd_im = imag(vd)
 wrdata ac_high.dat vd_re vd_im
+noise v(xrig.v1, xrig.v2) vin dec 50 100 1meg
+setplot noise3
+let density = onoise_spectrum
+wrdata noise_high.dat density
 .endc
 .end
