@@ -76,10 +76,10 @@ XM29 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.12
 XM30 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ twice the NMOS width
 XC7 RANGE RISE sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: RISE falls below 0.4 V 0.28 to 0.53 ms after the edge
 XM31 RISE ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ a tenth of the ILK diode XM8: about 0.1 nA
-XM32 MEM RISE RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM17
+XM32 MEM RISE RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=2: a little less off current into MEM than L=0.5, and still sinks microamperes
 XC8 RANGEB FALL sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 60 fF: FALL falls below 0.4 V 0.95 to 1.67 ms after the edge
 XM33 FALL ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ L=8: about half of XM31's current
-XM34 MEM FALL RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM17
+XM34 MEM FALL RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM32
 * Release both holds while REQ is high, so that an edge during a pending event cannot pull
 * MEM from under the keeper and drop REQ before ACK.
 XM35 RH REQB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ small gate load on REQB
