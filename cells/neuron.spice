@@ -68,16 +68,16 @@ XM16 PON ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS
 XM17 MEM PON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * range hold
-* A RANGE edge moves every section and readout current by ten. The section's outputs swing
-* by up to 21 mV within 150 us of a rise, and ring back by up to 5 mV within about 1 ms of a fall,
-* while the bias bank settles. Each edge couples onto a hold node, which a copy of the leak
-* diode discharges and which holds MEM low meanwhile, as PON does at power-up.
+* A RANGE edge steps every section and readout current by ten. V1 - V2 then swings by up to
+* 23 mV about 100 us after a rise, and rings back by up to 9 mV about 0.8 ms after a fall.
+* Each edge couples onto a hold node, which a copy of the leak diode discharges and which
+* holds MEM low meanwhile, as PON does at power-up.
 XM29 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ RANGE inverter, long L for low leakage
 XM30 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ twice the NMOS width
-XC7 RANGE RISE sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: RISE falls below 0.4 V 0.28 to 0.53 ms after the edge
+XC7 RANGE RISE sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: RISE falls below 0.4 V 0.27 to 0.52 ms after the edge
 XM31 RISE ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ a tenth of the ILK diode XM8: about 0.1 nA
 XM32 MEM RISE RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=2: a little less off current into MEM than L=0.5, and still sinks microamperes
-XC8 RANGEB FALL sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 60 fF: FALL falls below 0.4 V 0.95 to 1.67 ms after the edge
+XC8 RANGEB FALL sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 60 fF: FALL falls below 0.4 V 0.95 to 1.66 ms after the edge
 XM33 FALL ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ L=8: about half of XM31's current
 XM34 MEM FALL RH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ as XM32
 * Release both holds while REQ is high, so that an edge during a pending event cannot pull

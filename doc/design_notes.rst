@@ -118,3 +118,20 @@ Offset fault caught by a thin margin
 ------------------------------------
 
 The planted fault that draws the long mirror devices XP1 and XP2 of A1 and A2 at a sixteenth of their area read 4.60 mV against the offset row's 4 mV, while a sigma over 30 samples spreads by about 13 %. The fault now draws them at a sixty-fourth of their area. Drawn as 2 x 2 um, the halves were 1 um wide, and the layout script's source and drain tracks, which it spreads over the diffusion, fell onto one height, so X1 and X2 were shorted and LVS failed. An offset run on that broken extraction read 4.43 mV, which looked like a catch. The fault therefore draws 3.2 x 1.25 um, which LVS matches, and the offset row reads 5.82 mV over 30 samples at tt on the extracted section (scratch run). By the area law the plan expected about 9 mV. The two fault runs disagree on the mirror's share of the offset variance (about a third from the sixteenth, a seventh from the sixty-fourth at another W/L), so the comment in the OTA keeps only the measured figures. With the short upper devices XP1B and XP2B at a sixteenth of their area as well, the schematic read 5.58 mV, and with them alone 1.68 mV (scratch runs), so the long devices carry the mirror's mismatch.
+
+
+Events on a RANGE change
+------------------------
+
+With no input and the channel started from its operating point, a RANGE change fired the neuron. After RANGE rose, V1 - V2 peaked at +17.1 mV about 100 us after the edge at tt and at +20.5 mV at ff_hot, above the threshold, and the neuron fired once at both corners. At ss_cold the peak of +14.9 mV lifted the membrane to 0.46 V without an event (range-switch bench, scratch runs on the extracted section, other blocks as schematics). After RANGE fell, V1 - V2 swung to -24 mV and rang back to +5.3 mV about 0.8 ms after the edge. Over 30 mismatch samples that ring-back reached +8.6 mV at ff_hot, close to the lowest sample thresholds of about 9 mV.
+
+The bias outputs do not settle at different rates. IT1, IT2, IQ and IR follow the reference gate together, 10 to 90 % in 13 to 107 us after a rise and in 2 to 37 us after a fall at tt, and I_TH comes from the same gate. The rectifier's clamp gate settles last (90 % at 147 us after a rise and 551 us after a fall), but it only sets the rest level of the rectifier node. The cause is the section itself. While the amplifiers' internal nodes recharge to the new current, both outputs move together, down by up to 26 mV after a rise and up by up to 38 mV after a fall, and V2 follows V1 through the second integrator some tens of microseconds later. The difference is the +17 mV pulse after a rise and the -24 mV swing after a fall, which the section then rings out.
+
+The neuron now has a range hold, fed by the RANGE pin. Each RANGE edge couples onto a hold node (20 fF from RANGE for a rise, 60 fF from an inverted RANGE for a fall), a copy of the leak diode discharges it at about 0.1 nA or 0.05 nA, and while it is high a device holds the membrane low, as the power-on hold does. Both holds let go while REQ is high, so that an edge during a pending event cannot drop REQ before ACK. The hold nodes fall below 0.4 V 0.27 to 0.52 ms after a rise and 0.95 to 1.66 ms after a fall over the corners. With a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event after a rise came 0.27, 0.55 and 0.55 ms after the edge at ff_hot, tt and ss_cold, and the first event after a fall 1.09, 1.42 and 1.76 ms after it (scratch runs). These times include up to one tone period of 0.32 ms. The range-switch bench now counts no event in the 5 ms after either edge at any corner on 30 mismatch samples, and the range_switch row holds it there. The two hold devices on the membrane add 0.7 pA to the leak at tt (25.1 pA) and 3.1 pA at ff_hot (37.9 pA), and about 1 fC to the charge per event (neuron bench, scratch runs against the same bench on the previous neuron).
+
+Mid-supply state of the handshake
+---------------------------------
+
+The handshake loop's DC solution with REQ and ACK near mid-supply exists at every corner. With REQ forced and swept, the rest of the loop sinks no current from it at 0.80 V at tt, 0.70 V at ss_cold and 0.89 V at ff_hot, where the receiver's buffers switch with ACK part way up (scratch DC sweeps of the whole channel). At ff_hot a nodeset lands the operating point in it (REQ 0.890 V, ACK 0.605 V, MEM 0.159 V), while at tt and ss_cold the solver finds the reset state.
+
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.035 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
