@@ -77,8 +77,8 @@ echo "ilk_high_na = $&ilk_high_na"
 echo "irf_low_na = $&irf_low_na"
 echo "irf_high_na = $&irf_high_na"
 
-* Print the range step, the ratios that set CF and Q, and the reference pin
-let range_step = it_high_na/it_low_na
+* Print the tail current step, the ratios that set CF and Q, and the reference pin
+let current_step = it_high_na/it_low_na
 let iq_it_low = iq_low_na/it_low_na
 let iq_it_high = iq_high_na/it_high_na
 let ir_it_low = ir_low_na/it_low_na
@@ -87,7 +87,7 @@ let ith_ir_low = ith_low_na/ir_low_na
 let ith_ir_high = ith_high_na/ir_high_na
 let vref_v = vref[0]
 let vref_high_v = vref[1]
-echo "range_step = $&range_step"
+echo "current_step = $&current_step"
 echo "iq_it_low = $&iq_it_low"
 echo "iq_it_high = $&iq_it_high"
 echo "ir_it_low = $&ir_it_low"

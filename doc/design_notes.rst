@@ -113,3 +113,8 @@ Handshake held at mid-supply by the operating point
 ---------------------------------------------------
 
 The handshake loop of the neuron and the receiver also has a DC solution with REQ near 0.9 V and ACK near 0.6 V. The idle and power benches start their transients from the operating point, and at ff_hot the solver landed in that solution in a clean-clone CI run of 31e5d54 for the idle bench's nominal run and most of its mismatch samples, and for the power bench, while the same decks run again outside CI found the reset state. With trapezoidal integration the loop left that state during the run (the power bench read 1.01 uW at ff_hot from the same operating point in the CI run of c9179b6). With Gear integration the power bench stayed there and drew 15 uA at ff_hot (28.9 uW with the 30 mVpp tone), and REQ stood at 0.89 V for the whole 30 ms of the idle bench's nominal run at ff_hot. The idle rows read no events all the same, because REQ never crossed half the supply, so they passed on a stuck channel. Every bench that starts the whole channel from its operating point now holds REQ and ACK low in it (.ic), which is the state that the power-on hold leaves, and REQ and ACK then read 0 V in the operating point of every idle run at ff_hot (scratch run of the idle bench, extracted section, other blocks as schematics).
+
+High band below centre
+----------------------
+
+The extracted section read CF 1016, 887 and 1169 Hz in the low range and 9304, 8104 and 10755 Hz in the high range at tt, ss_cold and ff_hot (CI run of ceac001), so the high band's CF error reached 19 % at ss_cold and the low band's 16.9 % at ff_hot. The bias bank stepped the tail currents by 9.88, and the mirror pole of A1 and A2 lowered the high band further, to a CF ratio of 9.16. CF follows the tail current with an exponent of 0.97 in the low range and 0.95 in the high range (ac bench at tt with IREF raised by 10 %, scratch run on the extracted section). The reference bank now has eleven units in the low range and one in the high range, and its units (and those of the neuron's copy bank) are 6.35 um long against the outputs' 6 um, which raises every output by 5.8 %. CF now reads 982, 856 and 1133 Hz in the low range and 9868, 8575 and 11441 Hz in the high range, a CF error of 1.8, 14.4 and 14.4 % and a CF ratio of 10.05 at tt (ac and section benches, scratch runs on the extracted section). The corners spread each band by a factor of 1.32 to 1.33, so no centring can bring the CF error below about 14 %. The range_step row now judges the ratio of the two CFs, and the bias bench prints the current step (current_step, 10.87 to 10.88) without a row.
