@@ -55,7 +55,7 @@ XMIRI IR IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6 AD=1.74 AS=1.74 PD=12.58 P
 XMIRJ IR IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
 
 * Readout threshold
-XMITH ITH IREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.2 L=10 AD=2.958 AS=2.958 PD=20.98 PS=20.98 $ 0.085 of IR at VDD-0.55 V, 100 um2 for 1 % sigma
+XMITH ITH IREF VDD VDD sky130_fd_pr__pfet_01v8 W=5.2 L=10 AD=1.508 AS=1.508 PD=10.98 PS=10.98 $ 0.053 of IR at VDD-0.55 V: threshold near 8.5 mV at tt, 52 um2 for 1.4 % sigma
 
 * Copy the reference bank for the neuron currents
 * The copy switches together with the reference bank, so its total is iref in either range

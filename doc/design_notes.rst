@@ -118,3 +118,58 @@ High band below centre
 ----------------------
 
 The extracted section read CF 1016, 887 and 1169 Hz in the low range and 9304, 8104 and 10755 Hz in the high range at tt, ss_cold and ff_hot (CI run of ceac001), so the high band's CF error reached 19 % at ss_cold and the low band's 16.9 % at ff_hot. The bias bank stepped the tail currents by 9.88, and the mirror pole of A1 and A2 lowered the high band further, to a CF ratio of 9.16. CF follows the tail current with an exponent of 0.97 in the low range and 0.95 in the high range (ac bench at tt with IREF raised by 10 %, scratch run on the extracted section). The reference bank now has eleven units in the low range and one in the high range, and its units (and those of the neuron's copy bank) are 6.35 um long against the outputs' 6 um, which raises every output by 5.8 %. CF now reads 982, 856 and 1133 Hz in the low range and 9868, 8575 and 11441 Hz in the high range, a CF error of 1.8, 14.4 and 14.4 % and a CF ratio of 10.05 at tt (ac and section benches, scratch runs on the extracted section). The corners spread each band by a factor of 1.32 to 1.33, so no centring can bring the CF error below about 14 %. The range_step row now judges the ratio of the two CFs, and the bias bench prints the current step (current_step, 10.87 to 10.88) without a row.
+
+Threshold ceiling from a search at ss_cold
+------------------------------------------
+
+The threshold row's ceiling of 19.0 mV came from runs made before the rectifier clamp and the starved first inverter. The search was redone at ss_cold on the section with the re-centred bias (scratch runs of the function and threshold decks on the extracted section, other blocks as schematics, readout as it stood before the resizing below). A current source from VDD into ITH lifted the threshold, and the same current was applied in both decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extra current into ITH (nA)
+     - Threshold (mV)
+     - Events in 20 ms, 60 mVpp at CF
+   * - 0
+     - 12.0
+     - 104
+   * - 0.75
+     - 23.6
+     - 32
+   * - 0.80
+     - 24.3
+     - 32
+   * - 0.85
+     - 25.1
+     - 24
+   * - 0.875
+     - 25.5
+     - 22
+   * - 0.90
+     - 25.9
+     - 18
+   * - 0.95
+     - 26.7
+     - 16
+   * - 1.0
+     - 27.5
+     - 16
+
+The tone falls below 20 events between 25.5 and 25.9 mV. Less three sigma of the section's offset (3 x 1.83 mV), the ceiling is 25.5 - 5.5 = 20.0 mV, and the threshold row now uses it. The 1.0 nA run first failed in the events measure, because wrdata's six-digit times repeated near an event, so the scratch decks wrote 15 digits (set numdgt=15), as the sensitivity bench now does.
+
+Wide threshold spread
+---------------------
+
+The threshold read 8.28 to 18.97 mV over 30 samples a corner (CI run of ceac001), with the largest sample 1.76 to 1.94 times the smallest. The readout's pair was an instance of the WLR OTA, so it had the section's sizes, which were chosen for area and gain rather than for this pair's offset. Scratch runs of the threshold bench at tt (30 samples, schematic) with one group of devices at twice its area gave a sigma of 1.44 mV as drawn, 1.41 mV with the input pair doubled, 1.21 mV with the mirror doubled, 1.31 mV with the degeneration diodes doubled and 1.44 mV with XD and XO at four times their area. The mirror carried about 60 % of the variance and the diodes about a third. A mirror of 64 x 16 um with the diodes doubled gave only 1.16 mV, because the self-cascode's upper device, now the wider of the two in W/L, took a larger share. With the upper devices at 32 x 4 um the sigma is 0.90 mV at tt. The readout now holds its own pair, readout_pair, with these sizes. Its input devices and cascodes keep the WLR OTA's sizes, so its load on V1 and V2 is unchanged.
+
+The smaller spread let I_TH come down. XMITH is now 5.2 x 10 um, and the threshold reads 7.10 to 10.30 mV at tt, 6.55 to 9.73 mV at ss_cold and 10.54 to 13.92 mV at ff_hot (threshold bench, 30 samples a corner, schematic), so the largest sample is 1.45, 1.49 and 1.32 times the smallest.
+
+Weak tones lost at ff_hot
+-------------------------
+
+A 30 mVpp tone at CF in the low range gave 19, 17 and 0 events in 20 ms at tt, ss_cold and ff_hot. The threshold follows U_T through the pair's linear range, so it rose from about 12 mV at ss_cold to about 15 mV at ff_hot, while the section's offset, which it must clear, does not rise. The sensitivity bench now runs this tone, and the sensitivity row asks for at least 20 events at every corner. Two attempts are recorded (sensitivity bench, scratch runs on the extracted section, other blocks as schematics).
+
+1. With the resized readout and XMITH at 7.7 x 10 um the tone gave 37 events at tt and none at ff_hot, where the threshold stood near 14.7 mV.
+2. With XMITH at 5.2 x 10 um it gives 56, 47 and 22 events at tt, ss_cold and ff_hot. The smallest threshold sample is then 6.55 mV at ss_cold, above the 5.48 mV floor. The power bench's power_tone_uw reads 0.119, 0.096 and 0.155 uW, against 0.2 uW.
+
+The margin at ff_hot is small (22 against 20), because the threshold still rises with temperature.

@@ -1,0 +1,41 @@
+Channel events for a 30 mVpp tone at CF, low range, powered up from a ramp
+
+.include cells/sos.spice
+.include cells/readout.spice
+.include cells/channel.spice
+.include benches/rig.spice
+.include benches/responder.spice
+
+* DC value for the AC sweep, ramp for the transient
+vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+vbench vbench 0 dc {vdd} pwl(0 0 100u {vdd})
+vrange rsel 0 0
+vin src 0 dc 1.05 ac 1 sin(1.05 0.015 1k 10m)
+xrig vdd vbench 0 src rsel req ack rig
+
+* Gear integration, as in the function bench
+.option method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Write full precision: near an event the solver takes steps that six digits cannot tell apart
+set numdgt=15
+
+* low range: CF, then the tone from 10 ms to 30 ms
+ac dec 200 100 10k
+let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
+let slope = deriv(gain)
+let cf_low = -1
+meas ac cf_low when slope=0 fall=1
+if cf_low <= 0
+  echo "error: low-range centre frequency not found"
+  quit 1
+end
+alter @vin[sin] = [ 1.05 0.015 $&cf_low 10m ]
+tran 5u 30m 0 5u
+wrdata events.dat v(req)
+.endc
+.end
