@@ -47,7 +47,7 @@ BENCH_CELLS = ("sky130_fd_sc_",)
 
 # rest V1 - V2, and the threshold found by a sweep about the unshifted one
 OFFSET_PROBE = "op\nlet probe = v(xrig.v1) - v(xrig.v2)"
-THRESHOLD_PROBE = """dc vdiff $low $high 0.2m
+THRESHOLD_PROBE = """dc vdiff $low $high 0.4m
 let excess = i(vmem) + i(vleak)
 let probe = 1e99
 meas dc probe when excess=0 rise=1
@@ -106,11 +106,15 @@ def jobs():
 
 
 def simulate(deck):
-    """Run one deck in its own folder and fail on any ngspice error."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    """Run one deck in its own folder and fail on any ngspice error.
+
+    ngspice's notes on stderr land in the middle of printed lines when both streams share
+    one file, so stderr goes to a file of its own and both are searched for errors.
+    """
+    log, notes = deck.with_suffix(".log"), deck.with_suffix(".err")
+    with open(log, "w") as handle, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=errors)
+    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
         lines = [line for line in text.splitlines() if re.search(r"error", line, re.I)]
         fail(f"{deck.parent.name}: ngspice failed ({done.returncode}): " + "; ".join(lines[:3]))

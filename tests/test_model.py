@@ -614,3 +614,15 @@ def test_sensitivities_known_answer_and_refusals(tmp_path):
         log.write_text(text)
         with pytest.raises((SystemExit, ValueError)):
             bench.sensitivities(tmp_path, 2)
+
+
+def test_simulate_keeps_printed_lines_whole_and_fails_on_an_error(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\n"
+                    "echo \"half = $&half\"\n.endc\n.end\n")
+    bench.simulate(deck)
+    assert bench.printed(deck.with_suffix(".log").read_text(), "half") == pytest.approx(0.5)
+    deck.write_text("Broken\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(nothing)\n"
+                    "echo \"error: no node\"\n.endc\n.end\n")
+    with pytest.raises(SystemExit):
+        bench.simulate(deck)

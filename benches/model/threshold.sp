@@ -47,7 +47,7 @@ let low = coarse - 2m
 let high = coarse + 2m
 set low = "$&low"
 set high = "$&high"
-dc vdiff $low $high 0.2m
+dc vdiff $low $high 0.4m
 let excess = i(vmem) + i(vleak)
 let probe = 1e99
 meas dc probe when excess=0 rise=1
