@@ -516,6 +516,8 @@ def measured_rate(events, frequency, window):
 
 
 def channel_rate(folder, vdd, stop, settle=SETTLE):
+    if not (folder / "run.log").exists():
+        fail(f"{folder.name}: no run log")
     text = (folder / "run.log").read_text()
     cf = printed(text, "cf_hz")
     time, req = columns(folder / "events.dat", ["time", "v(req)"])

@@ -626,3 +626,65 @@ def test_simulate_keeps_printed_lines_whole_and_fails_on_an_error(tmp_path):
                     "echo \"error: no node\"\n.endc\n.end\n")
     with pytest.raises(SystemExit):
         bench.simulate(deck)
+
+
+def test_jobs_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MODEL_JOBS", raising=False)
+    assert bench.jobs() is None
+    monkeypatch.setenv("MODEL_JOBS", "2")
+    assert bench.jobs() == 2
+    for value in ["0", "two", "-1"]:
+        monkeypatch.setenv("MODEL_JOBS", value)
+        with pytest.raises(SystemExit):
+            bench.jobs()
+
+
+def test_device_sigmas_follow_each_device():
+    found = [("m.a", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 16.0, 1.0), ("m.b", "sky130_fd_pr__pfet_01v8", 6.0, 6.0, 4.0)]
+    coefficients = {"sky130_fd_pr__pfet_01v8_lvt": 10.89e-3, "sky130_fd_pr__pfet_01v8": 5.856e-3}
+    assert bench.device_sigmas(found, coefficients, 1.0) == pytest.approx([0.680625e-3, 0.488e-3])
+
+
+def test_shift_deck_lists_the_devices_of_its_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    header = kit_files(tmp_path)
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "probe.sp").write_text("Probe\nxtop in1 in2 out block\n.control\nop\n* device shifts\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "DECKS", decks)
+    monkeypatch.setattr(bench, "PROJECT", [])
+    deck, found = bench.shift_deck("probe", tmp_path / "run", {"SIGNOFF_HEADER": str(header),
+                                                                "SIGNOFF_NETLIST": str(netlist)}, "let probe = v(out)")
+    assert [path for path, *_ in found] == ["m.xtop.xin.xm1.msky130_fd_pr__nfet_01v8",
+                                            "m.xtop.xin.xm2.msky130_fd_pr__nfet_01v8_lvt",
+                                            "m.xtop.xin.xp1.msky130_fd_pr__pfet_01v8_lvt"]
+    text = deck.read_text()
+    assert text.count("let probe = v(out)") == 3
+    assert 'echo "shift 3 = $&probe"' in text
+    assert "* device shifts" not in text
+
+
+def channel_run(folder, cf, events):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"cf_hz = {cf}\n")
+    time = np.arange(0, 4e-3, 0.1e-6)
+    req = np.zeros(len(time))
+    for event in events:
+        req[(time >= event) & (time < event + 2e-6)] = 1.8
+    write_table(folder / "events.dat", ["time", "v(req)"], [time, req])
+
+
+def test_compare_picks_the_worst_level_in_both_orders(tmp_path, monkeypatch):
+    cf = 10e3
+    # two events a period at 60 mVpp and three at 100 mVpp, from 0.5 ms on
+    channel_run(tmp_path / "channel_high_60mv", cf, [k / cf + d for k in range(5, 40) for d in (0, 20e-6)])
+    channel_run(tmp_path / "channel_high_100mv", cf, [k / cf + d for k in range(5, 40) for d in (0, 20e-6, 40e-6)])
+    levels = [(0.060, 4e-3), (0.100, 4e-3)]
+    for model in [{0.060: 22e3, 0.100: 30e3}, {0.060: 20e3, 0.100: 33e3}]:
+        monkeypatch.setattr(channel, "event_rate", lambda amplitude, frequency, p: model[amplitude])
+        worst = max(abs(model[0.060] / 20e3 - 1), abs(model[0.100] / 30e3 - 1)) * 100
+        assert bench.compare(tmp_path, 1.8, PARAMETERS, levels, 1e-3, "_high") == pytest.approx(worst, abs=0.01)
+        assert bench.compare(tmp_path, 1.8, PARAMETERS, levels[::-1], 1e-3, "_high") == pytest.approx(worst, abs=0.01)
+    with pytest.raises(SystemExit):
+        bench.compare(tmp_path, 1.8, PARAMETERS, [(0.200, 4e-3)], 1e-3, "_high")
