@@ -137,3 +137,8 @@ Offset and threshold sigma of the model
 The model bench takes the section's offset sigma and the threshold's sigma from the device shares. Each MOSFET below the deck's instances, read from the netlists that the deck includes, is shifted by 1 mV in turn (the extracted section's fingers and the bias bank's units each on their own), and its share is that sensitivity times its threshold sigma from the kit's matching law, A_VT over the square root of W L, with the matching constants of the kit's model files. At tt the offset sigma reads 1.62 mV, against the offset row's 1.83 mV over 30 samples of the extracted section, and the threshold sigma reads 1.51 mV, against 2.01 mV over the threshold bench's 30 samples on schematics. The mirror devices of A2 carry two thirds of the offset's variance, and the readout pair's mirror and degeneration diodes carry 87 % of the threshold's.
 
 The threshold's gap is the sampling of 30 draws. With each sample's own threshold shifts, read back from that sample's deck, the shares give every sample's threshold within 0.03 mV (correlation 0.99999), and the 30 values spread by 2.01 mV, as the bench found. The draws of the readout pair's main devices spread 4 to 16 % wider than the kit's sigma, and their chance correlations (XP1 with XP2 -0.22, XD1 with XD2 -0.26) add a third of the samples' variance. The two sigmas imply an idle-event probability of 4.1e-10 a sample at tt, a margin of 6.1 combined sigmas between the rest V1 - V2 and the threshold.
+
+Printed lines split by ngspice's notes
+--------------------------------------
+
+The model bench wrote ngspice's stdout and stderr into one log. In the offset deck at ss_cold, ngspice's note on gmin stepping, written to stderr, landed in the middle of a printed line ("shift 25 = -0.00Note: Starting dynamic gmin stepping"), and the bench stopped on a number that it could not read (model bench at ss_cold, scratch run). The same deck had parsed at tt by chance. Each deck's stderr now goes to a file of its own beside its log, and the bench searches both for errors.
