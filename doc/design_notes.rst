@@ -218,3 +218,8 @@ A 30 mVpp tone at CF in the low range gave 19, 17 and 0 events in 20 ms at tt, s
 2. With XMITH at 5.2 x 10 um it gives 56, 47 and 22 events at tt, ss_cold and ff_hot. The smallest threshold sample is then 6.55 mV at ss_cold, above the 5.48 mV floor. The power bench's power_tone_uw reads 0.119, 0.096 and 0.155 uW, against 0.2 uW.
 
 The margin at ff_hot is small (22 against 20), because the threshold still rises with temperature.
+
+Printed lines split by ngspice's notes
+--------------------------------------
+
+The model bench wrote ngspice's stdout and stderr into one log. In the offset deck at ss_cold, ngspice's note on gmin stepping, written to stderr, landed in the middle of a printed line ("shift 25 = -0.00Note: Starting dynamic gmin stepping"), and the bench stopped on a number that it could not read (model bench at ss_cold, scratch run). The same deck had parsed at tt by chance. Each deck's stderr now goes to a file of its own beside its log, and the bench searches both for errors.
