@@ -36,6 +36,6 @@ if cf_low <= 0
 end
 alter @vin[sin] = [ 1.05 0.015 $&cf_low 10m ]
 tran 5u 30m 0 5u
-wrdata events.dat v(req)
+wrdata events.dat v(req) v(ack)
 .endc
 .end
