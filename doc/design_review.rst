@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, and a review of the first landing added those marked R3.
+The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, a review of the first landing added those marked R3, and a review of the signed-off channel, run at one corner at a time, added those marked R4.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - A planted offset fault of a quarter-area mirror passes a 30-sample sigma about a third of the time.
      - serious
      - The fault draws the WLR mirror devices at a sixteenth of their area. A2 shares the wlr_ota cell, so the schematic patch shrinks every WLR mirror.
-     - the planted fault mirror_sixteenth.patch on the offset row
+     - the planted fault on A2's mirror (now mirror_sixtyfourth.patch) on the offset row
    * - DR10
      - An AC sweep in a deck whose VDD ramps from 0 V sees an unpowered channel.
      - minor
@@ -106,7 +106,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - Once the section is drawn, the mirror fault on the schematic alone no longer reaches the simulated A2, because the benches simulate the extracted section.
      - serious
      - The fault patches the schematic and the layout script together, so LVS still matches and the extracted A2 carries the small mirror.
-     - the planted fault mirror_sixteenth.patch on the offset row
+     - the planted fault on A2's mirror (now mirror_sixtyfourth.patch) on the offset row
    * - R3.6
      - With a 30 mVpp tone at CF in the low range, the membrane crept toward the neuron's trip point for milliseconds between events, and the first inverter's crossover current took the channel from 0.118 to 0.39 uW at tt while it gave almost no events.
      - serious
@@ -117,3 +117,48 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - minor
      - None in the circuit. The second harmonic comes from the current-dependent lag of A1's and A2's internal nodes, which no bias change moves, and a smaller mirror would give back offset (design notes). The THD bench prints the second and third harmonics.
      - the thd row (at most 5 %) and the bench's h2_pct and h3_pct
+   * - R4.1
+     - With IN at rest, a RANGE step from low to high lifted V1 - V2 to +17 mV at tt and +20.6 mV at ff_hot about 90 us after the edge, above the threshold, and the neuron fired. No bench switched RANGE on the whole channel.
+     - serious
+     - The bias outputs settle together. The section's outputs move together while the amplifiers' internal nodes recharge, and V2 trails V1. Each RANGE edge now arms a hold in the neuron that keeps the membrane low while the section settles, and lets go while REQ is high (design notes).
+     - the project's range_switch row (no event in the 5 ms after each edge, 30 samples at every corner)
+   * - R4.2
+     - The handshake loop has a DC solution with REQ near 0.9 V and ACK near 0.6 V, which Gear integration held for 30 ms at ff_hot while the idle bench counted no event.
+     - serious
+     - The state exists at every corner but is unstable, and a 5 mV kick on REQ leaves it within 2 ns, so the REQ driver needs no hysteresis. The event count now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside a window, and the idle bench prints its mean supply current.
+     - the project's handshake row (kick from the mid-supply solution at ff_hot, where the operating point lands in it) and the tests of the event count
+   * - R4.3
+     - The model's high band was scaled from the low range, with the readout's laws fitted outside the high range's currents, and nothing compared it with the transistors.
+     - minor
+     - The model bench runs its readout, tone and transconductor decks in the high range and compares the model with the whole channel at 60, 100 and 200 mVpp at CF.
+     - the project's model_high row (at most 10 %)
+   * - R4.4
+     - The model carried only the nominal rest of V1 - V2, so it said nothing of the offset or of the idle-event probability.
+     - minor
+     - The model takes each matched device's share of the offset and of the threshold from decks that shift its threshold voltage, weighs it by the kit's mismatch law for its area, and prints both sigmas and the idle probability at every corner.
+     - the model bench's offset_sigma_mv, threshold_sigma_mv and idle_probability, compared in the datasheet with the offset and threshold rows' samples
+   * - R4.5
+     - The mirror fault read 4.60 mV against the offset row's 4 mV, a margin of 15 % against the 13 % spread of a 30-sample sigma.
+     - minor
+     - The fault draws the long mirror devices at a sixty-fourth of their area, wide enough that the layout script's tracks do not short (design notes).
+     - the planted fault mirror_sixtyfourth.patch on the offset row
+   * - R4.6
+     - The high band read 8104 Hz at ss_cold (19 % low) and the low band 1169 Hz at ff_hot (16.9 % high), leaving less than 10 points of margin.
+     - serious
+     - The reference bank steps the currents by eleven between the ranges and every output is raised by 5.8 %. The range_step row judges the ratio of the bands' CFs. The corners spread each band by a factor of 1.32, so about 14 % is the least CF error that centring allows.
+     - the project's cf_margin row on the drawn section (at most 15 %) and the range_step row
+   * - R4.7
+     - The threshold's ceiling came from runs before the rectifier clamp and the starved first inverter, and the largest of 30 samples was 1.76 to 1.94 times the smallest.
+     - serious
+     - The ceiling comes from a new search at ss_cold. The readout has its own pair, with a larger mirror and diodes, and I_TH is lower.
+     - the project's threshold row (30 samples at every corner)
+   * - R4.8
+     - A 30 mVpp tone at CF in the low range gave 19, 17 and 0 events in 20 ms at tt, ss_cold and ff_hot, because the threshold rises with temperature while the offset does not.
+     - serious
+     - The narrower threshold spread allows a lower I_TH (R4.7).
+     - the project's sensitivity row (at least 20 events at every corner), with idle_mismatch still met
+   * - R4.9
+     - The headroom read 4.03 U_T at ss, 1.62 V, 70 C, a crossing of the locked corners, against the project's 4 U_T.
+     - minor
+     - See the design notes on headroom.
+     - the headroom row, and the crossed-corner runs
