@@ -204,6 +204,8 @@ The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank,
 
 The threshold bench now takes its bias bank and loads from a subcircuit that the model bench shares. That changes the order in which the devices draw their mismatch, so the same seeds give other samples than the runs before it: the sigma at tt reads 2.01 mV, against 1.76 mV in the CI run of da43db2.
 
+.. spread table begins
+
 .. list-table::
    :header-rows: 1
 
@@ -228,6 +230,8 @@ The threshold bench now takes its bias bank and loads from a subcircuit that the
      -
      - mV
 
+.. spread table ends
+
 .. image:: spread.png
 
 The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the CI run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle_mismatch row drew 30 other samples of the whole channel at every corner, and none of them fired.
@@ -236,6 +240,8 @@ Event rate
 ----------
 
 The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after 3 ms and the first event of the last burst, and divides by the time between them. A burst starts after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The runs last 12 ms at 30 and 45 mVpp, 10 ms at 60 mVpp and 9 ms above, and use Gear integration, because trapezoidal steps fired second events after a reset near the threshold (design notes). A run with too few events for two bursts would give only an upper bound on its rate, one event more than it counted over its window, and the bench would then print the least error that the bound allows, and fail if the model predicted less than the bound. Near the threshold both the model and the transistors lock to whole events a period: one at 30 mVpp, four at 45 mVpp and seven at 60 mVpp.
+
+.. event rate table begins
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +279,8 @@ The event rate for a tone at CF rises steeply above about 25 mVpp and is limited
      - 2.9
      - %
 
+.. event rate table ends
+
 The model row of the specification holds the worst of these errors to 10 %, and it reads 4.18 %, at 100 mVpp. The model's rates come from the model itself, fed its parameters from the same CI run, and the transistor rates from the whole channel on the extracted section.
 
 .. image:: event_rate.png
@@ -283,6 +291,8 @@ Model
 -----
 
 model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer, lagged by one pole for its mirror, less I_TH, into the rectifier node. The node and the clamp's gate are two states joined by the coupling capacitor: the clamp sinks from the node exponentially in its gate voltage, the sense device passes current from the node to the gate while the node stands above its hold level, and the gate's sink, a copy of I_LK, discharges the gate. The membrane current is the EKV diode law of the node voltage, with the mirror's floor. Each step of these two states is backward Euler. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
+
+.. model parameters table begins
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +351,8 @@ model/channel.py describes the channel block by block, and model/bench.py, the c
    * - output noise of V1 - V2, 10 Hz to 100 kHz
      - 133 uV rms
      - .noise of the section, without KLU
+
+.. model parameters table ends
 
 The fitted charge per event is below the neuron bench's 45.5 fC, which divides the current by the whole event interval, refractory time included.
 

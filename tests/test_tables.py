@@ -89,3 +89,48 @@ def test_splice_replaces_only_the_marked_table():
 def test_splice_without_one_pair_of_markers_fails(text):
     with pytest.raises(tables.TableError):
         tables.splice(text, "characteristics", "new\n")
+
+
+def model_run(root, text):
+    write_run(root, "model", "tt", text)
+    (root / "spec" / "model" / "tt" / "command.log").write_text(text)
+    (root / "spec" / "model" / "tt" / "run.log").unlink()
+
+
+def rate_lines(low, high):
+    lines = []
+    for prefix, levels in (("", tables.LEVELS_LOW), ("high_", tables.LEVELS_HIGH)):
+        for level in levels:
+            lines.append(f"rate_{prefix}{level}mv = {low}\nmodel_rate_{prefix}{level}mv = {high}\n")
+    return "".join(lines) + "error_pct = 4.2\nerror_high_pct = 0.99\n"
+
+
+def test_rate_table_gives_the_error(tmp_path):
+    model_run(tmp_path, rate_lines(1000, 1100))
+    text = tables.rate_table(tmp_path, "abc1234")
+    assert "     - 10\n" in text
+    assert "4.2 / 0.99" in text
+
+
+def test_rate_table_without_a_level_fails(tmp_path):
+    model_run(tmp_path, rate_lines(1000, 1100).replace("rate_high_200mv = 1000\n", ""))
+    with pytest.raises(tables.TableError, match="rate_high_200mv"):
+        tables.rate_table(tmp_path, "abc1234")
+
+
+def test_parameter_table_without_the_model_run_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="model bench"):
+        tables.parameter_table(tmp_path, "abc1234")
+
+
+@pytest.mark.parametrize("order", [[9.0, 11.0, 10.0], [11.0, 10.0, 9.0]])
+def test_spread_table_gives_least_greatest_mean_and_sigma(tmp_path, order):
+    for corner in tables.CORNERS:
+        for index, value in enumerate(order, start=1):
+            write_run(tmp_path, "threshold", f"{corner}_sample_{index}", f"vth_mv = {value}\n")
+            write_run(tmp_path, "idle", f"{corner}_sample_{index}", f"rest_vd_mv = {value - 10}\n")
+    for index, value in enumerate(order, start=1):
+        write_run(tmp_path, "offset", f"tt_sample_{index}", f"vos_mv = {value - 10}\n")
+    text = tables.spread_table(tmp_path, "abc1234")
+    assert "9.00 / 11.00 / 10.00 / 1.00" in text
+    assert "-1.00 / 1.00 / 0.00 / 1.00" in text
