@@ -1,35 +1,4 @@
 * Difference readout and half-wave rectifier
-
-* Readout pair
-* The WLR OTA's circuit with its own sizes: the threshold's spread is this pair's offset, and
-* the mirror and the degeneration diodes carry most of it. The input devices and cascodes
-* stay as in A1 and A2, because their gates load V1 and V2.
-.subckt readout_pair VDD VSS INP INN OUT IB
-
-* tail mirror
-XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ as in the WLR OTA
-XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 1:1, tail current mismatch moves the threshold by its share only
-
-* diode degeneration
-XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ twice the WLR OTA's area: a third of the offset variance at that size
-XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XD1
-
-* input pair
-XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA: under a tenth of the offset variance
-XM2 C2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XM1
-
-* input-tied cascodes
-XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA
-XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XC1
-
-* self-cascoded mirror
-XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ 1024 um2, four times the WLR OTA's: the mirror carried 60 % of the offset variance
-XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ 128 um2: with the wider lower device its mismatch counts for a third
-XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XP1
-XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XP1B
-
-.ends readout_pair
-
 .subckt readout VDD VSS V1 V2 IR ITH ILK OUT
 
 * difference pair
@@ -80,3 +49,33 @@ XCLAMPB clamp_mid clamp_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=
 XCF clamp_gate ITH sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .ends readout
+
+* Readout pair
+* The WLR OTA's circuit with its own sizes: the threshold's spread is this pair's offset, and
+* the mirror and the degeneration diodes carry most of it. The input devices and cascodes
+* stay as in A1 and A2, because their gates load V1 and V2.
+.subckt readout_pair VDD VSS INP INN OUT IB
+
+* tail mirror
+XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ as in the WLR OTA
+XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 1:1, tail current mismatch moves the threshold by its share only
+
+* diode degeneration
+XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ twice the WLR OTA's area: a third of the offset variance at that size
+XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XD1
+
+* input pair
+XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA: under a tenth of the offset variance
+XM2 C2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XM1
+
+* input-tied cascodes
+XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as in the WLR OTA
+XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XC1
+
+* self-cascoded mirror
+XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ 1024 um2, four times the WLR OTA's: the mirror carried 60 % of the offset variance
+XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ 128 um2: with the wider lower device its mismatch counts for a third
+XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XP1
+XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XP1B
+
+.ends readout_pair
