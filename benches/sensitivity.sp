@@ -16,6 +16,11 @@ xrig vdd vbench 0 src rsel req ack rig
 * Gear integration, as in the function bench
 .option method=gear
 
+* Start the operating point with REQ and ACK low. It needs source stepping at every corner,
+* and where that failed, the fallback transient operating point held V1 at 0.32 V.
+.nodeset v(req)=0 v(ack)=0
+.ic v(req)=0 v(ack)=0
+
 .control
 set num_threads=1
 set wr_singlescale

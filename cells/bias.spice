@@ -8,18 +8,18 @@ XMINVP range_bar RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS
 * Reference bank
 * Eleven units in the low range and one in the high range step the currents by 11, because the
 * mirror pole of A1 and A2 holds the high band's CF about 8 % below the current step. The units
-* are longer than the output units, so every output carries 6 % more and both bands centre.
-XMREF0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ L=6.35: an L=6 output unit carries 1.058 of it, 38 um2 for 1.7 % current sigma
-XMREF1 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF2 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF3 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF4 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF5 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF6 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF7 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF8 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF9 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMREF10 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+* are longer than the output units, so every output carries 8 % more and both bands centre.
+XMREF0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ L=6.47: an L=6 output unit carries 1.08 of it, 39 um2 for 1.7 % current sigma
+XMREF1 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF2 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF3 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF4 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF5 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF6 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF7 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF8 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF9 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMREF10 ref_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
 
 * Join the ten switched drains to IREF in the low range
 * The drains are switched and the gates stay on IREF, because gates parked at VDD would
@@ -60,17 +60,17 @@ XMITH ITH IREF VDD VDD sky130_fd_pr__pfet_01v8 W=5.2 L=10 AD=1.508 AS=1.508 PD=1
 * Copy the reference bank for the neuron currents
 * The copy switches together with the reference bank, so its total is iref in either range
 * and the mirrors below it never see RANGE.
-XMCOPY0 copy IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit, as in the reference bank
-XMCOPY1 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY2 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY3 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY4 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY5 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY6 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY7 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY8 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY9 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
-XMCOPY10 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY0 copy IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit, as in the reference bank
+XMCOPY1 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY2 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY3 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY4 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY5 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY6 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY7 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY8 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY9 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
+XMCOPY10 copy_switched IREF VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=6.47 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ unit
 XMCOPYSWN copy_switched range_bar copy VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ as the reference switch
 XMCOPYSWP copy_switched RANGE copy VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ as the reference switch
 

@@ -53,7 +53,7 @@ XCF clamp_gate ITH sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 * Readout pair
 * The WLR OTA's circuit with its own sizes: the threshold's spread is this pair's offset, and
 * the mirror and the degeneration diodes carry most of it. The input devices and cascodes
-* stay as in A1 and A2, because their gates load V1 and V2.
+* keep the sizes that A1 and A2 had, because their gates load V1 and V2.
 .subckt readout_pair VDD VSS INP INN OUT IB
 
 * tail mirror
@@ -69,8 +69,8 @@ XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=6
 XM2 C2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XM1
 
 * input-tied cascodes
-XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as in the WLR OTA
-XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XC1
+XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ half the WLR OTA's width: at W=64 the whole channel's operating point failed at tt
+XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XC1
 
 * self-cascoded mirror
 XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ 1024 um2, four times the WLR OTA's: the mirror carried 60 % of the offset variance

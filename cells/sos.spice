@@ -11,7 +11,9 @@ XA2 VDD VSS V1 V2 V2 IT2 wlr_ota
 XA3 VDD VSS V1 V2 V1 IQ q_ota
 
 * integrating capacitors
-* MIM, four 21.8 x 21.8 um units each (30 um at most a unit), 3.87 pF: CF 1014 Hz and 9.30 kHz at tt on the extracted section with the readout load, mid-window in both ranges over the corners
+* MIM, four 21.8 x 21.8 um units each (30 um at most a unit), 3.87 pF
+* CF 988 Hz and 9.87 kHz at tt on the extracted section with the readout load. The corners
+* spread each band by a factor of 1.32, so each keeps a CF error of 14 to 14.5 % at its ends.
 * units drawn in one common-centroid row, C1 C2 C1 C2 C2 C1 C2 C1, so the ratio of C1 to C2 holds
 XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8
 XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 W=21.8 L=21.8

@@ -18,9 +18,9 @@ XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=6
 XM2 C2 INN S2 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 
 * input-tied cascodes
-* lvt gate-tied cascode: holds both input drains 0.11 to 0.14 V above their sources with no extra bias
-XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+* lvt gate-tied cascode, W=64: holds both input drains 4.7 U_T above their sources at 1.62 V and 70 C, high range
+XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16
+XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 AD=18.56 AS=18.56 PD=129.16 PS=129.16
 
 * self-cascoded mirror
 * 256 um2 each: the mirror carries about three quarters of the offset variance

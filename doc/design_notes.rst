@@ -117,7 +117,7 @@ The handshake loop of the neuron and the receiver also has a DC solution with RE
 High band below centre
 ----------------------
 
-The extracted section read CF 1016, 887 and 1169 Hz in the low range and 9304, 8104 and 10755 Hz in the high range at tt, ss_cold and ff_hot (CI run of ceac001), so the high band's CF error reached 19 % at ss_cold and the low band's 16.9 % at ff_hot. The bias bank stepped the tail currents by 9.88, and the mirror pole of A1 and A2 lowered the high band further, to a CF ratio of 9.16. CF follows the tail current with an exponent of 0.97 in the low range and 0.95 in the high range (ac bench at tt with IREF raised by 10 %, scratch run on the extracted section). The reference bank now has eleven units in the low range and one in the high range, and its units (and those of the neuron's copy bank) are 6.35 um long against the outputs' 6 um, which raises every output by 5.8 %. CF now reads 982, 856 and 1133 Hz in the low range and 9868, 8575 and 11441 Hz in the high range, a CF error of 1.8, 14.4 and 14.4 % and a CF ratio of 10.05 at tt (ac and section benches, scratch runs on the extracted section). The corners spread each band by a factor of 1.32 to 1.33, so no centring can bring the CF error below about 14 %. The range_step row now judges the ratio of the two CFs, and the bias bench prints the current step (current_step, 10.87 to 10.88) without a row.
+The extracted section read CF 1016, 887 and 1169 Hz in the low range and 9304, 8104 and 10755 Hz in the high range at tt, ss_cold and ff_hot (CI run of ceac001), so the high band's CF error reached 19 % at ss_cold and the low band's 16.9 % at ff_hot. The bias bank stepped the tail currents by 9.88, and the mirror pole of A1 and A2 lowered the high band further, to a CF ratio of 9.16. CF follows the tail current with an exponent of 0.97 in the low range and 0.95 in the high range (ac bench at tt with IREF raised by 10 %, scratch run on the extracted section). The reference bank now has eleven units in the low range and one in the high range, and its units (and those of the neuron's copy bank) are longer than the outputs' 6 um, which raises every output by the ratio of the lengths. With 6.35 um units, CF read 982, 856 and 1133 Hz in the low range and 9868, 8575 and 11441 Hz in the high range, a CF error of 1.8, 14.4 and 14.4 % and a CF ratio of 10.05 at tt (ac and section benches, scratch runs on the extracted section). The wider cascodes of the note on headroom lowered CF again, and the units are now 6.55 um long. The corners spread each band by a factor of 1.32 to 1.33, so no centring can bring the CF error below about 14 %. The range_step row now judges the ratio of the two CFs, and the bias bench prints the current step (current_step, about 10.9) without a row.
 
 Threshold ceiling from a search at ss_cold
 ------------------------------------------
@@ -160,7 +160,7 @@ The tone falls below 20 events between 25.5 and 25.9 mV. Less three sigma of the
 Wide threshold spread
 ---------------------
 
-The threshold read 8.28 to 18.97 mV over 30 samples a corner (CI run of ceac001), with the largest sample 1.76 to 1.94 times the smallest. The readout's pair was an instance of the WLR OTA, so it had the section's sizes, which were chosen for area and gain rather than for this pair's offset. Scratch runs of the threshold bench at tt (30 samples, schematic) with one group of devices at twice its area gave a sigma of 1.44 mV as drawn, 1.41 mV with the input pair doubled, 1.21 mV with the mirror doubled, 1.31 mV with the degeneration diodes doubled and 1.44 mV with XD and XO at four times their area. The mirror carried about 60 % of the variance and the diodes about a third. A mirror of 64 x 16 um with the diodes doubled gave only 1.16 mV, because the self-cascode's upper device, now the wider of the two in W/L, took a larger share. With the upper devices at 32 x 4 um the sigma is 0.90 mV at tt. The readout now holds its own pair, readout_pair, with these sizes. Its input devices and cascodes keep the WLR OTA's sizes, so its load on V1 and V2 is unchanged.
+The threshold read 8.28 to 18.97 mV over 30 samples a corner (CI run of ceac001), with the largest sample 1.76 to 1.94 times the smallest. The readout's pair was an instance of the WLR OTA, so it had the section's sizes, which were chosen for area and gain rather than for this pair's offset. Scratch runs of the threshold bench at tt (30 samples, schematic) with one group of devices at twice its area gave a sigma of 1.44 mV as drawn, 1.41 mV with the input pair doubled, 1.21 mV with the mirror doubled, 1.31 mV with the degeneration diodes doubled and 1.44 mV with XD and XO at four times their area. The mirror carried about 60 % of the variance and the diodes about a third. A mirror of 64 x 16 um with the diodes doubled gave only 1.16 mV, because the self-cascode's upper device, now the wider of the two in W/L, took a larger share. With the upper devices at 32 x 4 um the sigma is 0.90 mV at tt. The readout now holds its own pair, readout_pair, with these sizes. Its input devices and cascodes keep the sizes that the WLR OTA had, so its load on V1 and V2 is unchanged.
 
 The smaller spread let I_TH come down. XMITH is now 5.2 x 10 um, and the threshold reads 7.10 to 10.30 mV at tt, 6.55 to 9.73 mV at ss_cold and 10.54 to 13.92 mV at ff_hot (threshold bench, 30 samples a corner, schematic), so the largest sample is 1.45, 1.49 and 1.32 times the smallest.
 
@@ -173,3 +173,15 @@ A 30 mVpp tone at CF in the low range gave 19, 17 and 0 events in 20 ms at tt, s
 2. With XMITH at 5.2 x 10 um it gives 56, 47 and 22 events at tt, ss_cold and ff_hot. The smallest threshold sample is then 6.55 mV at ss_cold, above the 5.48 mV floor. The power bench's power_tone_uw reads 0.119, 0.096 and 0.155 uW, against 0.2 uW.
 
 The margin at ff_hot is small (22 against 20), because the threshold still rises with temperature.
+
+Headroom at the crossed corner
+------------------------------
+
+At 1.62 V and 70 C on the ss models, with IREF at its PTAT value of 11.5 nA, the op bench read 4.03 U_T against the headroom row's 4 U_T, and 4.04 U_T once the bias rose for the CF centring (scratch runs on the extracted section). The tails kept 8.5 U_T, and the limit was the drain-source voltage of the input devices, which is the difference between the gate-source voltages of the input device and its gate-tied cascode. The cascodes of A1 and A2 are now 64 um wide instead of 32 um, which lowers their gate-source voltage, and A1 and A2 then keep 4.78 U_T there. The readout's pair, at 4.20 U_T, is now the limit. The op bench reads 4.99, 5.03 and 4.75 U_T at tt, ss_cold and ff_hot and 4.20 U_T at the crossed corner.
+
+The wider cascodes load V1 and V2 with their gates, and CF fell by 1.6 to 1.8 %. The reference units went from 6.35 to 6.47 um to centre the bands again. CF now reads 985, 860 and 1137 Hz in the low range and 9888, 8594 and 11463 Hz in the high range at tt, ss_cold and ff_hot, a CF error of at most 14.6 % and a CF ratio of 10.00 to 10.09. Q reads 1.27, 1.23 and 1.31 in the low range and 1.39, 1.34 and 1.47 in the high range, and the step bench's damping ratio 0.36, 0.38 and 0.35 (ac and step benches, scratch runs on the extracted section). The drawn section grows from 27551 to 30840 um2.
+
+Operating point lost with wider readout cascodes
+------------------------------------------------
+
+The readout's cascodes were first widened as well, which lifted its pair to 4.95 U_T at the crossed corner. The whole channel's operating point then failed at tt under the sign-off command's ngspice settings: gmin and source stepping both failed, and the fallback transient operating point held V1 at 0.32 V, so the function and sensitivity benches read CF at 414 Hz and ran their tones there. With the readout's cascodes back at 32 um, or with REQ and ACK given as a nodeset, source stepping finds the right point (scratch runs of the function deck's operating point at tt). Source stepping is needed at every corner, also on the revision before these changes, so the readout keeps its 32 um cascodes and the sensitivity bench gives REQ and ACK as a nodeset.

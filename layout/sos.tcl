@@ -180,7 +180,7 @@ proc wlr_ota {x0 y0 ports} {
         [list dummy $xd1 $xd2 $xd2 $xd1 dummy] S1 S2 {S1 TAIL S2}]
     set top [row nfet_01v8 16 4 $x0 $top \
         [list dummy $xm1 $xm2 $xm2 $xm1 dummy] INP INN {C1 S1 S2 C2}]
-    set top [row nfet_01v8_lvt 16 1 $x0 $top \
+    set top [row nfet_01v8_lvt 32 1 $x0 $top \
         [list dummy $xc1 $xc2 $xc2 $xc1 dummy] INP INN {DM C1 C2 OUT}]
 
     # Stack the pmos rows, mirror as a cross-coupled quad
