@@ -127,11 +127,11 @@ With no input and the channel started from its operating point, a RANGE change f
 
 The bias outputs do not settle at different rates. IT1, IT2, IQ and IR follow the reference gate together, 10 to 90 % in 13 to 107 us after a rise and in 2 to 37 us after a fall at tt, and I_TH comes from the same gate. The rectifier's clamp gate settles last (90 % at 147 us after a rise and 551 us after a fall), but it only sets the rest level of the rectifier node. The cause is the section itself. While the amplifiers' internal nodes recharge to the new current, both outputs move together, down by up to 26 mV after a rise and up by up to 38 mV after a fall, and V2 follows V1 through the second integrator some tens of microseconds later. The difference is the +17 mV pulse after a rise and the -24 mV swing after a fall, which the section then rings out.
 
-The neuron now has a range hold, fed by the RANGE pin. Each RANGE edge couples onto a hold node (20 fF from RANGE for a rise, 60 fF from an inverted RANGE for a fall), a copy of the leak diode discharges it at about 0.1 nA or 0.05 nA, and while it is high a device holds the membrane low, as the power-on hold does. Both holds let go while REQ is high, so that an edge during a pending event cannot drop REQ before ACK. The hold nodes fall below 0.4 V 0.27 to 0.52 ms after a rise and 0.95 to 1.66 ms after a fall over the corners. With a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event after a rise came 0.27, 0.55 and 0.55 ms after the edge at ff_hot, tt and ss_cold, and the first event after a fall 1.09, 1.42 and 1.76 ms after it (scratch runs). These times include up to one tone period of 0.32 ms. The range-switch bench now counts no event in the 5 ms after either edge at any corner on 30 mismatch samples, and the range_switch row holds it there. The two hold devices on the membrane add 0.7 pA to the leak at tt (25.1 pA) and 3.1 pA at ff_hot (37.9 pA), and about 1 fC to the charge per event (neuron bench, scratch runs against the same bench on the previous neuron).
+The neuron now has a range hold, fed by the RANGE pin. Each RANGE edge couples onto a hold node (20 fF from RANGE for a rise, 60 fF from an inverted RANGE for a fall), a copy of the leak diode discharges it at about 0.1 nA or 0.05 nA, and while it is high a device holds the membrane low, as the power-on hold does. Both holds let go while REQ is high, so that an edge during a pending event cannot drop REQ before ACK. The hold nodes fall below 0.4 V 0.27 to 0.52 ms after a rise and 0.95 to 1.66 ms after a fall over the corners. With a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event after a rise came 0.27, 0.55 and 0.55 ms after the edge at ff_hot, tt and ss_cold, and the first event after a fall 1.09, 1.42 and 1.76 ms after it (scratch runs). These times include up to one tone period of 0.32 ms. The range-switch bench now counts no event in the 5 ms after either edge at any corner on 30 mismatch samples, and the range_switch row holds it there. The two hold devices on the membrane add 0.7 pA to the leak at tt (25.1 pA) and 3.1 pA at ff_hot (37.9 pA), and about 1 fC to the charge per event (neuron bench, scratch runs against the same bench on the previous neuron). The 60 mVpp tone at CF gives 137, 103 and 160 events in 20 ms at tt, ss_cold and ff_hot against 137, 108 and 160 before, and 102 events in 5 ms in the high range at tt against 104 (function benches, scratch runs).
 
 Mid-supply state of the handshake
 ---------------------------------
 
 The handshake loop's DC solution with REQ and ACK near mid-supply exists at every corner. With REQ forced and swept, the rest of the loop sinks no current from it at 0.80 V at tt, 0.70 V at ss_cold and 0.89 V at ff_hot, where the receiver's buffers switch with ACK part way up (scratch DC sweeps of the whole channel). At ff_hot a nodeset lands the operating point in it (REQ 0.890 V, ACK 0.605 V, MEM 0.159 V), while at tt and ss_cold the solver finds the reset state.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.035 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
