@@ -127,7 +127,7 @@ With no input and the channel started from its operating point, a RANGE change f
 
 The bias outputs do not settle at different rates. IT1, IT2, IQ and IR follow the reference gate together, 10 to 90 % in 13 to 107 us after a rise and in 2 to 37 us after a fall at tt, and I_TH comes from the same gate. The rectifier's clamp gate settles last (90 % at 147 us after a rise and 551 us after a fall), but it only sets the rest level of the rectifier node. The cause is the section itself. While the amplifiers' internal nodes recharge to the new current, both outputs move together, down by up to 26 mV after a rise and up by up to 38 mV after a fall, and V2 follows V1 through the second integrator some tens of microseconds later. The difference is the +17 mV pulse after a rise and the -24 mV swing after a fall, which the section then rings out.
 
-The neuron now has a range hold, fed by the RANGE pin. Each RANGE edge couples onto a hold node (20 fF from RANGE for a rise, 60 fF from an inverted RANGE for a fall), a copy of the leak diode discharges it at about 0.1 nA or 0.05 nA, and while it is high a device holds the membrane low, as the power-on hold does. Both holds let go while REQ is high, so that an edge during a pending event cannot drop REQ before ACK. The hold nodes fall below 0.4 V 0.27 to 0.52 ms after a rise and 0.95 to 1.66 ms after a fall over the corners. With a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event after a rise came 0.27, 0.55 and 0.55 ms after the edge at ff_hot, tt and ss_cold, and the first event after a fall 1.09, 1.42 and 1.76 ms after it (scratch runs). These times include up to one tone period of 0.32 ms. The range-switch bench now counts no event in the 5 ms after either edge at any corner on 30 mismatch samples, and the range_switch row holds it there. The two hold devices on the membrane add 0.7 pA to the leak at tt (25.1 pA) and 3.1 pA at ff_hot (37.9 pA), and about 1 fC to the charge per event (neuron bench, scratch runs against the same bench on the previous neuron). The 60 mVpp tone at CF gives 137, 103 and 160 events in 20 ms at tt, ss_cold and ff_hot against 137, 108 and 160 before, and 102 events in 5 ms in the high range at tt against 104 (function benches, scratch runs).
+The neuron now has a range hold, fed by the RANGE pin. Each RANGE edge couples onto a hold node (20 fF from RANGE for a rise, 60 fF from an inverted RANGE for a fall), a copy of the leak diode discharges it at about 0.1 nA or 0.05 nA, and while it is high a device holds the membrane low, as the power-on hold does. Both holds let go while REQ is high, so that an edge during a pending event cannot drop REQ before ACK. The hold nodes fall below 0.4 V 0.27 to 0.52 ms after a rise and 0.95 to 1.66 ms after a fall over the corners. With a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event after a rise came 0.27, 0.55 and 0.55 ms after the edge at ff_hot, tt and ss_cold, and the first event after a fall 1.09, 1.42 and 1.76 ms after it (scratch runs). These times include up to one tone period of 0.32 ms. The range-switch bench now counts no event in the 5 ms after either edge at any corner on 30 mismatch samples, and the range_switch row holds it there. The two hold devices on the membrane add 0.7 pA to the leak at tt (25.1 pA) and 3.1 pA at ff_hot (37.9 pA), and about 1 fC to the charge per event (neuron bench, scratch runs against the same bench on the previous neuron). The 60 mVpp tone at CF gives 137, 103 and 160 events in 20 ms at tt, ss_cold and ff_hot against 137, 108 and 160 before, and 102 events in 5 ms in the high range at tt against 104 (function benches, scratch runs). The model row reads 7.17 % at tt against 4.18 % in the CI run of ceac001, all of it at 60 mVpp, where the transistors now give seven events a period (7110 events/s) and the model 6601 events/s (model bench, scratch run). Its other levels agree within 0.8 %.
 
 Mid-supply state of the handshake
 ---------------------------------
