@@ -134,3 +134,25 @@ def test_spread_table_gives_least_greatest_mean_and_sigma(tmp_path, order):
     text = tables.spread_table(tmp_path, "abc1234")
     assert "9.00 / 11.00 / 10.00 / 1.00" in text
     assert "-1.00 / 1.00 / 0.00 / 1.00" in text
+
+
+def test_signoff_tables_join_under_one_header(tmp_path):
+    for name, row in (("channel", "| cf | at most 25 | 7 |"), ("sos", "| area | | 30840 |")):
+        (tmp_path / name / "spec").mkdir(parents=True)
+        (tmp_path / name / "spec" / "table.md").write_text(f"| Row | Limit | Worst |\n|---|---|---|\n{row}\n")
+    text = tables.signoff_table([tmp_path / "channel", tmp_path / "sos"], "abc1234")
+    assert text.count("| Row |") == 1
+    assert "| cf | at most 25 | 7 |" in text and "| area | | 30840 |" in text
+
+
+def test_signoff_table_without_rows_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(tables.TableError):
+        tables.signoff_table([tmp_path], "abc1234")
+
+
+def test_markdown_splice():
+    text = "A\n<!-- results table begins -->\nold\n<!-- results table ends -->\nB\n"
+    assert tables.splice(text, "results", "new\n", markdown=True) == \
+        "A\n<!-- results table begins -->\n\nnew\n\n<!-- results table ends -->\nB\n"

@@ -21,37 +21,12 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/channel.toml` and one of signoff/sos.toml, run by `.ci/run` on a clean clone of commit ceac001 on 2026-12-21. Each bench that holds the section simulates the extracted section with the other blocks as schematics (column "From": extracted). The neuron, bias and threshold benches hold no section and run on schematics alone, and the model row compares the Python model with the whole channel on the extracted section. Rows marked "project" are the project's own rows beside the specification's.
+The table below is the sign-off command's own table of the whole `signoff run signoff/channel.toml` and `signoff run signoff/sos.toml` named in its first line, copied by `make tables`. Each row gives its worst figure over the corners and mismatch samples. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics, and the model rows compare the Python model with the whole channel on the extracted section. Rows after the specification's are the project's own. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | From | Status |
-|---|---|---|---|---|---|---|
-| cf, section alone (CF error, %) | at most 25 | 6.95 | 18.95 | 16.90 | extracted | met |
-| cf_low (Hz) | 750 to 1250 | 1016 | 887 | 1169 | extracted | met |
-| cf_high (Hz) | 7500 to 12500 | 9304 | 8104 | 10755 | extracted | met |
-| q_low | 0.9 to 1.8 | 1.27 | 1.23 | 1.31 | extracted | met |
-| q_high | 0.9 to 1.8 | 1.38 | 1.32 | 1.45 | extracted | met |
-| stability (zeta, worse range) | at least 0.2 | 0.37 | 0.38 | 0.35 | extracted | met |
-| offset (sigma of 30 samples, mV) | at most 4 | 1.83 | | | extracted | met |
-| offset_stretch (mV) | at most 2 | 1.83 | | | extracted | met (stretch, gates nothing) |
-| thd (%) | at most 5 | 3.04 | 2.44 | 3.33 | extracted | met |
-| burst (ms) | at most 5 | 1.50 | 1.68 | 1.32 | extracted | met |
-| idle (events in 20 ms) | 0 | 0 | 0 | 0 | extracted | met |
-| idle_mismatch (events, 30 samples a corner) | 0 | 0 | 0 | 0 | extracted | met |
-| tone_events (60 mVpp at CF, 20 ms) | at least 20 | 137 | 108 | 160 | extracted | met |
-| function_typical | at least 20 | 137 | | | extracted | met |
-| power (uW, high range) | at most 2 | 0.79 | | | extracted | met |
-| model (%) | at most 10 | 4.18 | | | model against extracted | met |
-| headroom (U_T, project) | at least 4 | 4.79 | 4.52 | 4.47 | extracted | met |
-| ringing (mV peak-to-peak after the burst, project) | at most 0.01 | 6.7e-6 | 4.2e-6 | 2.0e-5 | extracted | met |
-| threshold (mV, 30 samples a corner, project) | 5.48 to 19.0 | 9.03 to 16.94 | 8.28 to 16.04 | 10.78 to 18.97 | schematic | met |
-| powerup (events before the tone, project) | 0 | 0 | 0 | 0 | extracted | met |
-| powerup_high (project) | 0 | 0 | 0 | 0 | extracted | met |
-| range_step (project) | 9.5 to 10.5 | 9.88 | 9.89 | 9.87 | schematic | met |
-| late_ack (REQ drops, project) | 0 | 0 | 0 | 0 | schematic | met |
-| leak (pA, project) | at most 30 | 24.4 | | | schematic | met |
-| power_tone (uW, low range, 30 mVpp at CF, project) | at most 0.2 | 0.121 | 0.098 | 0.155 | extracted | met |
+<!-- results table begins -->
+<!-- results table ends -->
 
-The section's own configuration, signoff/sos.toml, passes DRC and LVS on the drawn section (27551 um2) and catches its planted layout fault. Both configurations end in SIGNOFF PASS: every row of the specification and of the project is met, and each of the channel's three planted faults made its row fail, as it must. signoff/pending is empty. The datasheet (doc/datasheet.rst) gives the pins, the characteristics at every corner, the model and its records, the crossed corners and the planted faults.
+RESULTS_SUMMARY
 
 ## Getting started
 
@@ -65,7 +40,7 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots from the runs that the last `make signoff` left in build/signoff/channel, and from the model's records.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots, and `make tables` its generated tables and the table above, from the runs that the last `make signoff` left in build/signoff, from the model's records and from the crossed-corner record. `make crossed` runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, and writes doc/records/crossed.csv.
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
