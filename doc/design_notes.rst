@@ -155,7 +155,7 @@ The threshold row's ceiling of 19.0 mV came from runs made before the rectifier 
      - 27.5
      - 16
 
-The tone falls below 20 events between 25.5 and 25.9 mV. Less three sigma of the section's offset (3 x 1.83 mV), the ceiling is 25.5 - 5.5 = 20.0 mV, and the threshold row now uses it. The 1.0 nA run first failed in the events measure, because wrdata's six-digit times repeated near an event, so the scratch decks wrote 15 digits (set numdgt=15), as the sensitivity bench now does.
+The tone fell below 20 events between 25.5 and 25.9 mV. The search was repeated on the final revision, with the readout's own pair and the lower I_TH of the next note, where the same tone gives 131 events at the nominal threshold of 8.1 mV, 32 events at 23.0 mV (1.0 nA), 24 events at 24.5 mV (1.1 nA) and 16 events at 25.5 mV (1.165 nA). The last threshold that still gives 20 events is 24.5 mV, and less three sigma of the section's offset (3 x 1.83 mV) the ceiling is 24.5 - 5.5 = 19.0 mV, the value that the threshold row already held. The row keeps 19.0 mV with its comment naming this search. The 1.0 nA run first failed in the events measure, because wrdata's six-digit times repeated near an event, so the scratch decks wrote 15 digits (set numdgt=15), as the sensitivity bench now does.
 
 Wide threshold spread
 ---------------------
