@@ -21,6 +21,8 @@ xrig vdd vbench 0 src rsel req ack rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Write full precision: six-digit times can repeat near an event
+set numdgt=15
 
 * low range: CF, then the tone from 10 ms to 30 ms
 ac dec 200 100 10k

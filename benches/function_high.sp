@@ -21,6 +21,8 @@ xrig vdd vbench 0 src rsel req ack rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Write full precision: six-digit times can repeat near an event
+set numdgt=15
 
 * CF, then the tone from 8 ms, counted over 5 ms
 * The window opens after the power-on hold, and is short because the high band's events make the run slow.

@@ -24,6 +24,8 @@ xrig vdd vbench 0 src rsel req ack rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Write full precision: six-digit times can repeat near an event
+set numdgt=15
 
 * 10 ms to settle, then a 20 ms window
 tran 10u 30m 0 10u

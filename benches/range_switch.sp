@@ -24,6 +24,8 @@ xrig vdd vbench 0 src rsel req ack rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Write full precision: six-digit times can repeat near an event
+set numdgt=15
 
 * rest from the operating point, RANGE up at 1 ms and down at 6 ms
 tran 2u 11m 0 2u
