@@ -30,7 +30,7 @@ Pins
    * - RANGE
      - digital input
      - CMOS
-     - 0 selects the speech band (CF 1 kHz), 1 the high band (CF 10 kHz)
+     - 0 selects the speech band (CF 1 kHz), 1 the high band (CF 10 kHz); allow 2 ms after a change
    * - REQ
      - digital output
      - CMOS
@@ -53,7 +53,11 @@ The readout is a further WLR pair whose output current, less the threshold curre
 
 The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. The membrane leaks I_LK, 24 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
 
-RANGE switches the bias bank's reference between ten unit diodes and one, so every filter and readout current steps by ten while the neuron's leak and refractory currents stay put.
+RANGE switches the bias bank's reference between eleven unit diodes and one, so every filter and readout current steps by eleven while the neuron's leak and refractory currents stay put. The mirror pole of A1 and A2 lowers the high band, so the CFs of the two bands stand about ten apart (see Characteristics).
+
+While the section settles after a RANGE edge, its outputs move together and V2 trails V1, so V1 - V2 swings by up to about 21 mV after a rise and rings back after a fall. Each edge therefore arms a hold in the neuron that keeps the membrane low, as the power-on hold does, and the hold lets go while REQ is high, so an event that is already waiting keeps REQ until ACK. In scratch runs with a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event came 0.27 to 0.55 ms after a rise and 1.09 to 1.76 ms after a fall over the corners, including up to one tone period. Allow 2 ms after a RANGE change before you count on events. The range_switch row holds the channel silent in the 5 ms after each edge with no input.
+
+The handshake loop of the neuron and the receiver also has a DC solution with REQ and ACK near mid-supply. It is unstable: from it, a 5 mV disturbance on REQ returns both to 0 V within nanoseconds (handshake bench at ff_hot, where the solver lands in it). The benches start from REQ and ACK low, and the event count fails on any REQ or ACK that stays between 0.2 and 0.8 VDD for over 2 us.
 
 While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile, for about 5 ms. With a 100 us supply ramp the function and function_high benches count no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
@@ -239,7 +243,9 @@ The histograms are drawn by doc/plots.py from the offset bench's samples at tt a
 Event rate
 ----------
 
-The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after 3 ms and the first event of the last burst, and divides by the time between them. A burst starts after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The runs last 12 ms at 30 and 45 mVpp, 10 ms at 60 mVpp and 9 ms above, and use Gear integration, because trapezoidal steps fired second events after a reset near the threshold (design notes). A run with too few events for two bursts would give only an upper bound on its rate, one event more than it counted over its window, and the bench would then print the least error that the bound allows, and fail if the model predicted less than the bound. Near the threshold both the model and the transistors lock to whole events a period: one at 30 mVpp, four at 45 mVpp and seven at 60 mVpp.
+The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after the settling time and the first event of the last burst, and divides by the time between them. A burst starts only after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The low range's runs last 9 to 12 ms from a settling time of 3 ms, and the high range's 3 to 4 ms from 1 ms, about nine periods, after which the rate pattern is steady. All use Gear integration, because trapezoidal steps fired second events after a reset near the threshold (design notes). A run with too few events for two bursts gives only an upper bound on its rate, and the bench then prints the least error that the bound allows, and fails if the model predicts less than the bound.
+
+Near the threshold the rate locks to whole events a period. At 30, 45 and 60 mVpp in the low range both the model and the transistors give 1, 4 and 7 events a period at tt, so these levels agree to a few thousandths of a percent and test the locking rather than the rate's slope, which 100 to 200 mVpp test. In the high range 100 and 200 mVpp lock to 3 and 4 events a period, and 60 mVpp tests the slope.
 
 .. event rate table begins
 
@@ -281,16 +287,20 @@ The event rate for a tone at CF rises steeply above about 25 mVpp and is limited
 
 .. event rate table ends
 
-The model row of the specification holds the worst of these errors to 10 %, and it reads 4.18 %, at 100 mVpp. The model's rates come from the model itself, fed its parameters from the same CI run, and the transistor rates from the whole channel on the extracted section.
+The model row of the specification holds the worst error of the low range to 10 %, and the project's model_high row that of the high range. The model's rates come from the model itself, fed its parameters from the same run of the model bench, and the transistor rates from the whole channel on the extracted section.
 
 .. image:: event_rate.png
 
-The curves come from doc/records/rate_level.csv (``make record-level``), which the model computed from the parameters that its bench took at each corner. The points are the transistor rates above.
+The curves come from doc/records/rate_level.csv (``make record-level``), which the model computed from the parameters that its bench took at each corner, in each range from that range's own block runs. The points are the transistor rates above.
 
 Model
 -----
 
 model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer, lagged by one pole for its mirror, less I_TH, into the rectifier node. The node and the clamp's gate are two states joined by the coupling capacitor: the clamp sinks from the node exponentially in its gate voltage, the sense device passes current from the node to the gate while the node stands above its hold level, and the gate's sink, a copy of I_LK, discharges the gate. The membrane current is the EKV diode law of the node voltage, with the mirror's floor. Each step of these two states is backward Euler. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
+
+Every parameter that depends on the range comes from block runs in that range: the bench runs its readout, tone and transconductor decks with RANGE low and high, and the readout's fit windows scale with the ratio of the two ranges' largest membrane currents, which the runs measure.
+
+The model also gives the offset of the section and the spread of the threshold. Each MOSFET of the section and of the readout has its threshold voltage shifted by 1 mV in turn, in a deck that reads the section's rest V1 - V2 and in one that finds the readout's threshold by a DC sweep. Each shift's effect, times that device's threshold sigma from the kit's mismatch law for its area (A_VT over the square root of W L, with the kit's own coefficients read from its model files at run time), is the device's share, and the shares add in quadrature. The two sigmas against the threshold less the rest V1 - V2 give the probability that a mismatch sample fires with no input. Compare the model's sigmas with the samples in Threshold and offset: a sigma over 30 samples spreads by about 13 %, and the samples' own draws, read back from their decks and fed to the same shares, reproduce each sample's threshold within 0.03 mV (model bench, scratch run at tt).
 
 .. model parameters table begins
 
@@ -354,7 +364,7 @@ model/channel.py describes the channel block by block, and model/bench.py, the c
 
 .. model parameters table ends
 
-The fitted charge per event is below the neuron bench's 45.5 fC, which divides the current by the whole event interval, refractory time included.
+The fitted charge per event is below the neuron bench's, which divides the current by the whole event interval, refractory time included.
 
 The model's neuron deck feeds ILK and IRF from ideal sources of iref/10, 1 nA, as the neuron bench does, while the bias bank delivers 0.97 nA of each at tt (bias bench). The readout deck takes its bias from the bias bank.
 

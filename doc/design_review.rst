@@ -150,7 +150,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R4.7
      - The threshold's ceiling came from runs before the rectifier clamp and the starved first inverter, and the largest of 30 samples was 1.76 to 1.94 times the smallest.
      - serious
-     - The ceiling comes from a new search at ss_cold. The readout has its own pair, with a larger mirror and diodes, and I_TH is lower.
+     - The search at ss_cold was repeated on this revision, and a 60 mVpp tone still gives 20 events up to a threshold of about 24.5 mV, so the ceiling stays at 19.0 mV. The readout has its own pair with a larger mirror and diodes, which takes the pair's sigma from 1.44 to 0.89 mV, and I_TH is lower.
      - the project's threshold row (30 samples at every corner)
    * - R4.8
      - A 30 mVpp tone at CF in the low range gave 19, 17 and 0 events in 20 ms at tt, ss_cold and ff_hot, because the threshold rises with temperature while the offset does not.
@@ -160,5 +160,5 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R4.9
      - The headroom read 4.03 U_T at ss, 1.62 V, 70 C, a crossing of the locked corners, against the project's 4 U_T.
      - minor
-     - See the design notes on headroom.
+     - The gate-tied cascodes of A1 and A2 are twice as wide, in the schematic and the layout. The crossing now reads 4.20 U_T, where the readout's pair is the limit.
      - the headroom row, and the crossed-corner runs
