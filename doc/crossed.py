@@ -49,6 +49,13 @@ def read_rows(paths):
     return rows
 
 
+# Benches whose every row is judged on mismatch samples, which a nominal run leaves out
+def sampled_benches(rows):
+    plain = {row["figure"].split(".")[0] for row in rows if "samples" not in row}
+    sampled = {row["figure"].split(".")[0] for row in rows if "samples" in row}
+    return sampled - plain
+
+
 # Benches whose rows hold at more corners than tt alone
 def crossed_benches(rows):
     benches = {}
@@ -75,9 +82,9 @@ def figures_of(folder):
     return figures
 
 
-def simulate(out, crossing, bench):
+def simulate(out, crossing, bench, samples=0):
     name, corner, vdd, temp = crossing
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
                "--out", str(out)]
     if vdd is not None:
         command += ["--at", f"vdd={vdd}"]
@@ -85,12 +92,20 @@ def simulate(out, crossing, bench):
         command += ["--at", f"temp={temp}", "--at", f"iref={ptat_iref(temp):.5g}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "sim.log").write_text(done.stdout + done.stderr)
-    runs = [path for path in (out / "spec" / bench).glob("*") if path.is_dir()]
-    if len(runs) != 1:
-        raise CrossedError(f"{bench} at {name}: {len(runs)} run folders, not one (see {out / 'sim.log'})")
-    figures = figures_of(runs[0])
-    if not figures:
-        raise CrossedError(f"{bench} at {name}: no figure printed (see {runs[0]})")
+    runs = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
+    if len(runs) != max(samples, 1):
+        raise CrossedError(f"{bench} at {name}: {len(runs)} run folders, not {max(samples, 1)} (see {out / 'sim.log'})")
+    figures = {}
+    for run in runs:
+        found = figures_of(run)
+        if not found:
+            raise CrossedError(f"{bench} at {name}: no figure printed (see {run})")
+        for figure, value in found.items():
+            if samples:
+                figures[f"{figure}_least"] = min(value, figures.get(f"{figure}_least", value))
+                figures[f"{figure}_greatest"] = max(value, figures.get(f"{figure}_greatest", value))
+            else:
+                figures[figure] = value
     failed = [line for line in (done.stdout + done.stderr).splitlines() if "failed" in line or "not measured" in line]
     if failed:
         raise CrossedError(f"{bench} at {name}: {failed[0]}")
@@ -112,10 +127,12 @@ def main(argv=None):
     parser.add_argument("--work", default="build/crossed")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--samples", type=int, default=5, help="mismatch samples for benches judged on samples alone")
     args = parser.parse_args(argv)
 
     rows = read_rows(["signoff/channel.limits.toml", "signoff/channel.toml"])
     benches = [bench for bench in crossed_benches(rows) if not args.bench or bench in args.bench]
+    sampled = sampled_benches(rows)
     if not benches:
         raise SystemExit("crossed: no bench to run")
     report(f"{len(benches)} benches at {len(CROSSINGS)} crossings: {' '.join(benches)}")
@@ -127,7 +144,8 @@ def main(argv=None):
         for index, crossing in enumerate(CROSSINGS):
             for bench in benches:
                 out = ROOT / args.work / f"crossing_{index}" / bench
-                futures[pool.submit(simulate, out, crossing, bench)] = (crossing[0], bench)
+                samples = args.samples if bench in sampled else 0
+                futures[pool.submit(simulate, out, crossing, bench, samples)] = (crossing[0], bench)
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
@@ -141,7 +159,8 @@ def main(argv=None):
     path = ROOT / args.output
     with open(path, "w", newline="") as stream:
         stream.write(f"# crossed corners, written by doc/crossed.py from revision {revision()}, "
-                     f"one nominal sample a run, iref = 10 nA x T / 298.15 K\n")
+                     f"one nominal run a bench, or {args.samples} mismatch samples for a bench judged on samples alone "
+                     f"(figures _least and _greatest), iref = 10 nA x T / 298.15 K\n")
         for error in errors:
             stream.write(f"# failed: {error}\n")
         writer = csv.writer(stream)

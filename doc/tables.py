@@ -256,15 +256,19 @@ def crossed_table(path):
     crossings = [crossing[0] for crossing in CROSSINGS]
     rows = []
     for label, unit, figures, form in CHARACTERISTICS:
-        if any(figure.endswith("@samples") for figure in figures):
-            continue
         cells = []
         for crossing in crossings:
             parts = []
             for figure in figures:
-                bench, name, scale, _ = split_figure(figure)
+                bench, name, scale, samples = split_figure(figure)
+                least, greatest = (crossing, f"{bench}.{name}_least"), (crossing, f"{bench}.{name}_greatest")
                 key = (crossing, f"{bench}.{name}")
-                parts.append(form.format(values[key] * scale) if key in values else "not run")
+                if samples and least in values and greatest in values:
+                    parts.append(f"{form.format(values[least] * scale)} to {form.format(values[greatest] * scale)}")
+                elif not samples and key in values:
+                    parts.append(form.format(values[key] * scale))
+                else:
+                    parts.append("not run")
             cells.append(" / ".join(parts))
         if all(part == "not run" for text in cells for part in text.split(" / ")):
             continue

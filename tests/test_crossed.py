@@ -37,3 +37,10 @@ def test_figures_come_from_the_logs(tmp_path):
 
 def test_no_log_gives_no_figure(tmp_path):
     assert crossed.figures_of(tmp_path) == {}
+
+
+def test_benches_judged_on_samples_alone():
+    rows = [{"figure": "threshold.vth_mv", "samples": 30},
+            {"figure": "idle.events"}, {"figure": "idle.events", "samples": 30},
+            {"figure": "offset.vos_mv", "samples": 30, "corners": ["tt"]}]
+    assert crossed.sampled_benches(rows) == {"threshold", "offset"}

@@ -54,8 +54,11 @@ def test_crossed_table_reads_the_record(tmp_path):
     path.write_text("# crossed corners, written by doc/crossed.py from revision abc1234\n"
                     "crossing,bench,figure,value\n"
                     '"ss, 1.62 V, 70 C",op,headroom_ut,4.03503\n'
-                    '"ff, 1.62 V, 0 C",op,headroom_ut,5.4251\n')
+                    '"ff, 1.62 V, 0 C",op,headroom_ut,5.4251\n'
+                    '"ff, 1.62 V, 0 C",threshold,vth_mv_least,9.5\n'
+                    '"ff, 1.62 V, 0 C",threshold,vth_mv_greatest,12.25\n')
     text = tables.crossed_table(path)
+    assert "9.50 to 12.25" in text
     assert "     - 4.04" in text and "     - 5.43" in text
     assert "not run" in text
 
