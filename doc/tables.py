@@ -239,9 +239,15 @@ def spread_table(run, revision):
 def crossed_table(path):
     text = Path(path).read_text().splitlines()
     comments = [line[1:].strip() for line in text if line.startswith("#")]
-    failed = [line for line in comments if line.startswith("failed:")]
-    if failed:
-        raise TableError(f"{path} records failed runs: {failed[0]}")
+    # A failed run shows as failed in its bench's cells, never as a figure
+    failed = set()
+    for line in comments:
+        if line.startswith("failed:"):
+            bench, _, rest = line.removeprefix("failed:").strip().partition(" at ")
+            crossing = next((name for name, *_ in CROSSINGS if rest.startswith(name + ":")), None)
+            if not bench or crossing is None:
+                raise TableError(f"{path}: unreadable failure line: {line}")
+            failed.add((crossing, bench))
     values = {}
     for row in csv.DictReader(line for line in text if not line.startswith("#")):
         try:
@@ -267,6 +273,8 @@ def crossed_table(path):
                     parts.append(f"{form.format(values[least] * scale)} to {form.format(values[greatest] * scale)}")
                 elif not samples and key in values:
                     parts.append(form.format(values[key] * scale))
+                elif (crossing, bench) in failed:
+                    parts.append("run failed")
                 else:
                     parts.append("not run")
             cells.append(" / ".join(parts))

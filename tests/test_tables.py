@@ -63,7 +63,15 @@ def test_crossed_table_reads_the_record(tmp_path):
     assert "not run" in text
 
 
-@pytest.mark.parametrize("body", ["# failed: op at ss: crash\ncrossing,bench,figure,value\n",
+def test_crossed_table_shows_a_failed_run(tmp_path):
+    path = tmp_path / "crossed.csv"
+    path.write_text("# crossed corners\n# failed: op at ss, 1.62 V, 70 C: crash\ncrossing,bench,figure,value\n"
+                    '"ff, 1.62 V, 0 C",op,headroom_ut,5.4251\n')
+    text = tables.crossed_table(path)
+    assert "run failed" in text and "5.43" in text
+
+
+@pytest.mark.parametrize("body", ["# failed: op at nowhere: crash\ncrossing,bench,figure,value\n",
                                   "crossing,bench,figure,value\n",
                                   'crossing,bench,figure,value\n"ss, 1.62 V, 70 C",op,headroom_ut,abc\n',
                                   'crossing,bench,figure,value\n"ss, 1.62 V, 70 C",op,headroom_ut,nan\n'])
