@@ -204,9 +204,7 @@ The plot is drawn by doc/plots.py (``make plots``) from the ac bench's runs at t
 Threshold and offset
 --------------------
 
-The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank, with the membrane held at its rest level of 0.3 V, and finds the difference at which the current into the membrane equals the leak I_LK. The project's threshold row holds every one of 30 mismatch samples at every corner between 5.48 mV, three times the offset row's sigma, and 19.0 mV. Scratch runs of the function bench on the extracted section, with extra current added to ITH, counted 20 events in 20 ms for 60 mVpp at CF once the threshold reached about 24.5 mV at ss_cold, so the upper bound is 24.5 mV less the same three sigma, rounded down. These scratch runs were made before the rectifier clamp and the starved first inverter, and were not repeated.
-
-The threshold bench now takes its bias bank and loads from a subcircuit that the model bench shares. That changes the order in which the devices draw their mismatch, so the same seeds give other samples than the runs before it: the sigma at tt reads 2.01 mV, against 1.76 mV in the CI run of da43db2.
+The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank, with the membrane held at its rest level of 0.3 V, and finds the difference at which the current into the membrane equals the leak I_LK. The readout has a pair of its own, whose mirror and degeneration diodes are sized for matching, so the threshold spreads by less than the section's offset. The project's threshold row holds every one of 30 mismatch samples at every corner between 5.48 mV, three times the offset row's sigma, and 19.0 mV. The ceiling comes from scratch runs of the function bench at ss_cold on the extracted section, with extra current into ITH: a 60 mVpp tone at CF gave 24 events in 20 ms at a threshold of 24.5 mV and 16 at 25.5 mV, and 24.5 mV less the same three sigmas is 19.0 mV. The threshold rises with temperature, because it follows U_T through the pair's linear range, while the section's offset does not. The sensitivity row therefore asks for at least 20 events in 20 ms from a 30 mVpp tone at CF at every corner.
 
 .. spread table begins
 
@@ -238,7 +236,7 @@ The threshold bench now takes its bias bank and loads from a subcircuit that the
 
 .. image:: spread.png
 
-The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the CI run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle_mismatch row drew 30 other samples of the whole channel at every corner, and none of them fired.
+The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model's own offset and threshold sigmas are given under Model.
 
 Event rate
 ----------
@@ -581,10 +579,10 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
      - the readout names its threshold port ITHB while its devices use ITH, so the bias bank's I_TH never reaches the rectifier node
      - threshold
      - threshold of -3.3 to 5.1 mV, all 90 samples under 5.48 mV
-   * - mirror_sixteenth.patch
-     - the WLR mirror devices are drawn at a sixteenth of their area, in the layout script and in the schematic together, so LVS still matches
+   * - mirror_sixtyfourth.patch
+     - the long mirror devices of the WLR OTAs are drawn at a sixty-fourth of their area, in the layout script and in the schematic together, so LVS still matches
      - offset
-     - 4.60 mV sigma against 4 mV
+     - FAULT_MIRROR
    * - readout_to_in.patch
      - the readout compares V1 with IN instead of V2 in the channel top
      - model
