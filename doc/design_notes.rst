@@ -157,7 +157,7 @@ Mid-supply state of the handshake
 
 The handshake loop's DC solution with REQ and ACK near mid-supply exists at every corner. With REQ forced and swept, the rest of the loop sinks no current from it at 0.80 V at tt, 0.70 V at ss_cold and 0.89 V at ff_hot, where the receiver's buffers switch with ACK part way up (scratch DC sweeps of the whole channel). At ff_hot a nodeset lands the operating point in it (REQ 0.890 V, ACK 0.605 V, MEM 0.159 V), while at tt and ss_cold the solver finds the reset state.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed. The event count of every bench now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside its window, so a hung handshake can never read as silence. In the function bench at tt the longest such span of REQ is 15 ns, at an edge (scratch run).
 
 High band below centre
 ----------------------
