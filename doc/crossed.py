@@ -82,7 +82,7 @@ def figures_of(folder):
     return figures
 
 
-def simulate(out, crossing, bench, samples=0):
+def simulate(out, crossing, bench, samples=0, resume=False):
     name, corner, vdd, temp = crossing
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
                "--out", str(out)]
@@ -90,8 +90,15 @@ def simulate(out, crossing, bench, samples=0):
         command += ["--at", f"vdd={vdd}"]
     if temp is not None:
         command += ["--at", f"temp={temp}", "--at", f"iref={ptat_iref(temp):.5g}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / "sim.log").write_text(done.stdout + done.stderr)
+    log = out / "sim.log"
+    if resume and log.exists() and log.read_text().rstrip().splitlines()[-1:] != [] \
+            and log.read_text().rstrip().splitlines()[-1].startswith("Not a sign-off"):
+        output = log.read_text()
+        report(f"{bench} at {name}: taken from the finished run in {out}")
+    else:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        log.write_text(output)
     runs = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
     if len(runs) != max(samples, 1):
         raise CrossedError(f"{bench} at {name}: {len(runs)} run folders, not {max(samples, 1)} (see {out / 'sim.log'})")
@@ -106,7 +113,7 @@ def simulate(out, crossing, bench, samples=0):
                 figures[f"{figure}_greatest"] = max(value, figures.get(f"{figure}_greatest", value))
             else:
                 figures[figure] = value
-    failed = [line for line in (done.stdout + done.stderr).splitlines() if "failed" in line or "not measured" in line]
+    failed = [line for line in output.splitlines() if "failed" in line or "not measured" in line]
     if failed:
         raise CrossedError(f"{bench} at {name}: {failed[0]}")
     return figures
@@ -127,6 +134,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/crossed")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--resume", action="store_true", help="keep the runs that finished in --work")
     parser.add_argument("--samples", type=int, default=5, help="mismatch samples for benches judged on samples alone")
     args = parser.parse_args(argv)
 
@@ -145,7 +153,7 @@ def main(argv=None):
             for bench in benches:
                 out = ROOT / args.work / f"crossing_{index}" / bench
                 samples = args.samples if bench in sampled else 0
-                futures[pool.submit(simulate, out, crossing, bench, samples)] = (crossing[0], bench)
+                futures[pool.submit(simulate, out, crossing, bench, samples, args.resume)] = (crossing[0], bench)
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
