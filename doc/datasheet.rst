@@ -597,11 +597,14 @@ The readout fault leaves every block run that gives the model its parameters unc
 Open items
 ----------
 
-signoff/pending is empty: every row of the specification and of the project is met in the CI run, and both configurations end in SIGNOFF PASS. The items below are stated here, with their reasons.
+signoff/pending is empty: every row of the specification and of the project is met in the run named at the top of this page, and both configurations end in SIGNOFF PASS. The items below stand outside it, with their reasons.
 
-- The crossed corners were run on commit 818d68d, before the neuron's first inverter was starved, the rectifier clamp was added and the neuron benches moved to Gear integration, and were not repeated for this revision.
-- Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand, so a change to the top must be copied there.
+- At the crossing ss, 1.62 V, 70 C the power bench's second operating point, in the low range after its high-range run, does not converge, and ngspice falls back to a transient operating point whose AC sweep finds no CF, so that run fails (crossed-corner run). The same fallback once held V1 at 0.32 V in a scratch run of the function bench with wider readout cascodes, which were taken back.
+- The handshake bench lands in the handshake's mid-supply solution only where the solver finds it, at the ff corners, so its row is judged at ff_hot alone, and its runs at the ss crossings fail by design.
+- The sensitivity row reads 22 events at ff_hot against its 20 (scratch runs), a thin margin, because the threshold rises with temperature while the offset does not.
+- The cf_margin row reads 14.65 % against its 15 %. The corners spread each band by a factor of about 1.32, so no centring brings the CF error below about 14 %.
+- The membrane leak reads about 38 pA at ff_hot (neuron bench, scratch run), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
+- Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand.
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
-- A3 is drawn in plain rows, without common centroid.
-- The membrane leak reads 34.8 pA at ff_hot, above the project's 30 pA, which is judged at tt alone.
-- CI took 1888 s (31 minutes) on 8 cores in the run of ceac001, over its aim of 30 minutes: 1178 s for the channel's rows and 590 s for its planted faults. Five clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the readout fault. Starting the longest benches first did not shorten it, nor did running the tests and the two configurations side by side (commit ad519f9, 1904 s), which was taken back.
+- A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.
+- CI_TIME_ITEM

@@ -6,18 +6,19 @@ lira-channel is a sound-activity channel for the always-on domain of a low-power
                IREF (PTAT sink, 10 nA at 25 C)   RANGE
                     |                              |
             +-------v------------------------------v--+
-            | bias: PMOS reference bank, mirrors,      |--> IT1, IT2, IQ, IR, ITH  (x1 low, x10 high)
+            | bias: PMOS reference bank, mirrors,      |--> IT1, IT2, IQ, IR, ITH  (x1 low, x11 high)
             | range switched at the reference side     |--> ILK, IRF               (fixed)
             +------------------------------------------+
    IN       +------------------------+  V1, V2  +--------------+  MEM  +------------+  REQ   +-----------+
  --[50k]--->| sos: A1, A2 (WLR),     |--------->| readout:     |------>| neuron:    |------->| receiver  |
   preamp    | A3 (Q), C1, C2 (MIM)   |          | WLR pair,    |       | IF, refr., |<-------| (MCU)     |
   1.05 V    +------------------------+          | PMOS HWR     |       | keeper,    |  ACK   +-----------+
-                                                +--------------+       | PON hold   |
+                                                +--------------+       | PON and    |
+                                                                       | RANGE hold |
                                                                        +------------+
 ```
 
-The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The second-order section is drawn in Magic from the kit's device generators (layout/sos.tcl), and every bench simulates its extracted netlist. The bias bank, readout and neuron are simulated as schematics. The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
+The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The second-order section is drawn in Magic from the kit's device generators (layout/sos.tcl), and every bench simulates its extracted netlist. The bias bank, readout and neuron are simulated as schematics. RANGE also reaches the neuron, whose hold keeps the membrane low while the section settles after a change of range. The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
 
 ## Results
 
@@ -48,9 +49,9 @@ The clean-clone run of `.ci/run` that made the figures above took 1888 s (31 min
 
 ## Open items
 
-signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
+signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason. CI prints it at the end of every run. In this revision it is empty.
 
-In this revision it is empty. The datasheet's open items list what stands outside it: the crossed corners not rerun, power by block measured outside CI, the model's neuron deck fed by ideal bias currents, A3 without common centroid, the leak at ff_hot, and the CI time.
+The datasheet's open items list what stands outside it: a power run that does not converge at one crossed corner, the handshake row judged at ff_hot alone, the thin margins of the sensitivity and cf_margin rows, the leak at ff_hot, power by block measured outside CI, the model's neuron deck fed by ideal bias currents, the blocks not drawn yet, and the CI time.
 
 ## Layout of the repository
 
@@ -61,5 +62,5 @@ In this revision it is empty. The datasheet's open items list what stands outsid
 | benches/ | ngspice testbenches, the test rigs and the receiver model, measure.py, which turns waveforms into figures, and the model bench's block decks in benches/model/ |
 | signoff/ | the configurations of the channel and of the drawn section, the locked limits and the pending list |
 | model/ | the channel model (channel.py), its bench (bench.py) and the long records (records.py) |
-| tests/ | tests of measure.py and of the model, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design notes, design review, the model's records in doc/records/, and the scripts that draw the plots |
+| tests/ | tests of measure.py, of the model and of the datasheet scripts, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design notes, design review, the records in doc/records/, the scripts that draw the plots and tables, and the crossed-corner runner with its configuration |
