@@ -243,7 +243,7 @@ Event rate
 
 The event rate for a tone at CF rises steeply above about 25 mVpp and is limited above 150 mVpp by the refractory time. The model bench runs the whole channel at tt for each tone level, from its operating point, and measures the rate from event intervals: it counts the events between the first event of the first burst after the settling time and the first event of the last burst, and divides by the time between them. A burst starts only after a gap of over half a period, so the span holds whole periods whether a period holds many events or one event comes every few periods. The low range's runs last 9 to 12 ms from a settling time of 3 ms, and the high range's 3 to 4 ms from 1 ms, about nine periods, after which the rate pattern is steady. All use Gear integration, because trapezoidal steps fired second events after a reset near the threshold (design notes). A run with too few events for two bursts gives only an upper bound on its rate, and the bench then prints the least error that the bound allows, and fails if the model predicts less than the bound.
 
-Near the threshold the rate locks to whole events a period. At 30, 45 and 60 mVpp in the low range both the model and the transistors give 1, 4 and 7 events a period at tt, so these levels agree to a few thousandths of a percent and test the locking rather than the rate's slope, which 100 to 200 mVpp test. In the high range 100 and 200 mVpp lock to 3 and 4 events a period, and 60 mVpp tests the slope.
+Near the threshold the rate locks to whole events a period. In the run named at the top of this page, 30 and 45 mVpp in the low range give 3 and 6 events a period at tt in the model and the transistors alike, so these levels agree to a few thousandths of a percent and test the locking rather than the rate's slope, which 60 to 200 mVpp test. In the high range all three levels lock, to 3, 3 and 4 events a period, so the model_high row tests the locking alone in this revision. It read 0.99 % at 60 mVpp, where the rate did not lock, in a scratch run of the model bench on the channel before the readout and the bias bank were resized.
 
 .. event rate table begins
 
