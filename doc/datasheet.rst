@@ -607,4 +607,5 @@ signoff/pending is empty: every row of the specification and of the project is m
 - Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand.
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.
+- In this revision the three tone levels of the model_high row (60, 100 and 200 mVpp) all lock to whole events a period, so the row tests the model's locking and not the slope of its rate in the high range. A level between the locking steps would test the slope, and none was added.
 - CI_TIME_ITEM
