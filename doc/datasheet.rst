@@ -49,9 +49,9 @@ The section is two wide-linear-range (WLR) follower-integrators A1 and A2 in cas
 
 so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-connected low-threshold devices, which widens their tanh scale to about 142 mV, while A3's plain pair saturates near 71 mV (model bench, tt). On large signals the section therefore loses Q before it loses stability.
 
-The readout is a further WLR pair whose output current, less the threshold current I_TH from the bias bank, flows into a PMOS diode that mirrors it onto the membrane. I_TH is a fixed share of the readout's tail current, so the threshold in volts follows the readout's transconductance over corners and range, near 13 mV at tt (see Threshold below). Below threshold a clamp holds the rectifier node about 0.25 V short of the diode's conduction, where the diode carries a tenth of the membrane leak. A tone therefore reaches the membrane within a small fraction of its period instead of first swinging the node by 0.7 V.
+The readout is a further WLR pair, with a larger mirror and degeneration diodes than the section's for matching, whose output current, less the threshold current I_TH from the bias bank, flows into a PMOS diode that mirrors it onto the membrane. I_TH is a fixed share of the readout's tail current, so the threshold in volts follows the readout's transconductance over corners and range, near 8.9 mV at tt in either range (model bench). Below threshold a clamp holds the rectifier node about 0.25 V short of the diode's conduction, where the diode carries a tenth of the membrane leak. A tone therefore reaches the membrane within a small fraction of its period instead of first swinging the node by 0.7 V.
 
-The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. The membrane leaks I_LK, 24 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
+The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. The membrane leaks I_LK, 25 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
 
 RANGE switches the bias bank's reference between eleven unit diodes and one, so every filter and readout current steps by eleven while the neuron's leak and refractory currents stay put. The mirror pole of A1 and A2 lowers the high band, so the CFs of the two bands stand about ten apart (see Characteristics).
 
@@ -236,7 +236,7 @@ The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank,
 
 .. image:: spread.png
 
-The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model's own offset and threshold sigmas are given under Model.
+The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model bench of the same run gives 1.62 mV for the section's offset sigma and 1.02 mV for the threshold's at tt, against the samples' 1.81 and 0.89 mV above, which is within the spread of a sigma over 30 samples, and puts the chance that a sample fires with no input at 4.5e-7.
 
 Event rate
 ----------
