@@ -3,7 +3,7 @@ Sound-activity channel datasheet
 
 The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 45 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
 
-Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit ceac001 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron, bias and threshold benches hold no section and run on schematics alone. Figures from the Python model say so.
+Unless a line names another run, every figure on this page comes from the whole ``signoff run signoff/channel.toml`` and ``signoff run signoff/sos.toml`` that ``.ci/run`` made on a clean clone of commit 82326f8 on 2026-12-21, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). No circuit or bench changed after that commit. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics. The neuron and threshold benches hold no section and run on schematics alone. Figures from the Python model say so, and the tables that doc/tables.py generates name their run.
 
 Pins
 ----
@@ -192,7 +192,7 @@ Characteristics
 
 .. characteristics table ends
 
-The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.83 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak, off-state current, bias currents and RANGE settling come from the neuron and bias benches, which run on schematics. Every other line holds the extracted section.
+The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.81 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, which runs on schematics. Every other line holds the extracted section. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
 
 Frequency response
 ------------------
@@ -364,7 +364,7 @@ The model also gives the offset of the section and the spread of the threshold. 
 
 The fitted charge per event is below the neuron bench's, which divides the current by the whole event interval, refractory time included.
 
-The model's neuron deck feeds ILK and IRF from ideal sources of iref/10, 1 nA, as the neuron bench does, while the bias bank delivers 0.97 nA of each at tt (bias bench). The readout deck takes its bias from the bias bank.
+The model's neuron deck feeds ILK and IRF from ideal sources of iref/10, 1 nA, as the neuron bench does, while the bias bank delivers about 0.97 nA of each at tt (bias bench, scratch run of an earlier revision). The readout deck takes its bias from the bias bank.
 
 Noise
 -----
@@ -447,7 +447,7 @@ The section is drawn by layout/sos.tcl, a Magic script that places the kit's dev
 
 The picture is drawn by doc/layout_png.py from build/layout/sos.gds (``make plots``).
 
-The whole ``signoff run signoff/sos.toml`` of the CI run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 27551 um2. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
+The whole ``signoff run signoff/sos.toml`` of that run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 30840 um2, up from 27551 um2 because the gate-tied cascodes of A1 and A2 are now twice as wide, for headroom. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
 
 .. list-table::
    :header-rows: 1
@@ -458,14 +458,14 @@ The whole ``signoff run signoff/sos.toml`` of the CI run finds no DRC error (KLa
      - ff_hot
      - Unit
    * - CF, RANGE = 0 / 1
-     - 1016 / 9305
-     - 887 / 8105
-     - 1169 / 10756
+     - 985 / 9889
+     - 860 / 8595
+     - 1137 / 11465
      - Hz
-   * - CF error, worse range (cf row, at most 25)
-     - 6.95
-     - 18.95
-     - 16.90
+   * - CF error, worse range (cf row, at most 25, and cf_margin row, at most 15)
+     - 1.48
+     - 14.05
+     - 14.65
      - %
 
 Each of V1 and V2 carried about 250 fF more on the extracted section than on the schematic with the first, larger units (scratch extraction), most of it the metal4 plate over the MIM bottom plate. The MIM units were sized on the extracted section, so the schematic alone now reads CF about 6 % higher.
@@ -566,7 +566,7 @@ No block stopped working at a crossing, and every row held there except the proj
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The CI run of ceac001 applied all four, and each was caught.
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and it must turn a passing check into a failing one. The run named at the top of this page applied all four, and each was caught.
 
 .. list-table::
    :header-rows: 1
@@ -574,19 +574,19 @@ Each planted fault is a patch in tests/faults/ that the sign-off command applies
    * - Patch
      - Slip
      - Check that must fail
-     - Seen in the CI run
+     - Seen in the run
    * - ith_unconnected.patch
      - the readout names its threshold port ITHB while its devices use ITH, so the bias bank's I_TH never reaches the rectifier node
      - threshold
-     - threshold of -3.3 to 5.1 mV, all 90 samples under 5.48 mV
+     - threshold of -0.73 to 5.61 mV, 87 of 90 samples outside 5.48 to 19.0 mV
    * - mirror_sixtyfourth.patch
      - the long mirror devices of the WLR OTAs are drawn at a sixty-fourth of their area, in the layout script and in the schematic together, so LVS still matches
      - offset
-     - FAULT_MIRROR
+     - 5.88 mV sigma against 4 mV
    * - readout_to_in.patch
      - the readout compares V1 with IN instead of V2 in the channel top
      - model
-     - model error 70.0 % at 30 mVpp, against 10 %: the channel fires 3490 times a second where the model predicts 1047
+     - model error 52.1 % against 10 %
    * - c2_half.patch
      - the C2 units of the section are drawn at half their area
      - LVS of the section
@@ -608,4 +608,4 @@ signoff/pending is empty: every row of the specification and of the project is m
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.
 - In this revision the three tone levels of the model_high row (60, 100 and 200 mVpp) all lock to whole events a period, so the row tests the model's locking and not the slope of its rate in the high range. A level between the locking steps would test the slope, and none was added.
-- CI_TIME_ITEM
+- CI is over its aim of 30 minutes. The clean-clone run of 82326f8 took 3126 s while the crossed-corner runs and the model's records shared the machine, and used 298 minutes of CPU time, so it needs at least 37 minutes on an otherwise idle 8-core machine. This revision added 93 runs of the range_switch bench, the sensitivity and handshake benches, and the model bench's high-range runs and offset and threshold decks, which also run again under the readout fault. CI's time on an idle machine was not measured.

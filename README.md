@@ -27,7 +27,7 @@ The table below is the sign-off command's own table of the whole `signoff run si
 <!-- results table begins -->
 <!-- results table ends -->
 
-RESULTS_SUMMARY
+Both configurations ended in SIGNOFF PASS in the clean-clone `.ci/run` of commit 82326f8 on 2026-12-21: every row of the specification and of the project is met, and each of the four planted faults made its check fail, as it must. signoff/pending is empty. That run took 3126 s while other simulations shared the machine, and used 298 minutes of CPU time, so CI needs at least 37 minutes on an idle 8-core machine, over its aim of 30 minutes. Its time on an idle machine was not measured.
 
 ## Getting started
 
@@ -45,7 +45,7 @@ Run the tests of the project's own measurement code:
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The clean-clone run of `.ci/run` that made the figures above took 1888 s (31 minutes) on 8 cores with an empty HOME, which is over the aim of 30 minutes; five clean-clone runs of the last revisions took 1816 to 1904 s. The sign-off is bound by the cores: the whole-channel runs, whose events need fine time steps, take most of it, and the model bench runs twice, once for its row and once under the planted readout fault.
+The sign-off is bound by the cores. The whole-channel runs, whose events need fine time steps, take most of it: the range_switch and idle rows run 93 of them each, and the model bench runs twice, once for its rows and once under the planted readout fault.
 
 ## Open items
 
