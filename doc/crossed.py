@@ -32,6 +32,10 @@ class CrossedError(Exception):
     pass
 
 
+class NotRun(Exception):
+    pass
+
+
 def report(message):
     print(f"crossed: {message}", flush=True)
 
@@ -82,7 +86,7 @@ def figures_of(folder):
     return figures
 
 
-def simulate(out, crossing, bench, samples=0, resume=False):
+def simulate(out, crossing, bench, samples=0, resume=False, collect=False):
     name, corner, vdd, temp = crossing
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
                "--out", str(out)]
@@ -91,10 +95,12 @@ def simulate(out, crossing, bench, samples=0, resume=False):
     if temp is not None:
         command += ["--at", f"temp={temp}", "--at", f"iref={ptat_iref(temp):.5g}"]
     log = out / "sim.log"
-    if resume and log.exists() and log.read_text().rstrip().splitlines()[-1:] != [] \
+    if (resume or collect) and log.exists() and log.read_text().rstrip().splitlines()[-1:] != [] \
             and log.read_text().rstrip().splitlines()[-1].startswith("Not a sign-off"):
         output = log.read_text()
         report(f"{bench} at {name}: taken from the finished run in {out}")
+    elif collect:
+        raise NotRun(f"{bench} at {name}")
     else:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = done.stdout + done.stderr
@@ -135,6 +141,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--resume", action="store_true", help="keep the runs that finished in --work")
+    parser.add_argument("--collect", action="store_true", help="start no run: record the finished runs alone")
     parser.add_argument("--samples", type=int, default=5, help="mismatch samples for benches judged on samples alone")
     args = parser.parse_args(argv)
 
@@ -146,14 +153,15 @@ def main(argv=None):
     report(f"{len(benches)} benches at {len(CROSSINGS)} crossings: {' '.join(benches)}")
 
     # Run every bench at every crossing, each run on one core
-    results, errors = {}, []
+    results, errors, missing = {}, [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
         for index, crossing in enumerate(CROSSINGS):
             for bench in benches:
                 out = ROOT / args.work / f"crossing_{index}" / bench
                 samples = args.samples if bench in sampled else 0
-                futures[pool.submit(simulate, out, crossing, bench, samples, args.resume)] = (crossing[0], bench)
+                futures[pool.submit(simulate, out, crossing, bench, samples, args.resume, args.collect)] = \
+                    (crossing[0], bench)
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
@@ -162,6 +170,9 @@ def main(argv=None):
             except CrossedError as error:
                 errors.append(str(error))
                 report(f"error: {error}")
+            except NotRun as error:
+                missing.append(str(error))
+                report(f"not run: {error}")
 
     # Write every figure, failures listed in the header
     path = ROOT / args.output
@@ -171,6 +182,8 @@ def main(argv=None):
                      f"(figures _least and _greatest), iref = 10 nA x T / 298.15 K\n")
         for error in errors:
             stream.write(f"# failed: {error}\n")
+        for item in missing:
+            stream.write(f"# not run: {item}\n")
         writer = csv.writer(stream)
         writer.writerow(["crossing", "bench", "figure", "value"])
         for crossing in CROSSINGS:
@@ -178,7 +191,7 @@ def main(argv=None):
                 for figure, value in sorted(results.get((crossing[0], bench), {}).items()):
                     writer.writerow([crossing[0], bench, figure, f"{value:.6g}"])
     report(f"wrote {args.output}")
-    return 1 if errors else 0
+    return 1 if errors or missing else 0
 
 
 if __name__ == "__main__":
