@@ -22,7 +22,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The
 
 ## Results
 
-The table below is the sign-off command's own table of the whole `signoff run signoff/channel.toml` and `signoff run signoff/sos.toml` named in its first line, copied by `make tables`. Each row gives its worst figure over the corners and mismatch samples. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics, and the model rows compare the Python model with the whole channel on the extracted section. Rows after the specification's are the project's own. The datasheet (doc/datasheet.rst) gives every figure at each corner.
+The table below is the sign-off command's own table of the whole `signoff run signoff/channel.toml` and `signoff run signoff/sos.toml` named in its first line, copied by `make tables`. Each row gives its worst figure over the corners and mismatch samples. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics, and the model rows compare the Python model with the whole channel on the extracted section. Rows after the specification's are the project's own. The command writes "met on the schematic" for the channel because its configuration is of kind models, in which the bias bank, readout and neuron stay schematics, while the section in those benches is its extracted layout. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
 <!-- results table begins -->
 <!-- results table ends -->
