@@ -440,14 +440,14 @@ ngspice's devices are silent in transient, so noise is an estimate from .noise. 
      - ff_hot
      - Unit
    * - output noise of V1 - V2
-     - 133
-     - 118
-     - 156
+     - 132
+     - 117
+     - 154
      - uV rms
    * - threshold less the rest V1 - V2, in noise sigmas
-     - 102
-     - 106
-     - 109
+     - 71
+     - 73
+     - 93
      -
    * - noise-driven events in an hour, upper bound
      - 0
@@ -455,12 +455,12 @@ ngspice's devices are silent in transient, so noise is an estimate from .noise. 
      - 0
      -
 
-The noise record lies in doc/records/noise_idle.csv. The mismatch of the threshold and of the section's rest level is far larger than the noise, and the threshold row keeps every sample at least three offset sigmas clear (see Threshold and offset). The record of the event rate across the low band at tt is doc/records/rate_frequency.csv (``make record-frequency``). The three records were made by ``make records`` in the clean clone of revision ad519f9 after its CI run. The frequency and noise records name ad519f9-dirty in their headers, because the level record, made first, had rewritten its own CSV file in that clone; no model input changed.
+The noise record lies in doc/records/noise_idle.csv. The mismatch of the threshold and of the section's rest level is far larger than the noise, and the threshold row keeps every sample at least three offset sigmas clear (see Threshold and offset). The record of the event rate across the low band at tt is doc/records/rate_frequency.csv (``make record-frequency``). The three records were made by ``make records`` at revision 1c2054c, whose circuits are those of 82326f8. Their tt parameters come from the model bench of the run of 82326f8, copied into build/records, and the ss_cold and ff_hot parameters from model bench runs of the same circuits. The frequency and noise records name 1c2054c-dirty, because the level record, made first, had rewritten its own file.
 
 Power by block
 --------------
 
-The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit ad519f9, outside CI, with the extracted section and the other blocks as schematics.
+The power_blocks bench rebuilds the channel top from its blocks, each on its own supply, and averages each supply's current over 5 ms after 10 ms of settling with no input. Currents that the bias bank sources into other blocks (the tails, I_TH and the neuron's bias currents) count in the bias bank. No row uses this bench, so CI does not run it. The figures come from one ``signoff sim`` run of it at each corner on commit ad519f9, outside CI, with the extracted section and the other blocks as schematics. The figures below come from runs of commit ad519f9, before the range hold, the re-centred bias bank and the readout's own pair, and were not repeated for this revision, so they are out of date.
 
 .. list-table::
    :header-rows: 1
