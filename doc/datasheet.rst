@@ -748,4 +748,4 @@ signoff/pending is empty: every row of the specification and of the project is m
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.
 - In this revision the three tone levels of the model_high row (60, 100 and 200 mVpp) all lock to whole events a period, so the row tests the model's locking and not the slope of its rate in the high range. A level between the locking steps would test the slope, and none was added.
-- CI is over its aim of 30 minutes. The clean-clone run of 82326f8 took 3126 s while the crossed-corner runs and the model's records shared the machine, and used 298 minutes of CPU time, so it needs at least 37 minutes on an otherwise idle 8-core machine. This revision added 93 runs of the range_switch bench, the sensitivity and handshake benches, and the model bench's high-range runs and offset and threshold decks, which also run again under the readout fault. CI's time on an idle machine was not measured.
+- CI is over its aim of 30 minutes. The clean-clone run of 82326f8 took 3126 s while the crossed-corner runs and the model's records shared the machine, and used 298 minutes of CPU time, so it needs at least 37 minutes on an otherwise idle 8-core machine, and over two hours on a 2-core one. This revision added 93 runs of the range_switch bench, the sensitivity and handshake benches, and the model bench's high-range runs and offset and threshold decks, which also run again under the readout fault. CI's time on an idle machine was not measured.

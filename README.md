@@ -63,7 +63,7 @@ The table below is the sign-off command's own table of the whole `signoff run si
 
 <!-- results table ends -->
 
-Both configurations ended in SIGNOFF PASS in the clean-clone `.ci/run` of commit 82326f8 on 2026-12-21: every row of the specification and of the project is met, and each of the four planted faults made its check fail, as it must. signoff/pending is empty. That run took 3126 s while other simulations shared the machine, and used 298 minutes of CPU time, so CI needs at least 37 minutes on an idle 8-core machine, over its aim of 30 minutes. Its time on an idle machine was not measured.
+Both configurations ended in SIGNOFF PASS in the clean-clone `.ci/run` of commit 82326f8 on 2026-12-21: every row of the specification and of the project is met, and each of the four planted faults made its check fail, as it must. signoff/pending is empty. That run took 3126 s while other simulations shared the machine, and used 298 minutes of CPU time, so CI needs at least 37 minutes on an idle 8-core machine, over its aim of 30 minutes, and over two hours on a 2-core machine. Its time on an idle machine was not measured.
 
 ## Getting started
 
