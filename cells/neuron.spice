@@ -68,7 +68,7 @@ XM16 PON ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS
 XM17 MEM PON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * range hold
-* A RANGE edge steps every section and readout current by ten. V1 - V2 then swings by up to
+* A RANGE edge steps every section and readout current by eleven. V1 - V2 then swings by up to
 * 23 mV about 100 us after a rise, and rings back by up to 9 mV about 0.8 ms after a fall.
 * Each edge couples onto a hold node, which a copy of the leak diode discharges and which
 * holds MEM low meanwhile, as PON does at power-up.

@@ -237,3 +237,8 @@ Operating point lost with wider readout cascodes
 The readout's cascodes were first widened as well, which lifted its pair to 4.95 U_T at the crossed corner. The whole channel's operating point then failed at tt under the sign-off command's ngspice settings: gmin and source stepping both failed, and the fallback transient operating point held V1 at 0.32 V, so the function and sensitivity benches read CF at 414 Hz and ran their tones there. With the readout's cascodes back at 32 um, or with REQ and ACK given as a nodeset, source stepping finds the right point (scratch runs of the function deck's operating point at tt). Source stepping is needed at every corner, also on the revision before these changes, so the readout keeps its 32 um cascodes and the sensitivity bench gives REQ and ACK as a nodeset.
 
 The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
+
+Findings of the crossed corners
+-------------------------------
+
+The crossed-corner record of this revision (``make crossed``, circuits of commit 82326f8, extracted section, other blocks as schematics) shows two faults that the locked corners do not. At ss, 1.62 V, 70 C the power bench's second operating point, taken in the low range after its high-range transient, failed gmin and source stepping, and ngspice fell back to a transient operating point whose AC sweep found no CF, so the run failed. The cause was not found, and the same failure of the whole channel's operating point had held V1 at 0.32 V in a scratch run with wider readout cascodes. At ff, 1.98 V, 70 C with res and cap high, the 30 mVpp tone gave 18 events in 20 ms against the sensitivity row's 20, because the threshold is highest there (10.5 to 13.8 mV over five samples). Neither is mended in this revision.
