@@ -17,12 +17,24 @@ xrig vdd vbench 0 src rsel req ack rig
 * ringing can fire a second event that the circuit does not make
 .option method=gear
 
+* REQ and ACK low guide the operating point, which at ss, 1.62 V, 70 C otherwise fell back
+* from every stepping method to a transient operating point
+.nodeset v(req)=0 v(ack)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Write full precision: six-digit times can repeat near an event
 set numdgt=15
+
+* V1 rests at the input level, which a failed operating point need not give
+op
+let rest_v1 = v(xrig.xdut.v1)
+if abs(rest_v1 - 1.05) > 0.1
+  echo "error: V1 rests at $&rest_v1 V in the operating point"
+  quit 1
+end
 
 * low range: CF, then the tone from 10 ms to 30 ms
 ac dec 200 100 10k

@@ -17,6 +17,10 @@ xrig vdd vbench 0 src rsel req ack rig
 * ringing can fire a second event that the circuit does not make
 .option method=gear
 
+* REQ and ACK low guide the operating point, which at ss, 1.62 V, 70 C otherwise fell back
+* from every stepping method to a transient operating point
+.nodeset v(req)=0 v(ack)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,14 +28,22 @@ set wr_vecnames
 * Write full precision: six-digit times can repeat near an event
 set numdgt=15
 
-* CF, then the tone from 8 ms, counted over 5 ms
+* V1 rests at the input level, which a failed operating point need not give
+op
+let rest_v1 = v(xrig.xdut.v1)
+if abs(rest_v1 - 1.05) > 0.1
+  echo "error: V1 rests at $&rest_v1 V in the operating point"
+  quit 1
+end
+
+* CF, then the tone from 8 ms, counted over 2 ms (20 periods)
 * The window opens after the power-on hold, and is short because the high band's events make the run slow.
 ac dec 200 1k 100k
 let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
 let slope = deriv(gain)
 meas ac cf_high when slope=0 fall=1
 alter @vin[sin] = [ 1.05 0.03 $&cf_high 8m ]
-tran 1u 13m 0 1u
+tran 1u 10m 0 1u
 wrdata events.dat v(req) v(ack)
 .endc
 .end

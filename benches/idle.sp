@@ -27,19 +27,19 @@ set wr_vecnames
 * Write full precision: six-digit times can repeat near an event
 set numdgt=15
 
-* 10 ms to settle, then a 20 ms window
-tran 10u 30m 0 10u
+* a 20 ms window from 1 ms, the operating point being the rest
+tran 10u 21m 0 10u
 wrdata events.dat v(req) v(ack)
 
 * rest level at the rectifier, so that each sample shows its own mismatch
 let vd = v(xrig.xdut.v1) - v(xrig.xdut.v2)
-meas tran rest_vd avg vd from=10m to=30m
+meas tran rest_vd avg vd from=1m to=21m
 let rest_vd_mv = rest_vd*1000
 echo "rest_vd_mv = $&rest_vd_mv"
 
 * mean supply current over the window, which a handshake hung at mid-supply would raise
 let idd_window = 1
-meas tran idd_window avg i(vdd) from=10m to=30m
+meas tran idd_window avg i(vdd) from=1m to=21m
 if idd_window < 0
   let supply_na = -idd_window*1e9
   echo "supply_na = $&supply_na"

@@ -8,7 +8,8 @@ Channel power, high range with no input, and low range with a 30 mVpp tone at CF
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vrange rsel 0 {vdd}
+.param range_level={vdd}
+vrange rsel 0 {range_level}
 * no tone in the first run: the sine's amplitude is 0 until the low-range run
 vin src 0 dc 1.05 ac 1 sin(1.05 0 1k 0)
 xrig vdd vbench 0 src rsel req ack rig
@@ -19,6 +20,8 @@ xrig vdd vbench 0 src rsel req ack rig
 
 * REQ and ACK low in the operating point: the handshake loop also has a DC solution with
 * REQ and ACK near mid-supply, which the solver found at ff_hot in some runs and not in others
+* The nodeset also guides the low range's operating point, which .ic does not reach.
+.nodeset v(req)=0 v(ack)=0
 .ic v(req)=0 v(ack)=0
 
 .control
@@ -34,7 +37,18 @@ echo "power_uw = $&power_uw"
 * low range, 30 mVpp tone at CF from 0 ms, then the mean supply current from 8 to 18 ms
 * Near the threshold the membrane creeps toward the neuron's trip point for milliseconds
 * between events, where a first inverter without a current limit draws its crossover current.
-alter vrange dc = 0
+* The low range starts from a fresh operating point: from the high range's solution,
+* Newton and every stepping fallback failed at ss, 1.62 V, 70 C.
+alterparam range_level = 0
+reset
+
+* V1 rests at the input level, which a failed operating point need not give
+op
+let rest_v1 = v(xrig.xdut.v1)
+if abs(rest_v1 - 1.05) > 0.1
+  echo "error: V1 rests at $&rest_v1 V in the operating point"
+  quit 1
+end
 ac dec 200 100 10k
 let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))
 let slope = deriv(gain)

@@ -28,7 +28,9 @@ set wr_vecnames
 set numdgt=15
 
 * rest from the operating point, RANGE up at 1 ms and down at 6 ms
-tran 2u 11m 0 2u
+* Steps of at most 5 us: at 2 us the peak after the rise moved by 1 % (19.45 against 19.24 mV,
+* tt sample 1) and the run took twice as long.
+tran 5u 11m 0 5u
 wrdata events.dat v(req) v(ack)
 
 * rest level and swing of V1 - V2 after each edge

@@ -29,6 +29,14 @@ set wr_vecnames
 * Write full precision: near an event the solver takes steps that six digits cannot tell apart
 set numdgt=15
 
+* V1 rests at the input level, which a failed operating point need not give
+op
+let rest_v1 = v(xrig.xdut.v1)
+if abs(rest_v1 - 1.05) > 0.1
+  echo "error: V1 rests at $&rest_v1 V in the operating point"
+  quit 1
+end
+
 * low range: CF, then the tone from 10 ms to 30 ms
 ac dec 200 100 10k
 let gain = abs(v(xrig.xdut.v1) - v(xrig.xdut.v2))

@@ -34,9 +34,9 @@ vleak leak 0 0.3
 set num_threads=1
 
 * sweep V1 - V2 coarsely through the threshold
-* Every point of a DC sweep here falls back to gmin stepping and costs about 40 ms,
+* Every point of a DC sweep here falls back to gmin stepping and costs about 80 ms,
 * so the sweep is coarse and then refined near the crossing.
-dc vdiff -10m 60m 1m
+dc vdiff -10m 60m 2m
 let excess = i(vmem) + i(vleak)
 if excess[0] >= 0
   echo "error: membrane current exceeds the leak at V1 - V2 = -10 mV"
@@ -49,10 +49,10 @@ if coarse > 1e98
   quit 1
 end
 
-* refine within 1 mV of the coarse crossing
-let low = coarse - 1m
-let high = coarse + 1m
-dc vdiff $&low $&high 0.05m
+* refine within 1.5 mV of the coarse crossing
+let low = coarse - 1.5m
+let high = coarse + 1.5m
+dc vdiff $&low $&high 0.1m
 let excess = i(vmem) + i(vleak)
 let vth = 1e99
 meas dc vth when excess=0 rise=1

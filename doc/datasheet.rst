@@ -57,7 +57,7 @@ RANGE switches the bias bank's reference between eleven unit diodes and one, so 
 
 While the section settles after a RANGE edge, its outputs move together and V2 trails V1, so V1 - V2 swings by up to about 21 mV after a rise and rings back after a fall. Each edge therefore arms a hold in the neuron that keeps the membrane low, as the power-on hold does, and the hold lets go while REQ is high, so an event that is already waiting keeps REQ until ACK. In scratch runs with a 300 mVpp tone at 3.16 kHz, which passes events in both ranges, the first event came 0.27 to 0.55 ms after a rise and 1.09 to 1.76 ms after a fall over the corners, including up to one tone period. Allow 2 ms after a RANGE change before you count on events. The range_switch row holds the channel silent in the 5 ms after each edge with no input.
 
-The handshake loop of the neuron and the receiver also has a DC solution with REQ and ACK near mid-supply. It is unstable: from it, a 5 mV disturbance on REQ returns both to 0 V within nanoseconds (handshake bench at ff_hot, where the solver lands in it). The benches start from REQ and ACK low, and the event count fails on any REQ or ACK that stays between 0.2 and 0.8 VDD for over 2 us.
+The handshake loop of the neuron and the receiver also has a DC solution with REQ and ACK near mid-supply. It is unstable: started with REQ anywhere from 0.25 to 0.75 VDD and the rest of the loop settled about it, REQ and ACK leave mid-supply within 10 ns at every corner (handshake bench). The benches start from REQ and ACK low, and the event count fails on any REQ or ACK that stays between 0.2 and 0.8 VDD for over 2 us.
 
 While the supply ramps and the section's nodes charge to the input level, V1 leads V2 by more than the threshold for about 2 ms. A power-on hold in the neuron keeps the membrane low meanwhile, for about 5 ms. With a 100 us supply ramp the function and function_high benches count no event before the tone at any corner, in either range. The hold needs a supply that rises faster than about 0.25 V/ms. Ignore events for 10 ms after a slower ramp.
 
@@ -740,7 +740,6 @@ Open items
 signoff/pending is empty: every row of the specification and of the project is met in the run named at the top of this page, and both configurations end in SIGNOFF PASS. The items below stand outside it, with their reasons.
 
 - At the crossing ss, 1.62 V, 70 C the power bench's second operating point, in the low range after its high-range run, does not converge, and ngspice falls back to a transient operating point whose AC sweep finds no CF, so that run failed (crossed-corner run). The same fallback once held V1 at 0.32 V in a scratch run of the function bench with wider readout cascodes, which were taken back.
-- The handshake bench lands in the handshake's mid-supply solution only where the solver finds it, at the ff corners, so its row is judged at ff_hot alone, and its runs at the ss crossings fail by design.
 - The sensitivity row reads 22 events at ff_hot against its 20, a thin margin, because the threshold rises with temperature while the offset does not, and 18 events at the crossing ff, 1.98 V, 70 C with res and cap high (crossed-corner run).
 - The cf_margin row reads 14.65 % against its 15 %. The corners spread each band by a factor of about 1.32, so no centring brings the CF error below about 14 %.
 - The membrane leak reads about 38 pA at ff_hot (neuron bench, scratch run), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.

@@ -157,7 +157,7 @@ Mid-supply state of the handshake
 
 The handshake loop's DC solution with REQ and ACK near mid-supply exists at every corner. With REQ forced and swept, the rest of the loop sinks no current from it at 0.80 V at tt, 0.70 V at ss_cold and 0.89 V at ff_hot, where the receiver's buffers switch with ACK part way up (scratch DC sweeps of the whole channel). At ff_hot a nodeset lands the operating point in it (REQ 0.890 V, ACK 0.605 V, MEM 0.159 V), while at tt and ss_cold the solver finds the reset state.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed. The event count of every bench now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside its window, so a hung handshake can never read as silence. In the function bench at tt the longest such span of REQ is 15 ns, at an edge (scratch run).
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench first started from that state through a nodeset, which lands there only at ff_hot, so its row was judged at ff_hot alone (0.036 us). It now starts 21 runs with REQ held in the operating point at 0.25 to 0.75 VDD in steps of 0.025 VDD (`.ic` without uic, released at the first step), so that the rest of the loop settles about REQ and one start lies within 23 mV of the balance at any corner. Each run kicks REQ by 5 mV at 1 us and measures the time that REQ or ACK spends between 0.2 and 0.8 VDD in 2 us. The longest of the 21 reads 1.6 ns at tt (start 0.72 V), 7.4 ns at ss_cold (start 0.689 V, next to the 0.70 V balance) and 1.1 ns at ff_hot (scratch runs), and the handshake row holds it below 1.5 us at every corner, which a state that held would exceed. The event count of every bench now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside its window, so a hung handshake can never read as silence. In the function bench at tt the longest such span of REQ is 15 ns, at an edge (scratch run).
 
 High band below centre
 ----------------------
@@ -236,7 +236,7 @@ Operating point lost with wider readout cascodes
 
 The readout's cascodes were first widened as well, which lifted its pair to 4.95 U_T at the crossed corner. The whole channel's operating point then failed at tt under the sign-off command's ngspice settings: gmin and source stepping both failed, and the fallback transient operating point held V1 at 0.32 V, so the function and sensitivity benches read CF at 414 Hz and ran their tones there. With the readout's cascodes back at 32 um, or with REQ and ACK given as a nodeset, source stepping finds the right point (scratch runs of the function deck's operating point at tt). Source stepping is needed at every corner, also on the revision before these changes, so the readout keeps its 32 um cascodes and the sensitivity bench gives REQ and ACK as a nodeset.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench starts from that state at ff_hot, kicks REQ by 5 mV at 1 us, and prints the time that REQ or ACK spends between 0.2 and 0.8 VDD in 6 us (0.036 us). The handshake row holds it below 1.5 us, which a state that held would exceed.
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench first started from that state through a nodeset, which lands there only at ff_hot, so its row was judged at ff_hot alone (0.036 us). It now starts 21 runs with REQ held in the operating point at 0.25 to 0.75 VDD in steps of 0.025 VDD (`.ic` without uic, released at the first step), so that the rest of the loop settles about REQ and one start lies within 23 mV of the balance at any corner. Each run kicks REQ by 5 mV at 1 us and measures the time that REQ or ACK spends between 0.2 and 0.8 VDD in 2 us. The longest of the 21 reads 1.6 ns at tt (start 0.72 V), 7.4 ns at ss_cold (start 0.689 V, next to the 0.70 V balance) and 1.1 ns at ff_hot (scratch runs), and the handshake row holds it below 1.5 us at every corner, which a state that held would exceed.
 
 Findings of the crossed corners
 -------------------------------

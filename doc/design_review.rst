@@ -126,7 +126,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - The handshake loop has a DC solution with REQ near 0.9 V and ACK near 0.6 V, which Gear integration held for 30 ms at ff_hot while the idle bench counted no event.
      - serious
      - The state exists at every corner but is unstable, and a 5 mV kick on REQ leaves it within 2 ns, so the REQ driver needs no hysteresis. The event count now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside a window, and the idle bench prints its mean supply current.
-     - the project's handshake row (kick from the mid-supply solution at ff_hot, where the operating point lands in it) and the tests of the event count
+     - the project's handshake row (21 starts of REQ from 0.25 to 0.75 VDD with the loop settled about each, kicked, at every corner) and the tests of the event count
    * - R4.3
      - The model's high band was scaled from the low range, with the readout's laws fitted outside the high range's currents, and nothing compared it with the transistors.
      - minor

@@ -40,7 +40,7 @@ CHARACTERISTICS = [
     ("V1 - V2 peak-to-peak in the last 5 ms after the burst", "uV", ["burst.ringing_mv*1000"], "{:.3f}"),
     ("events in 20 ms, 60 mVpp at CF, RANGE = 0", "", ["function.events"], "{:.0f}"),
     ("events in 20 ms, 30 mVpp at CF, RANGE = 0", "", ["sensitivity.events"], "{:.0f}"),
-    ("events in 5 ms, 60 mVpp at CF, RANGE = 1", "", ["function_high.events"], "{:.0f}"),
+    ("events in 2 ms, 60 mVpp at CF, RANGE = 1", "", ["function_high.events"], "{:.0f}"),
     ("events before the tone after a 100 us supply ramp, RANGE = 0 / 1", "",
      ["function.settling_events", "function_high.settling_events"], "{:.0f}"),
     ("events in the 5 ms after each RANGE edge, no input, greatest of the mismatch samples", "",

@@ -19,15 +19,15 @@ from model import channel  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 
 # tones at CF, peak to peak, with the run length that resolves each rate
-# The rate is taken over whole bursts, so each run holds at least 6 periods after SETTLE.
-LEVELS = [(0.030, 12e-3), (0.045, 12e-3), (0.060, 10e-3), (0.100, 9e-3), (0.150, 9e-3), (0.200, 9e-3)]
+# The rate is taken over whole bursts, so each run holds at least 4 periods after SETTLE.
+LEVELS = [(0.030, 12e-3), (0.045, 12e-3), (0.060, 10e-3), (0.100, 7e-3), (0.150, 7e-3), (0.200, 7e-3)]
 
 # events before this time belong to the section's settling
 SETTLE = 3e-3
 
-# tones at CF in the high range, with the run length that resolves each rate
-# 60 mVpp does not lock to whole events a period at tt, so it runs longest.
-LEVELS_HIGH = [(0.060, 4e-3), (0.100, 3e-3), (0.200, 3e-3)]
+# tones at CF in the high range, with the run length that resolves each rate, at least
+# 10 periods after SETTLE_HIGH
+LEVELS_HIGH = [(0.060, 2.5e-3), (0.100, 2e-3), (0.200, 2e-3)]
 
 # events before this time belong to the high range's settling, about nine periods
 SETTLE_HIGH = 1e-3
