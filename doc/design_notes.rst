@@ -242,3 +242,21 @@ Findings of the crossed corners
 -------------------------------
 
 The crossed-corner record of this revision (``make crossed``, circuits of commit 82326f8, extracted section, other blocks as schematics) shows two faults that the locked corners do not. At ss, 1.62 V, 70 C the power bench's second operating point, taken in the low range after its high-range transient, failed gmin and source stepping, and ngspice fell back to a transient operating point whose AC sweep found no CF, so the run failed. The cause was not found, and the same failure of the whole channel's operating point had held V1 at 0.32 V in a scratch run with wider readout cascodes. At ff, 1.98 V, 70 C with res and cap high, the 30 mVpp tone gave 18 events in 20 ms against the sensitivity row's 20, because the threshold is highest there (10.5 to 13.8 mV over five samples). Neither is mended in this revision.
+
+Low-range operating point lost at ss, 1.62 V, 70 C
+--------------------------------------------------
+
+The power bench's low-range operating point failed at ss, 1.62 V, 70 C even when the deck was reset and the point solved afresh, so the cause was not the high range's solution that it started from. The bench held REQ and ACK low with `.ic`, which reaches only a transient's operating point, while the AC sweep's point had no such guide. A nodeset of REQ and ACK at 0 V, as in the sensitivity bench, lets dynamic gmin stepping converge, and the run reads 0.873 uW and 0.124 uW at that crossing with a CF of 902 Hz (scratch run). The power, function and function_high benches now carry that nodeset, the low range of the power bench starts from a fresh operating point, and the benches that take a CF from an AC sweep stop with an error when V1 rests more than 0.1 V from the input level, which a fallback operating point need not respect.
+
+CPU time of the sign-off run
+----------------------------
+
+The clean-clone CI run of 82326f8 used 298 CPU-minutes while other work shared the machine. Runs of single benches at tt on an otherwise idle machine (scratch runs with `signoff sim`) took 3125 s for the model bench, whose nine whole-channel runs took 2046 s of the 2390 s of its decks, 492 s for the function bench, 376 s for function_high, 16.6 s a run for idle, 18 s a run for range_switch and 11 s a run for threshold. The model bench runs again under the readout fault, and the threshold bench under the ITH fault.
+
+A whole-channel run spends about 2 s of CPU on each event, about 1900 Newton iterations at 13 to 17 a time point, against under 0.5 s for each millisecond of a run at rest. Trapezoidal integration, Gear of order 1 or 3, a smaller step limit, and looser reltol, trtol, vntol or gmin each left the iterations within 10 % (scratch runs of 12 ms of the function deck). Each point of the threshold bench's DC sweep falls back to gmin stepping under the kit's compatibility mode, and 112 points took 11 s. So the runs were shortened where no row or figure needs the length, each checked against the longer run at tt (scratch runs):
+
+- The idle bench counts its 20 ms from 1 ms instead of 10 ms, because it starts from the operating point, which is the rest. A run takes 9.5 s, with the same rest level and supply current to the printed digit on five samples.
+- The range_switch bench steps at most 5 us instead of 2 us. A run takes 11 s, and the peaks of V1 - V2 after the edges moved by at most 0.23 mV on 30 samples.
+- The threshold bench sweeps by 2 mV and then by 0.1 mV within 1.5 mV of the crossing. A run takes 6 s, and the 30 samples lie within 1.4 uV of the finer sweep.
+- The function_high bench counts its high-range tone over 2 ms instead of 5 ms, because no row judges that count. The run takes 161 s.
+- The model bench runs its 100, 150 and 200 mVpp tones for 4 periods after settling instead of 6, and the high band for 10 to 15 periods instead of 20 to 30. The bench takes 2574 s, and the model row reads 2.947 % against 2.942 %, model_high 0.0012 %.
