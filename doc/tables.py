@@ -328,7 +328,7 @@ def main(argv=None):
         text = splice(text, "event rate", rate_table(Path(ROOT, args.run), args.revision))
         text = splice(text, "model parameters", parameter_table(Path(ROOT, args.run), args.revision))
         text = splice(text, "crossed corners", crossed_table(Path(ROOT, args.crossed)))
-        path.write_text(text)
+        path.write_text(text.replace(str(ROOT) + "/", ""))
         report(f"wrote the tables of {args.datasheet}")
         path = Path(ROOT, args.readme)
         runs = [Path(args.run), Path(args.run).parent / "sos"]
