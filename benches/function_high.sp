@@ -17,8 +17,8 @@ xrig vdd vbench 0 src rsel req ack rig
 * ringing can fire a second event that the circuit does not make
 .option method=gear
 
-* REQ and ACK low guide the operating point, which at ss, 1.62 V, 70 C otherwise fell back
-* from every stepping method to a transient operating point
+* REQ and ACK low guide the operating point, as in the function bench, whose point at
+* ss, 1.62 V, 70 C otherwise fell back from every stepping method to a transient one
 .nodeset v(req)=0 v(ack)=0
 
 .control
