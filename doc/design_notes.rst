@@ -241,7 +241,7 @@ The state cannot hold in silicon. From it at ff_hot, with trapezoidal integratio
 Findings of the crossed corners
 -------------------------------
 
-The crossed-corner record of this revision (``make crossed``, circuits of commit 82326f8, extracted section, other blocks as schematics) shows two faults that the locked corners do not. At ss, 1.62 V, 70 C the power bench's second operating point, taken in the low range after its high-range transient, failed gmin and source stepping, and ngspice fell back to a transient operating point whose AC sweep found no CF, so the run failed. The cause was not found, and the same failure of the whole channel's operating point had held V1 at 0.32 V in a scratch run with wider readout cascodes. At ff, 1.98 V, 70 C with res and cap high, the 30 mVpp tone gave 18 events in 20 ms against the sensitivity row's 20, because the threshold is highest there (10.5 to 13.8 mV over five samples). Neither is mended in this revision.
+The crossed-corner record of this revision (``make crossed``, circuits of commit 82326f8, extracted section, other blocks as schematics) shows two faults that the locked corners do not. At ss, 1.62 V, 70 C the power bench's second operating point, taken in the low range after its high-range transient, failed gmin and source stepping, and ngspice fell back to a transient operating point whose AC sweep found no CF, so the run failed. The cause was not found, and the same failure of the whole channel's operating point had held V1 at 0.32 V in a scratch run with wider readout cascodes. At ff, 1.98 V, 70 C with res and cap high, the 30 mVpp tone gave 18 events in 20 ms against the sensitivity row's 20, because the threshold is highest there (10.5 to 13.8 mV over five samples). The first is mended in the note below, and the second is not.
 
 Low-range operating point lost at ss, 1.62 V, 70 C
 --------------------------------------------------
