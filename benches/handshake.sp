@@ -24,8 +24,6 @@ ckick kick req 0.05f
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * starts from 0.25 to 0.75 VDD in steps of 0.025 VDD, REQ held at start times VDD
 let worst = -1

@@ -8,8 +8,7 @@ Channel power, high range with no input, and low range with a 30 mVpp tone at CF
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-.param range_level={vdd}
-vrange rsel 0 {range_level}
+vrange rsel 0 {vdd}
 * no tone in the first run: the sine's amplitude is 0 until the low-range run
 vin src 0 dc 1.05 ac 1 sin(1.05 0 1k 0)
 xrig vdd vbench 0 src rsel req ack rig
@@ -37,10 +36,7 @@ echo "power_uw = $&power_uw"
 * low range, 30 mVpp tone at CF from 0 ms, then the mean supply current from 8 to 18 ms
 * Near the threshold the membrane creeps toward the neuron's trip point for milliseconds
 * between events, where a first inverter without a current limit draws its crossover current.
-* The low range starts from a fresh operating point: from the high range's solution,
-* Newton and every stepping fallback failed at ss, 1.62 V, 70 C.
-alterparam range_level = 0
-reset
+alter vrange dc = 0
 
 * V1 rests at the input level, which a failed operating point need not give
 op

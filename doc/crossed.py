@@ -86,6 +86,12 @@ def figures_of(folder):
     return figures
 
 
+def finished(log):
+    """A run whose log ends in the sign-off command's closing line."""
+    lines = log.read_text().rstrip().splitlines() if log.exists() else []
+    return bool(lines) and lines[-1].startswith("Not a sign-off")
+
+
 def simulate(out, crossing, bench, samples=0, resume=False, collect=False):
     name, corner, vdd, temp = crossing
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
@@ -95,8 +101,7 @@ def simulate(out, crossing, bench, samples=0, resume=False, collect=False):
     if temp is not None:
         command += ["--at", f"temp={temp}", "--at", f"iref={ptat_iref(temp):.5g}"]
     log = out / "sim.log"
-    if (resume or collect) and log.exists() and log.read_text().rstrip().splitlines()[-1:] != [] \
-            and log.read_text().rstrip().splitlines()[-1].startswith("Not a sign-off"):
+    if (resume or collect) and finished(log):
         output = log.read_text()
         report(f"{bench} at {name}: taken from the finished run in {out}")
     elif collect:

@@ -741,7 +741,7 @@ signoff/pending is empty: every row of the specification and of the project is m
 
 - The sensitivity row reads 22 events at ff_hot against its 20, a thin margin, because the threshold rises with temperature while the offset does not, and 18 events at the crossing ff, 1.98 V, 70 C with res and cap high (crossed-corner run).
 - The cf_margin row reads 14.65 % against its 15 %. The corners spread each band by a factor of about 1.32, so no centring brings the CF error below about 14 %.
-- The membrane leak reads about 38 pA at ff_hot (neuron bench, scratch run), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
+- The membrane leak reads 37.9 pA at ff_hot in the run named at the top of this page (neuron bench, schematic), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
 - Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand.
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.

@@ -157,7 +157,7 @@ Mid-supply state of the handshake
 
 The handshake loop's DC solution with REQ and ACK near mid-supply exists at every corner. With REQ forced and swept, the rest of the loop sinks no current from it at 0.80 V at tt, 0.70 V at ss_cold and 0.89 V at ff_hot, where the receiver's buffers switch with ACK part way up (scratch DC sweeps of the whole channel). At ff_hot a nodeset lands the operating point in it (REQ 0.890 V, ACK 0.605 V, MEM 0.159 V), while at tt and ss_cold the solver finds the reset state.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench first started from that state through a nodeset, which lands there only at ff_hot, so its row was judged at ff_hot alone (0.036 us). It now starts 21 runs with REQ held in the operating point at 0.25 to 0.75 VDD in steps of 0.025 VDD (`.ic` without uic, released at the first step), so that the rest of the loop settles about REQ and one start lies within 23 mV of the balance at any corner. Each run kicks REQ by 5 mV at 1 us and measures the time that REQ or ACK spends between 0.2 and 0.8 VDD in 2 us. The longest of the 21 reads 1.6 ns at tt (start 0.72 V), 7.4 ns at ss_cold (start 0.689 V, next to the 0.70 V balance) and 1.1 ns at ff_hot (scratch runs), and the handshake row holds it below 1.5 us at every corner, which a state that held would exceed. The event count of every bench now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside its window, so a hung handshake can never read as silence. In the function bench at tt the longest such span of REQ is 15 ns, at an edge (scratch run).
+The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench first started from that state through a nodeset, which lands there only at ff_hot, so its row was judged at ff_hot alone (0.036 us). It now starts 21 runs with REQ held in the operating point at 0.25 to 0.75 VDD in steps of 0.025 VDD (`.ic` without uic, released at the first step), so that the rest of the loop settles about REQ and one start lies within 23 mV of the balance at any corner. Each run kicks REQ by 5 mV at 1 us and measures the time that REQ or ACK spends between 0.2 and 0.8 VDD in 2 us. The longest of the 21 reads 1.6 ns at tt (start 0.72 V), 7.4 ns at ss_cold (start 0.689 V, next to the 0.70 V balance) and 1.1 ns at ff_hot (scratch runs, extracted section, other blocks as schematics), and a scratch copy whose REQ was held at 0.9 V through 2 kOhm read the whole 2 us, and the handshake row holds it below 1.5 us at every corner, which a state that held would exceed. The event count of every bench now fails when REQ or ACK stays between 0.2 and 0.8 VDD for over 2 us inside its window, so a hung handshake can never read as silence. In the function bench at tt the longest such span of REQ is 15 ns, at an edge (scratch run).
 
 High band below centre
 ----------------------
@@ -236,8 +236,6 @@ Operating point lost with wider readout cascodes
 
 The readout's cascodes were first widened as well, which lifted its pair to 4.95 U_T at the crossed corner. The whole channel's operating point then failed at tt under the sign-off command's ngspice settings: gmin and source stepping both failed, and the fallback transient operating point held V1 at 0.32 V, so the function and sensitivity benches read CF at 414 Hz and ran their tones there. With the readout's cascodes back at 32 um, or with REQ and ACK given as a nodeset, source stepping finds the right point (scratch runs of the function deck's operating point at tt). Source stepping is needed at every corner, also on the revision before these changes, so the readout keeps its 32 um cascodes and the sensitivity bench gives REQ and ACK as a nodeset.
 
-The state cannot hold in silicon. From it at ff_hot, with trapezoidal integration at 2 ns steps and no kick, REQ and ACK left within 35 ns and settled at 0 V. With Gear integration, at 2 ns steps and at 5 us steps, the state held until a 5 mV kick on REQ at 5 us and left within 2 ns of it. The balance is unstable, and it stood for 30 ms in the idle bench only because nothing in that run disturbed it, while Gear's long steps damp a fast growing mode as they would a decaying one. The REQ driver therefore needs no hysteresis, and none was added. The handshake bench first started from that state through a nodeset, which lands there only at ff_hot, so its row was judged at ff_hot alone (0.036 us). It now starts 21 runs with REQ held in the operating point at 0.25 to 0.75 VDD in steps of 0.025 VDD (`.ic` without uic, released at the first step), so that the rest of the loop settles about REQ and one start lies within 23 mV of the balance at any corner. Each run kicks REQ by 5 mV at 1 us and measures the time that REQ or ACK spends between 0.2 and 0.8 VDD in 2 us. The longest of the 21 reads 1.6 ns at tt (start 0.72 V), 7.4 ns at ss_cold (start 0.689 V, next to the 0.70 V balance) and 1.1 ns at ff_hot (scratch runs), and the handshake row holds it below 1.5 us at every corner, which a state that held would exceed.
-
 Findings of the crossed corners
 -------------------------------
 
@@ -246,14 +244,14 @@ The crossed-corner record of this revision (``make crossed``, circuits of commit
 Low-range operating point lost at ss, 1.62 V, 70 C
 --------------------------------------------------
 
-The power bench's low-range operating point failed at ss, 1.62 V, 70 C even when the deck was reset and the point solved afresh, so the cause was not the high range's solution that it started from. The bench held REQ and ACK low with `.ic`, which reaches only a transient's operating point, while the AC sweep's point had no such guide. A nodeset of REQ and ACK at 0 V, as in the sensitivity bench, lets dynamic gmin stepping converge, and the run reads 0.873 uW and 0.124 uW at that crossing with a CF of 902 Hz (scratch run). The power, function and function_high benches now carry that nodeset, the low range of the power bench starts from a fresh operating point, and the benches that take a CF from an AC sweep stop with an error when V1 rests more than 0.1 V from the input level, which a fallback operating point need not respect.
+The power bench's low-range operating point failed at ss, 1.62 V, 70 C even when the deck was reset and the point solved afresh, so the cause was not the high range's solution that it started from. The bench held REQ and ACK low with `.ic`, which reaches only a transient's operating point, while the AC sweep's point had no such guide. A nodeset of REQ and ACK at 0 V, as in the sensitivity bench, lets dynamic gmin stepping converge, and the run reads 0.873 uW and 0.124 uW at that crossing with a CF of 902 Hz (scratch runs on the extracted section, other blocks as schematics, the same with and without the reset, which was therefore taken out again). The power, function and function_high benches now carry that nodeset, and the benches that take a CF from an AC sweep stop with an error when V1 rests more than 0.1 V from the input level, which a fallback operating point need not respect.
 
 CPU time of the sign-off run
 ----------------------------
 
 The clean-clone CI run of 82326f8 used 298 CPU-minutes while other work shared the machine. Runs of single benches at tt on an otherwise idle machine (scratch runs with `signoff sim`) took 3125 s for the model bench, whose nine whole-channel runs took 2046 s of the 2390 s of its decks, 492 s for the function bench, 376 s for function_high, 16.6 s a run for idle, 18 s a run for range_switch and 11 s a run for threshold. The model bench runs again under the readout fault, and the threshold bench under the ITH fault.
 
-A whole-channel run spends about 2 s of CPU on each event, about 1900 Newton iterations at 13 to 17 a time point, against under 0.5 s for each millisecond of a run at rest. Trapezoidal integration, Gear of order 1 or 3, a smaller step limit, and looser reltol, trtol, vntol or gmin each left the iterations within 10 % (scratch runs of 12 ms of the function deck). Each point of the threshold bench's DC sweep falls back to gmin stepping under the kit's compatibility mode, and 112 points took 11 s. So the runs were shortened where no row or figure needs the length, each checked against the longer run at tt (scratch runs):
+A whole-channel run spends about 2 s of CPU on each event, about 1900 Newton iterations at 13 to 17 a time point, against under 0.5 s for each millisecond of a run at rest. Trapezoidal integration, Gear of order 1 or 3, a smaller step limit, and looser reltol, trtol, vntol or gmin each left the iterations within 10 % (scratch runs of 12 ms of the function deck). Each point of the threshold bench's DC sweep falls back to gmin stepping under the kit's compatibility mode, and 112 points took 11 s. So the runs were shortened where no row or figure needs the length, each checked against the longer run at tt (scratch runs, extracted section, other blocks as schematics):
 
 - The idle bench counts its 20 ms from 1 ms instead of 10 ms, because it starts from the operating point, which is the rest. A run takes 9.5 s, with the same rest level and supply current to the printed digit on five samples.
 - The range_switch bench steps at most 5 us instead of 2 us. A run takes 11 s, and the peaks of V1 - V2 after the edges moved by at most 0.23 mV on 30 samples.

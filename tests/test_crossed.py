@@ -44,3 +44,46 @@ def test_benches_judged_on_samples_alone():
             {"figure": "idle.events"}, {"figure": "idle.events", "samples": 30},
             {"figure": "offset.vos_mv", "samples": 30, "corners": ["tt"]}]
     assert crossed.sampled_benches(rows) == {"threshold", "offset"}
+
+
+def finished_run(folder, bench, values):
+    for index, value in enumerate(values, start=1):
+        run = folder / "spec" / bench / f"ss_cold_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"vth_mv = {value}\n")
+    (folder / "sim.log").write_text("row threshold, met on the schematic\nNot a sign-off. Schematic of bias\n")
+
+
+CROSSING = ("ss, 1.62 V, 70 C", "ss_cold", None, 70)
+
+
+@pytest.mark.parametrize("values", [[7.5, 11.0], [11.0, 7.5]])
+def test_finished_run_is_collected_with_its_extremes(tmp_path, values):
+    finished_run(tmp_path, "threshold", values)
+    figures = crossed.simulate(tmp_path, CROSSING, "threshold", samples=2, collect=True)
+    assert figures == {"vth_mv_least": 7.5, "vth_mv_greatest": 11.0}
+
+
+def test_unfinished_run_is_not_collected(tmp_path):
+    finished_run(tmp_path, "threshold", [7.5, 11.0])
+    (tmp_path / "sim.log").write_text("row threshold, met on the schematic\n")
+    with pytest.raises(crossed.NotRun):
+        crossed.simulate(tmp_path, CROSSING, "threshold", samples=2, collect=True)
+
+
+def test_missing_log_is_not_collected(tmp_path):
+    with pytest.raises(crossed.NotRun):
+        crossed.simulate(tmp_path, CROSSING, "threshold", samples=2, collect=True)
+
+
+def test_collected_run_short_of_samples_fails(tmp_path):
+    finished_run(tmp_path, "threshold", [7.5])
+    with pytest.raises(crossed.CrossedError):
+        crossed.simulate(tmp_path, CROSSING, "threshold", samples=2, collect=True)
+
+
+def test_collected_run_that_failed_fails(tmp_path):
+    finished_run(tmp_path, "threshold", [7.5])
+    (tmp_path / "sim.log").write_text("row threshold, not measured: 1 of 1 runs gave no value\nNot a sign-off.\n")
+    with pytest.raises(crossed.CrossedError):
+        crossed.simulate(tmp_path, CROSSING, "threshold", samples=0, collect=True)

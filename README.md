@@ -81,7 +81,7 @@ Run the tests of the project's own measurement code:
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
-The sign-off is bound by the cores. The whole-channel runs take most of it, because each event costs about 2 s of CPU time. The model bench runs nine of them twice, once for its rows and once under the planted readout fault, and the range_switch and idle rows run 93 short ones each.
+The sign-off is bound by the cores. The whole-channel runs take most of it, because each event costs about 2 s of CPU time. The model bench runs nine of them twice, once for its rows and once under the planted readout fault, and the idle and range_switch benches run 93 and 90 short ones.
 
 ## Open items
 
