@@ -28,12 +28,13 @@ $(STAMP): requirements.txt
 test: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-# drawn second-order section
-layout: build/layout/sos.gds
+# every drawn block, one Magic script a block
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/sos.gds: layout/sos.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	$(MAGIC) layout/sos.tcl </dev/null
+	$(MAGIC) $< </dev/null
 
 # every configuration, whole
 signoff: $(STAMP) layout
@@ -59,7 +60,7 @@ plots: $(STAMP) layout
 
 # model bench at every corner, for the long records
 RECORD_RUNS := build/records/done
-$(RECORD_RUNS): $(STAMP) build/layout/sos.gds $(wildcard cells/*.spice benches/*.spice benches/model/*.sp model/*.py)
+$(RECORD_RUNS): $(STAMP) layout $(wildcard cells/*.spice benches/*.spice benches/model/*.sp model/*.py)
 	rm -rf build/records
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/records/$$corner; \
