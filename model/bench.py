@@ -42,6 +42,9 @@ HIGH_SWEEP = {r"^ac dec 200 100 10k$": "ac dec 200 1k 100k"}
 # threshold shift of one device at a time
 SHIFT = 1e-3
 
+# global ground names
+GROUND = ("0", "gnd")
+
 # bench cells, whose mismatch the offset and threshold leave out
 BENCH_CELLS = ("sky130_fd_sc_",)
 
@@ -55,6 +58,17 @@ if probe > 1e98
   echo "error: threshold not found within 2 mV of the coarse sweep"
   quit 1
 end"""
+
+# currents that the readout deck reads: model, the net that they draw from, gate, far channel end
+READOUT_PROBES = {
+    "clamp": ("sky130_fd_pr__nfet_01v8", "xro.clamp_mid", "xro.clamp_gate", "0"),
+    "sense": ("sky130_fd_pr__pfet_01v8", "xro.clamp_gate", "xro.sense_bias", "ith"),
+    "sink": ("sky130_fd_pr__nfet_01v8", "xro.clamp_gate", "ilk", "0"),
+    "diode": ("sky130_fd_pr__pfet_01v8", "ith", "ith", "vdd"),
+    "cascode": ("sky130_fd_pr__nfet_01v8_lvt", "ith", "v1"),
+    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", "ith"),
+    "source": ("sky130_fd_pr__pfet_01v8", "threshold", "xbias.iref", "vdd"),
+}
 
 # project files above the listed cells
 PROJECT = ["cells/readout.spice", "cells/channel.spice", "benches/rig.spice", "benches/responder.spice"]
@@ -391,13 +405,14 @@ def statements(text):
 
 
 def netlist(texts):
-    """Subcircuits by name, each a list of its instance lines, and the lines outside every subcircuit."""
+    """Subcircuits by name, each its ports and instance lines, and the lines outside every subcircuit."""
     cells, top, current = {}, [], None
     for text in texts:
         for line in statements(text):
             words = line.split()
             if words[0] == ".subckt":
-                current = cells.setdefault(words[1], [])
+                ports = [word for word in words[2:] if "=" not in word]
+                current = cells.setdefault(words[1], (ports, []))[1]
             elif words[0] == ".ends":
                 current = None
             elif words[0][0] == "x":
@@ -405,43 +420,71 @@ def netlist(texts):
     return cells, top
 
 
-def devices(texts):
-    """Every kit MOSFET below the instances outside the subcircuits, as
-    (ngspice path, model, W, L, m), leaving out devices with drain, gate and source on one net."""
+def transistors(texts):
+    """Every kit MOSFET below the instances outside the subcircuits, as (ngspice path, model,
+    drain, gate, source, size), with each net named as ngspice names it in the flat circuit."""
     cells, top = netlist(texts)
     found = []
 
-    def walk(words, prefix, depth):
+    def walk(words, prefix, nets, depth):
         if depth > 20:
             fail("subcircuits nest too deep")
         name = words[0]
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes[-1]
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            fail(f"{prefix}{name}: no nodes or model")
+        model = plain[-1]
+        nodes = [nets.get(word, word if word in GROUND else prefix + word) for word in plain[:-1]]
         values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model):
             if model not in channel.SIZE_FACTOR:
                 fail(f"{prefix}{name}: no mismatch law for {model}")
-            if len(nodes) != 5:
-                fail(f"{prefix}{name}: {len(nodes) - 1} nodes on a MOSFET")
-            if len(set(nodes[:3])) == 1:
-                return
+            if len(nodes) != 4:
+                fail(f"{prefix}{name}: {len(nodes)} nodes on a MOSFET")
             try:
-                w, l = float(values["w"]), float(values["l"])
-                mult = float(values.get("m", values.get("mult", "1")))
+                size = (float(values["w"]), float(values["l"]), float(values.get("m", values.get("mult", "1"))))
             except (KeyError, ValueError):
                 fail(f"{prefix}{name}: size not readable from {' '.join(words)}")
-            found.append((f"m.{prefix}{name}.m{model}", model, w, l, mult))
+            found.append((f"m.{prefix}{name}.m{model}", model, *nodes[:3], size))
         elif model in cells:
-            for inner in cells[model]:
-                walk(inner, f"{prefix}{name}.", depth + 1)
+            ports, lines = cells[model]
+            if len(ports) != len(nodes):
+                fail(f"{prefix}{name}: {len(nodes)} nodes on {model}, which has {len(ports)} ports")
+            inner = dict(zip(ports, nodes))
+            for line in lines:
+                walk(line, f"{prefix}{name}.", inner, depth + 1)
         elif not model.startswith(BENCH_CELLS) and not model.startswith("sky130_fd_pr__"):
             fail(f"{prefix}{name}: subcircuit {model} not found")
 
     for words in top:
-        walk(words, "", 0)
+        walk(words, "", {}, 0)
     if not found:
         fail("no kit MOSFET found below the deck's instances")
     return found
+
+
+def devices(texts):
+    """Every kit MOSFET as (ngspice path, model, W, L, m), leaving out devices with drain, gate
+    and source on one net."""
+    return [(path, model, *size) for path, model, drain, gate, source, size in transistors(texts)
+            if len({drain, gate, source}) > 1]
+
+
+def drain_current(found, model, drain, gate=None, far=None):
+    """The current into the devices of the model from net drain, summed over every device with a
+    channel end on that net (its gate on gate and its other end on far, where given), as an
+    ngspice expression. A layout may name either channel end the drain, so a device listed with
+    drain as its source counts negative."""
+    terms = []
+    for path, kind, first, control, second, _ in found:
+        if kind != model or drain not in (first, second) or (gate is not None and control != gate):
+            continue
+        if far is not None and far != (second if first == drain else first):
+            continue
+        terms.append(("" if first == drain else "-") + f"@{path}[id]")
+    if not terms:
+        fail(f"no {model} from {drain}" + (f", gate {gate}" if gate else "") + (f", to {far}" if far else ""))
+    return " + ".join(terms).replace("+ -", "- ")
 
 
 def mismatch_coefficients(header):
@@ -476,11 +519,31 @@ def shift_lines(found, probe):
     return "\n".join(lines)
 
 
-def shift_deck(name, folder, env, probe):
-    """A shift deck with its devices, read from the netlists that it includes."""
+def deck_netlists(name, env):
+    """The texts of a deck and of the netlists that it includes."""
     body = (DECKS / f"{name}.sp").read_text()
-    texts = [Path(env["SIGNOFF_NETLIST"]).read_text()] + [(ROOT / f).read_text() for f in PROJECT] + [body]
-    found = devices(texts)
+    return [Path(env["SIGNOFF_NETLIST"]).read_text()] + [(ROOT / f).read_text() for f in PROJECT] + [body]
+
+
+def probe_deck(name, folder, env, probes, replace=None):
+    """A deck whose {token} fields name device currents, each found by its nets, and whose
+    {saves} field saves them."""
+    found = transistors(deck_netlists(name, env))
+    fields = {token: drain_current(found, *spec) for token, spec in probes.items()}
+    fields["saves"] = " ".join(sorted(set(re.findall(r"@\S+\[id\]", " ".join(fields.values())))))
+    deck = write_deck(name, folder, env, replace)
+    text = deck.read_text()
+    for token, value in fields.items():
+        if "{" + token + "}" not in text:
+            fail(f"{name}.sp: no field {{{token}}}")
+        text = text.replace("{" + token + "}", value)
+    deck.write_text(text)
+    return deck
+
+
+def shift_deck(name, folder, env, probe):
+    """A shift deck with its devices."""
+    found = devices(deck_netlists(name, env))
     deck = write_deck(name, folder, env, {r"^\* device shifts$": shift_lines(found, probe)})
     return deck, found
 
@@ -580,9 +643,10 @@ def main():
                 r"^\.csparam step=.*$": f".csparam step={STEP_HIGH:g}",
                 **HIGH, **HIGH_SWEEP,
             })
-    for name in ["readout", "tone", "section", "ota", "neuron"]:
+    for name in ["tone", "section", "ota", "neuron"]:
         decks[name] = write_deck(name, out / name, env)
-    decks["readout_high"] = write_deck("readout", out / "readout_high", env, HIGH)
+    decks["readout"] = probe_deck("readout", out / "readout", env, READOUT_PROBES)
+    decks["readout_high"] = probe_deck("readout", out / "readout_high", env, READOUT_PROBES, HIGH)
     decks["tone_high"] = write_deck("tone", out / "tone_high", env, {**HIGH, **HIGH_SWEEP})
     decks["ota_high"] = write_deck("ota", out / "ota_high", env, HIGH)
     decks["offset"], offset_devices = shift_deck("offset", out / "offset", env, OFFSET_PROBE)

@@ -688,3 +688,74 @@ def test_compare_picks_the_worst_level_in_both_orders(tmp_path, monkeypatch):
         assert bench.compare(tmp_path, 1.8, PARAMETERS, levels[::-1], 1e-3, "_high") == pytest.approx(worst, abs=0.01)
     with pytest.raises(SystemExit):
         bench.compare(tmp_path, 1.8, PARAMETERS, [(0.200, 4e-3)], 1e-3, "_high")
+
+
+# Device probes
+
+SCHEMATIC = """
+.subckt pair VDD VSS INN OUT
+XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1
+XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4
+XDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends pair
+.subckt block VDD VSS V1 ITH
+XP VDD VSS V1 ITH pair
+XCLAMPA ITH GATE MID VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XCLAMPB MID GATE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends block
+"""
+
+# the same block drawn: flat, renumbered, fingers split, one device listed source first
+EXTRACTED = """
+.subckt block VDD VSS V1 ITH
+X0 ITH V1 xp_c2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+X1 xp_c2 V1 ITH VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+X2 ITH xp_dm xp_x2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4
+X3 ITH GATE MID VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+X4 VSS GATE MID VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends block
+"""
+
+TOP = "xro vdd 0 v1 ith block\n"
+
+
+def test_transistors_map_nets_through_the_hierarchy():
+    found = bench.transistors([SCHEMATIC, TOP])
+    nets = {path: (drain, gate, source) for path, _, drain, gate, source, _ in found}
+    assert nets["m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt"] == ("ith", "v1", "xro.xp.c2")
+    assert nets["m.xro.xclampb.msky130_fd_pr__nfet_01v8"] == ("xro.mid", "xro.gate", "0")
+    assert nets["m.xro.xp.xdummy.msky130_fd_pr__nfet_01v8"] == ("0", "0", "0")
+
+
+def test_drain_current_in_the_schematic():
+    found = bench.transistors([SCHEMATIC, TOP])
+    assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8", "xro.mid", "xro.gate", "0") == \
+        "@m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]"
+    assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8_lvt", "ith", "v1") == \
+        "@m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+
+def test_drain_current_of_split_and_reversed_devices():
+    found = bench.transistors([EXTRACTED, TOP])
+    assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8_lvt", "ith", "v1") == \
+        "@m.xro.x0.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xro.x1.msky130_fd_pr__nfet_01v8_lvt[id]"
+    # the clamp's far end tells it from the device above it, whichever end is listed first
+    assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8", "xro.mid", "xro.gate", "0") == \
+        "-@m.xro.x4.msky130_fd_pr__nfet_01v8[id]"
+    assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8", "xro.mid", "xro.gate", "ith") == \
+        "-@m.xro.x3.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_drain_current_refuses_a_missing_device():
+    found = bench.transistors([EXTRACTED, TOP])
+    with pytest.raises(SystemExit):
+        bench.drain_current(found, "sky130_fd_pr__pfet_01v8", "ith")
+    with pytest.raises(SystemExit):
+        bench.drain_current(found, "sky130_fd_pr__nfet_01v8_lvt", "ith", "v2")
+
+
+def test_transistors_refuse_a_wrong_port_count_or_missing_cell():
+    with pytest.raises(SystemExit):
+        bench.transistors([SCHEMATIC, "xro vdd 0 v1 block\n"])
+    with pytest.raises(SystemExit):
+        bench.transistors([SCHEMATIC, "xro vdd 0 v1 ith absent\n"])

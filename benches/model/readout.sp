@@ -37,7 +37,9 @@ vmem2 mem2 0 0.3
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save all @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id] @m.xro.xsense.msky130_fd_pr__pfet_01v8[id] @m.xro.xsink.msky130_fd_pr__nfet_01v8[id] @m.xro.xd.msky130_fd_pr__pfet_01v8[id] @m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xro.xp.xp2b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xbias.xmith.msky130_fd_pr__pfet_01v8[id]
+* Device currents are written in by the model bench, which finds each device by its nets,
+* because the drawn blocks' extracted devices are renumbered.
+save all {saves}
 
 * membrane current and clamp against V1 - V2
 dc vdiff -20m 250m 1m
@@ -45,7 +47,7 @@ let membrane = i(vmem)
 let node = v(vdd) - v(ith)
 let threshold_current = i(vith)
 let gate = v(xro.clamp_gate)
-let clamp = @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]
+let clamp = {clamp}
 wrdata readout.dat membrane node threshold_current gate clamp
 
 * membrane mirror against the forced rectifier node
@@ -65,12 +67,12 @@ alter vdiff dc = -20m
 tran 0.2u 1.9m 0 0.2u
 let node = v(vdd) - v(ith)
 let gate = v(xro.clamp_gate)
-let clamp = @m.xro.xclampb.msky130_fd_pr__nfet_01v8[id]
-let sense = @m.xro.xsense.msky130_fd_pr__pfet_01v8[id]
-let sink = @m.xro.xsink.msky130_fd_pr__nfet_01v8[id]
-let diode = @m.xro.xd.msky130_fd_pr__pfet_01v8[id]
-let pair = @m.xro.xp.xc2.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xro.xp.xp2b.msky130_fd_pr__pfet_01v8_lvt[id]
-let source = @m.xbias.xbias.xmith.msky130_fd_pr__pfet_01v8[id]
+let clamp = {clamp}
+let sense = {sense}
+let sink = {sink}
+let diode = {diode}
+let pair = {cascode} - ({mirror})
+let source = {source}
 wrdata rectifier.dat node gate clamp sense sink diode pair source
 .endc
 .end
