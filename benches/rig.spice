@@ -35,7 +35,7 @@ XLKDIODE ILK ILK VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58
 .subckt rig VDD VBENCH VSS SRC RSEL REQ ACK
 XFIX VBENCH VSS SRC RSEL IN IREF RANGE fixture
 XRX REQ ACK VBENCH VSS responder
-XDUT VDD VSS IN IREF RANGE ACK REQ channel
+XDUT VDD VSS IN IREF RANGE ACK REQ channel_routed
 .ends rig
 
 * Section with its readout load

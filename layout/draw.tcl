@@ -30,8 +30,10 @@ proc place {cell x y} {
 # Draw one generator cell a size
 # The kit's generators draw at the origin whatever the box holds, so
 # each size is drawn once into its own cell and placed as an instance.
+# Cell names carry the block's name, so blocks read into one macro never
+# share a device cell.
 proc device {gen w l {options {}}} {
-    set name [string map {. p} "${gen}_${w}_${l}"]
+    set name [string map {. p} "${::top}_${gen}_${w}_${l}"]
     if {![info exists ::cells($name)]} {
         load $name -silent
         set defaults [sky130::sky130_fd_pr__${gen}_defaults]
