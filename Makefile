@@ -36,6 +36,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< </dev/null
 
+# the macro reads every block's stream file, and writes its LEF beside its own
+build/layout/channel.gds: $(filter-out build/layout/channel.gds,$(DRAWN:%=build/layout/%.gds))
+
 # every configuration, whole
 signoff: $(STAMP) layout
 	for config in signoff/*.toml; do \

@@ -1,0 +1,254 @@
+# Channel macro layout
+
+source [file dirname [info script]]/draw.tcl
+
+# Block pins, in each block's port order
+set pins(sos) {VDD VSS IN V1 V2 IT1 IT2 IQ}
+set pins(readout) {VDD VSS V1 V2 IR ITH ILK OUT}
+set pins(bias) {VDD VSS IREF RANGE IT1 IT2 IQ IR ITH ILK IRF}
+set pins(neuron) {VDD VSS MEM ILK IRF RANGE ACK REQ}
+
+# Edge of each block that faces the channel
+set faces {sos left readout right bias right neuron right}
+
+# Nets that a pin joins where they differ from its name
+set nets(sos) {}
+set nets(readout) {OUT MEM}
+set nets(bias) {}
+set nets(neuron) {}
+
+# Macro pins, in the schematic's port order
+set ports {VDD VSS IN IREF RANGE ACK REQ}
+
+# Channel tracks between the left column and the section, left to right
+# REQ and ACK rise from the neuron's top pins to the top edge, and MEM joins the readout's top
+# pin to the neuron's bottom pin, so none of the three runs beside another route. The bias
+# nets and the supplies stand between them and the section's nets, and V1 and V2 lie next to
+# the section, farthest from the handshake.
+set tracks {REQ ACK MEM ILK IRF ITH IR VSS VDD IQ IT2 IT1 IN V2 V1}
+set wide {VDD VSS}
+
+# Ring: outer VSS and inner VDD in metal 4, 2 um wide
+set ring_width 2.0
+set ring_gap 1.0
+set margin 8.0
+
+# Gaps between blocks, enough for unrelated n-wells
+set gap 4.0
+set band_gap 16.0
+
+# Read a block's outline and pin centres, and which edge each pin is on
+proc outline {block} {
+    load $block -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set ::outline($block) [list $x1 $y1 $x2 $y2]
+    foreach pin $::pins($block) {
+        if {[catch {findlabel $pin}]} {
+            error "channel: $block has no pin $pin"
+        }
+        lassign [box values] px1 py1 px2 py2
+        set edge [expr {abs($px2 - $x2) < 0.01 ? "right" : (abs($px1 - $x1) < 0.01 ? "left" : "none")}]
+        if {$edge eq "none"} {error "channel: $block pin $pin is not on the left or right edge"}
+        set ::pinat($block,$pin) [list [expr {($py1 + $py2) / 2.0}] [expr {$py2 - $py1}] $edge]
+    }
+}
+
+# Give a block's width and height
+proc size {block} {
+    lassign $::outline($block) x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+# Place a block with its outline's lower left corner at x, y
+proc put {block x y} {
+    lassign $::outline($block) x1 y1
+    set ::origin($block) [list [expr {$x - $x1}] [expr {$y - $y1}]]
+    place $block [expr {$x - $x1}] [expr {$y - $y1}]
+}
+
+# Give a pin's net, its height, and its end on the block's edge in macro coordinates
+proc terminal {block pin} {
+    lassign $::pinat($block,$pin) y height edge
+    lassign $::origin($block) ox oy
+    lassign $::outline($block) x1 y1 x2 y2
+    set net $pin
+    if {[dict exists $::nets($block) $pin]} {set net [dict get $::nets($block) $pin]}
+    set x [expr {$edge eq "right" ? $x2 : $x1}]
+    list $net [expr {$ox + $x}] [expr {$oy + $y}] $height $edge
+}
+
+# Read the blocks
+foreach block {sos readout bias neuron} {
+    gds read build/layout/$block.gds
+}
+units microns
+foreach block {sos readout bias neuron} {outline $block}
+
+# Start the macro
+set top channel
+load $top -silent
+units microns
+set vias {}
+
+# Stack the left column: bias at the bottom, readout, then neuron
+# The readout's top pin (OUT) faces the neuron's bottom pin (MEM), so MEM stays a few um long.
+# The gap between bias and readout takes the section's pins, whose stubs then cross no other.
+set column 0
+foreach block {readout bias neuron} {set column [expr {max($column, [lindex [size $block] 0])}]}
+set range_x [expr {$margin + 1.0}]
+set column_right [expr {$range_x + 2.0 + $column}]
+lassign [size bias] w h
+set y_bias $margin
+set y_readout [expr {$y_bias + $h + $band_gap}]
+lassign [size readout] w h
+set y_neuron [expr {$y_readout + $h + $gap}]
+
+# Set the tracks right of the column
+set x [expr {$column_right + 2.0}]
+foreach net $tracks {
+    set width [expr {[lsearch $wide $net] >= 0 ? 2.0 : 0.6}]
+    set x [expr {$x + $width / 2.0}]
+    set track($net) $x
+    set track_width($net) $width
+    set x [expr {$x + $width / 2.0 + 1.0}]
+}
+set section_x [expr {$x + 1.5}]
+
+# Centre the section's pins on the gap between bias and readout
+set low 1e9
+set high -1e9
+foreach pin $pins(sos) {
+    lassign $pinat(sos,$pin) y
+    set low [expr {min($low, $y)}]
+    set high [expr {max($high, $y)}]
+}
+lassign $outline(sos) x1 y1 x2 y2
+lassign [size bias] w h
+set band [expr {$y_bias + $h + $band_gap / 2.0}]
+set y_section [expr {$band - ($low + $high) / 2.0 + $y1}]
+
+# Lift everything clear of the ring
+set lift [expr {max(0, $margin - $y_section)}]
+foreach name {y_bias y_readout y_neuron y_section} {set $name [expr {[set $name] + $lift}]}
+
+# Place the blocks
+foreach {block y} [list bias $y_bias readout $y_readout neuron $y_neuron] {
+    lassign [size $block] w h
+    put $block [expr {$column_right - $w}] $y
+}
+put sos $section_x $y_section
+
+# Size the macro
+set right [expr {$section_x + [lindex [size sos] 0] + $margin}]
+set top_y 0
+foreach {block y} [list neuron $y_neuron sos $y_section] {
+    set top_y [expr {max($top_y, $y + [lindex [size $block] 1])}]
+}
+set top_y [expr {$top_y + $margin}]
+
+# Collect the stubs and track ends
+# Each pin runs in metal 2 straight from its block's edge to its net's track (left column and
+# section) or to the range track left of the column.
+foreach net $tracks {set ends($net) {}}
+set ends(RANGE) {}
+foreach block {sos readout bias neuron} {
+    foreach pin $pins($block) {
+        lassign [terminal $block $pin] net x y height edge
+        if {$edge ne [dict get $faces $block]} {
+            if {$net eq "RANGE"} {
+                rect m2 $range_x [expr {$y - $height / 2.0}] $x [expr {$y + $height / 2.0}]
+                lappend ends(RANGE) $y
+                if {$block eq "bias"} {set range_pin $y}
+            } else {
+                set left_pin($net) [list $x $y $height]
+            }
+            continue
+        }
+        if {![info exists track($net)]} {error "channel: no track for $block $pin ($net)"}
+        set tx $track($net)
+        rect m2 $x [expr {$y - $height / 2.0}] $tx [expr {$y + $height / 2.0}]
+        lappend ends($net) $y
+    }
+}
+
+# Draw the tracks in metal 3 with a via at every stub
+# IN runs down to the bottom edge, REQ and ACK up to the top edge, the supplies to their rings.
+set vss_ring [list 0 $ring_width]
+set vdd_ring [list [expr {$ring_width + $ring_gap}] [expr {2 * $ring_width + $ring_gap}]]
+foreach net [concat $tracks RANGE] {
+    set ys $ends($net)
+    if {![llength $ys]} {error "channel: net $net reaches no pin"}
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    switch $net {
+        IN {set low 0}
+        REQ - ACK {set high $top_y}
+        VSS {set low 0; set high $top_y}
+        VDD {set low [lindex $vdd_ring 0]; set high [expr {$top_y - [lindex $vdd_ring 0]}]}
+    }
+    set tx [expr {$net eq "RANGE" ? $range_x : $track($net)}]
+    set half [expr {$net eq "RANGE" ? 0.3 : $track_width($net) / 2.0}]
+    rect m3 [expr {$tx - $half}] [expr {max(0, $low - 0.3)}] [expr {$tx + $half}] [expr {min($top_y, $high + 0.3)}]
+    foreach y $ys {
+        if {$half > 0.5} {
+            via2 [expr {$tx - 0.5}] $y
+            via2 [expr {$tx + 0.5}] $y
+        } else {
+            via2 $tx $y
+        }
+    }
+}
+
+# Run IREF and RANGE out to the left edge in metal 2
+lassign $left_pin(IREF) x y height
+rect m2 0 [expr {$y - $height / 2.0}] $x [expr {$y + $height / 2.0}]
+set iref_pin $y
+rect m2 0 [expr {$range_pin - 0.3}] $range_x [expr {$range_pin + 0.3}]
+
+# Draw the rings in metal 4, VSS outside and VDD inside
+proc ring {inset width} {
+    set x2 [expr {$::right - $inset}]
+    set y2 [expr {$::top_y - $inset}]
+    rect m4 $inset $inset $x2 [expr {$inset + $width}]
+    rect m4 $inset [expr {$y2 - $width}] $x2 $y2
+    rect m4 $inset $inset [expr {$inset + $width}] $y2
+    rect m4 [expr {$x2 - $width}] $inset $x2 $y2
+}
+ring 0 $ring_width
+ring [lindex $vdd_ring 0] $ring_width
+
+# Join the supply tracks to their rings
+foreach {net inset} [list VSS 0 VDD [lindex $vdd_ring 0]] {
+    set tx $track($net)
+    foreach y [list [expr {$inset + $ring_width / 2.0}] [expr {$top_y - $inset - $ring_width / 2.0}]] {
+        foreach dx {-0.5 0.5} {
+            foreach dy {-0.5 0.5} {via3 [expr {$tx + $dx}] [expr {$y + $dy}]}
+        }
+    }
+}
+
+# Label the macro's pins on its edge
+proc pin {net layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make [expr {[lsearch $::ports $net] + 1}]
+}
+pin VSS m4 0 0 $right $ring_width
+set inset [lindex $vdd_ring 0]
+pin VDD m4 $inset [expr {$top_y - $inset - $ring_width}] [expr {$right - $inset}] [expr {$top_y - $inset}]
+pin IN m3 [expr {$track(IN) - 0.3}] 0 [expr {$track(IN) + 0.3}] 2
+pin IREF m2 0 [expr {$iref_pin - 0.3}] 2 [expr {$iref_pin + 0.3}]
+pin RANGE m2 0 [expr {$range_pin - 0.3}] 2 [expr {$range_pin + 0.3}]
+pin ACK m3 [expr {$track(ACK) - 0.3}] [expr {$top_y - 2}] [expr {$track(ACK) + 0.3}] $top_y
+pin REQ m3 [expr {$track(REQ) - 0.3}] [expr {$top_y - 2}] [expr {$track(REQ) + 0.3}] $top_y
+
+# Write the stream file and the abstract
+puts [format "channel: %.2f x %.2f um" $right $top_y]
+select top cell
+file mkdir build/layout
+puts "channel: writing build/layout/channel.gds"
+gds write build/layout/channel.gds
+puts "channel: writing build/layout/channel.lef"
+lef write build/layout/channel.lef -hide
+quit -noprompt
