@@ -503,7 +503,7 @@ Layout
 
 The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.8 x 21.8 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) below the transistors. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
 
-.. image:: layout.png
+.. image:: layout_sos.png
 
 The picture is drawn by doc/layout_png.py from build/layout/sos.gds (``make plots``).
 
