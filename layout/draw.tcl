@@ -56,8 +56,9 @@ proc shape {gen w l} {
 # Gates on net top take a via on the upper poly contact, others the lower.
 # Rows of different pitch must not share a ring side, because their tap
 # contacts then fall too close. Every row stands 0.5 um clear of the
-# last and joins its ring in li at the left end.
-proc row {gen w l x0 base fingers top bottom body} {
+# last and joins its ring in li at the left end. On a narrow device,
+# shift moves the tracks away from the gate vias to keep m2 space.
+proc row {gen w l x0 base fingers top bottom body {shift 0}} {
     set cell [device $gen $w $l {nf 1 m 1 guard 1 full_metal 1}]
     set geometry [shape $gen $w $l]
     dict with geometry {}
@@ -65,11 +66,12 @@ proc row {gen w l x0 base fingers top bottom body} {
     rect li [expr {$x0 - 0.085}] $base [expr {$x0 + 0.085}] [expr {$yc - $hy}]
 
     # Spread the source and drain tracks over the diffusion
+    # Tracks stay 0.54 um apart on a narrow device, so two nets keep m2 space.
     set count [llength $body]
     set pitch 0
-    if {$count > 1} {set pitch [expr {min(1.5, ($w - 1.0) / ($count - 1))}]}
+    if {$count > 1} {set pitch [expr {min(1.5, max(0.54, ($w - 1.0) / ($count - 1)))}]}
     foreach net $body {
-        set offset($net) [expr {([lsearch $body $net] - ($count - 1) / 2.0) * $pitch}]
+        set offset($net) [expr {([lsearch $body $net] - ($count - 1) / 2.0) * $pitch + $shift}]
     }
 
     # Tie rail terminals to the ring in li, drop a via1 for the rest
@@ -81,7 +83,8 @@ proc row {gen w l x0 base fingers top bottom body} {
         foreach net [list $drain $source] side {-1 1} {
             set x [expr {$xc + $side * $strip}]
             if {$net eq $rail} {
-                rect li $x [expr {$yc - 0.5}] [expr {$xc + $side * $hx}] [expr {$yc + 0.5}]
+                set half [expr {min(0.5, $w / 2.0)}]
+                rect li $x [expr {$yc - $half}] [expr {$xc + $side * $hx}] [expr {$yc + $half}]
             } else {
                 set y [expr {$yc + $offset($net)}]
                 lappend ::points($net) [list $x $y]
