@@ -80,6 +80,7 @@ proc terminal {block pin} {
 
 # Read the blocks
 foreach block {sos readout bias neuron} {
+    if {![file exists build/layout/$block.gds]} {error "channel: build/layout/$block.gds is missing"}
     gds read build/layout/$block.gds
 }
 units microns
