@@ -252,4 +252,12 @@ puts "channel: writing build/layout/channel.gds"
 gds write build/layout/channel.gds
 puts "channel: writing build/layout/channel.lef"
 lef write build/layout/channel.lef -hide
+
+# Mark the abstract as generated
+set handle [open build/layout/channel.lef r]
+set text [read $handle]
+close $handle
+set handle [open build/layout/channel.lef w]
+puts -nonewline $handle "# Generated file: written by layout/channel.tcl with Magic's lef write, from the drawn macro\n$text"
+close $handle
 quit -noprompt
