@@ -11,7 +11,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test signoff channel sim layout plots records record-level record-frequency record-noise crossed tables clean
+.PHONY: all venv test signoff channel sim layout route-loads plots records record-level record-frequency record-noise crossed tables clean
 
 all: test signoff
 
@@ -38,6 +38,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the macro reads every block's stream file, and writes its LEF beside its own
 build/layout/channel.gds: $(filter-out build/layout/channel.gds,$(DRAWN:%=build/layout/%.gds))
+
+# route loads of the macro, for the channel's benches: the macro's extraction less the blocks'
+route-loads: $(STAMP) layout
+	for config in sos readout bias neuron macro; do signoff extract signoff/$$config.toml || exit 1; done
+	$(PYTHON) layout/route_loads.py
 
 # every configuration, whole
 signoff: $(STAMP) layout

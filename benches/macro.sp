@@ -27,7 +27,7 @@ set numdgt=15
 
 * V1 rests at the input level, which a failed operating point need not give
 op
-let rest_v1 = v(xdut.V1NAME)
+let rest_v1 = v(xdut.v1)
 if abs(rest_v1 - 1.05) > 0.1
   echo "error: V1 rests at $&rest_v1 V in the operating point"
   quit 1
@@ -35,7 +35,7 @@ end
 
 * low range: CF, then the tone from 10 ms to 30 ms
 ac dec 200 100 10k
-let gain = abs(v(xdut.V1NAME) - v(xdut.V2NAME))
+let gain = abs(v(xdut.v1) - v(xdut.v2))
 let slope = deriv(gain)
 meas ac cf_low when slope=0 fall=1
 alter @vin[sin] = [ 1.05 0.03 $&cf_low 10m ]

@@ -191,7 +191,8 @@ foreach net [concat $tracks RANGE] {
     set tx [expr {$net eq "RANGE" ? $range_x : $track($net)}]
     set half [expr {$net eq "RANGE" ? 0.3 : $track_width($net) / 2.0}]
     rect m3 [expr {$tx - $half}] [expr {max(0, $low - 0.3)}] [expr {$tx + $half}] [expr {min($top_y, $high + 0.3)}]
-    box values [um [expr {$tx - $half}]] [um $low] [um [expr {$tx + $half}]] [um [expr {$low + 0.6}]]
+    set middle [expr {($low + $high) / 2.0}]
+    box values [um [expr {$tx - $half}]] [um [expr {$middle - 0.3}]] [um [expr {$tx + $half}]] [um [expr {$middle + 0.3}]]
     label $net c m3
     foreach y $ys {
         if {$half > 0.5} {
