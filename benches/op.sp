@@ -33,9 +33,9 @@ foreach level 1.0 1.1
   let in2 = (v(xrig.xsos.xa2_c2) - v(xrig.xsos.xa2_s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "a2 at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
-  let tail = v(xrig.xro.xp.tail)/ut
-  let in1 = (v(xrig.xro.xp.c1) - v(xrig.xro.xp.s1))/ut
-  let in2 = (v(xrig.xro.xp.c2) - v(xrig.xro.xp.s2))/ut
+  let tail = v(xrig.xro.xp_tail)/ut
+  let in1 = (v(xrig.xro.xp_c1) - v(xrig.xro.xp_s1))/ut
+  let in2 = (v(xrig.xro.xp_c2) - v(xrig.xro.xp_s2))/ut
   let worst = min(worst, min(tail, min(in1, in2)))
   echo "readout at $level V: tail $&tail, inputs $&in1 $&in2 U_T"
 end

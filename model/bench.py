@@ -59,7 +59,7 @@ if probe > 1e98
   quit 1
 end"""
 
-# currents that the readout deck reads: model, the net that they draw from, gate, far channel end
+# currents that the readout deck reads: model, the net at one channel end, gate, the net at the other end
 READOUT_PROBES = {
     "clamp": ("sky130_fd_pr__nfet_01v8", "xro.clamp_mid", "xro.clamp_gate", "0"),
     "sense": ("sky130_fd_pr__pfet_01v8", "xro.clamp_gate", "xro.sense_bias", "ith"),
@@ -71,7 +71,7 @@ READOUT_PROBES = {
 }
 
 # project files above the listed cells
-PROJECT = ["cells/readout.spice", "cells/channel.spice", "benches/rig.spice", "benches/responder.spice"]
+PROJECT = ["cells/channel.spice", "benches/rig.spice", "benches/responder.spice"]
 
 
 def report(message):
@@ -436,6 +436,8 @@ def transistors(texts):
         model = plain[-1]
         nodes = [nets.get(word, word if word in GROUND else prefix + word) for word in plain[:-1]]
         values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if model.startswith(BENCH_CELLS):
+            return
         if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model):
             if model not in channel.SIZE_FACTOR:
                 fail(f"{prefix}{name}: no mismatch law for {model}")
@@ -453,7 +455,7 @@ def transistors(texts):
             inner = dict(zip(ports, nodes))
             for line in lines:
                 walk(line, f"{prefix}{name}.", inner, depth + 1)
-        elif not model.startswith(BENCH_CELLS) and not model.startswith("sky130_fd_pr__"):
+        elif not model.startswith("sky130_fd_pr__"):
             fail(f"{prefix}{name}: subcircuit {model} not found")
 
     for words in top:
@@ -471,20 +473,20 @@ def devices(texts):
 
 
 def drain_current(found, model, drain, gate=None, far=None):
-    """The current into the devices of the model from net drain, summed over every device with a
-    channel end on that net (its gate on gate and its other end on far, where given), as an
-    ngspice expression. A layout may name either channel end the drain, so a device listed with
-    drain as its source counts negative."""
+    """The current through the devices of the model with a channel end on net drain (their gate
+    on gate and their other end on far, where given), summed over every such device, as an
+    ngspice expression. ngspice gives a MOSFET's id the same sign whichever channel end the
+    netlist names the drain, so a layout that names them the other way round reads alike."""
     terms = []
     for path, kind, first, control, second, _ in found:
         if kind != model or drain not in (first, second) or (gate is not None and control != gate):
             continue
         if far is not None and far != (second if first == drain else first):
             continue
-        terms.append(("" if first == drain else "-") + f"@{path}[id]")
+        terms.append(f"@{path}[id]")
     if not terms:
         fail(f"no {model} from {drain}" + (f", gate {gate}" if gate else "") + (f", to {far}" if far else ""))
-    return " + ".join(terms).replace("+ -", "- ")
+    return " + ".join(terms)
 
 
 def mismatch_coefficients(header):

@@ -738,12 +738,12 @@ def test_drain_current_in_the_schematic():
 def test_drain_current_of_split_and_reversed_devices():
     found = bench.transistors([EXTRACTED, TOP])
     assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8_lvt", "ith", "v1") == \
-        "@m.xro.x0.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xro.x1.msky130_fd_pr__nfet_01v8_lvt[id]"
+        "@m.xro.x0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xro.x1.msky130_fd_pr__nfet_01v8_lvt[id]"
     # the clamp's far end tells it from the device above it, whichever end is listed first
     assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8", "xro.mid", "xro.gate", "0") == \
-        "-@m.xro.x4.msky130_fd_pr__nfet_01v8[id]"
+        "@m.xro.x4.msky130_fd_pr__nfet_01v8[id]"
     assert bench.drain_current(found, "sky130_fd_pr__nfet_01v8", "xro.mid", "xro.gate", "ith") == \
-        "-@m.xro.x3.msky130_fd_pr__nfet_01v8[id]"
+        "@m.xro.x3.msky130_fd_pr__nfet_01v8[id]"
 
 
 def test_drain_current_refuses_a_missing_device():
