@@ -300,6 +300,10 @@ def signoff_table(runs, revision):
     return "\n".join([note, "", *lines]) + "\n"
 
 
+# configurations of the drawn blocks and of the macro, in the README's table after the channel's
+DRAWN = ["sos", "readout", "bias", "neuron", "macro"]
+
+
 # Replace the text between a pair of marker comments in the datasheet or the README
 def splice(text, name, table, markdown=False):
     if markdown:
@@ -331,7 +335,7 @@ def main(argv=None):
         path.write_text(text.replace(str(ROOT) + "/", ""))
         report(f"wrote the tables of {args.datasheet}")
         path = Path(ROOT, args.readme)
-        runs = [Path(args.run), Path(args.run).parent / "sos"]
+        runs = [Path(args.run)] + [Path(args.run).parent / name for name in DRAWN]
         path.write_text(splice(path.read_text(), "results", signoff_table([ROOT / run for run in runs], args.revision),
                                markdown=True).replace(str(ROOT) + "/", ""))
         report(f"wrote the results table of {args.readme}")
