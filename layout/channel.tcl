@@ -98,7 +98,8 @@ set vias {}
 set column 0
 foreach block {readout bias neuron} {set column [expr {max($column, [lindex [size $block] 0])}]}
 set range_x [expr {$margin + 1.0}]
-set column_right [expr {$range_x + 2.0 + $column}]
+set shield_x [expr {$range_x + 1.5}]
+set column_right [expr {$shield_x + 3.0 + $column}]
 lassign [size bias] w h
 set y_bias $margin
 set y_readout [expr {$y_bias + $h + $band_gap}]
@@ -203,6 +204,14 @@ foreach net [concat $tracks RANGE] {
         }
     }
 }
+
+# Shield the column from RANGE
+# RANGE runs past the readout's left side, whose routing trunks carry the rectifier node, so a
+# VSS track stands between them, tied to the VSS ring at the bottom.
+set low [tcl::mathfunc::min {*}$ends(RANGE)]
+set high [tcl::mathfunc::max {*}$ends(RANGE)]
+rect m3 [expr {$shield_x - 0.3}] 0 [expr {$shield_x + 0.3}] [expr {$high + 1.0}]
+foreach dy {-0.5 0.5} {via3 $shield_x [expr {$ring_width / 2.0 + $dy}]}
 
 # Run IREF and RANGE out to the left edge in metal 2
 lassign $left_pin(IREF) x y height
