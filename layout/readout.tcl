@@ -7,7 +7,7 @@ set ports {VDD VSS V1 V2 IR ITH ILK OUT}
 # Pair nets, one m3 trunk each left of the rows
 set nets {VDD V1 V2 IR TAIL S1 S2 C1 C2 DM X1 X2}
 
-# Nets wired by hand at the rectifier
+# Rectifier nets, routed apart from the pair's trunks
 set local {ITH OUT clamp_gate sense_bias replica ILK}
 
 source [file dirname [info script]]/draw.tcl
@@ -78,6 +78,11 @@ proc contacts {from yc half} {
         lassign $point x y
         if {abs($y - $yc) < $half} {mcon $x $y}
     }
+}
+
+# Route one net on its own trunk at x
+proc route_at {net x} {
+    route [expr {$x + 1.5}] [list $net] {}
 }
 
 # Draw an m3 riser with a via2 at each height
@@ -261,6 +266,8 @@ foreach net $local {
         unset points($net)
     }
 }
+
+# Note the tops of the IR, V2 and V1 trunks, which rise on to their pins
 foreach net {IR V2 V1} {
     set crest($net) [tcl::mathfunc::max {*}[lmap point $points($net) {lindex $point 1}]]
 }
@@ -277,16 +284,16 @@ foreach net $pins {
 # Route ITH on one trunk over the cascodes' ITH fingers
 # The rectifier diode's riser joins the pair's track at the right end.
 set points(ITH) [concat $held(ITH) [list [list $xd $ith7]]]
-route [expr {$xith + 1.5}] {ITH} {}
+route_at ITH $xith
 riser $xd [list $ith7 $gate_low]
 
 # Route the clamp gate down between the clamp and the sink
 set points(clamp_gate) $held(clamp_gate)
-route [expr {$xsink - 2.5 + 1.5}] {clamp_gate} {}
+route_at clamp_gate [expr {$xsink - 2.5}]
 
 # Route the sense bias down beside the sink
 set points(sense_bias) $held(sense_bias)
-route [expr {$xsink + 1.33 + 1.5}] {sense_bias} {}
+route_at sense_bias [expr {$xsink + 1.33}]
 
 # Join the replica source to the replica units' gates in m2
 # The track stays in m2 because it runs within 1 um of the top edge.
@@ -341,9 +348,9 @@ foreach net $pins {
         ILK {
             # Drop to the gates of the sink and its replica
             set pad [dict get [shape nfet_01v8 1 20] pad]
-            set gates [list [expr {$ysink + $pad}] [expr {$yref + $pad}]]
-            foreach y $gates {via1 $xilk $y}
-            riser $xilk [list $pin(ILK) {*}$gates]
+            set ys [list [expr {$ysink + $pad}] [expr {$yref + $pad}]]
+            foreach y $ys {via1 $xilk $y}
+            riser $xilk [list $pin(ILK) {*}$ys]
         }
         ITH {
             # Extend the rectifier diode's riser down to the pin
