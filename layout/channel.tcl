@@ -33,9 +33,8 @@ set ring_width 2.0
 set ring_gap 1.0
 set margin 8.0
 
-# Gaps between blocks, enough for unrelated n-wells
+# Gap between blocks, enough for unrelated n-wells
 set gap 4.0
-set band_gap 16.0
 
 # Read a block's outline and pin centres, and which edge each pin is on
 proc outline {block} {
@@ -94,7 +93,6 @@ set vias {}
 
 # Stack the left column: bias at the bottom, readout, then neuron
 # The readout's top pin (OUT) faces the neuron's bottom pin (MEM), so MEM stays a few um long.
-# The gap between bias and readout takes the section's pins, whose stubs then cross no other.
 set column 0
 foreach block {readout bias neuron} {set column [expr {max($column, [lindex [size $block] 0])}]}
 set range_x [expr {$margin + 1.0}]
@@ -102,7 +100,7 @@ set shield_x [expr {$range_x + 1.5}]
 set column_right [expr {$shield_x + 3.0 + $column}]
 lassign [size bias] w h
 set y_bias $margin
-set y_readout [expr {$y_bias + $h + $band_gap}]
+set y_readout [expr {$y_bias + $h + $gap}]
 lassign [size readout] w h
 set y_neuron [expr {$y_readout + $h + $gap}]
 
@@ -117,18 +115,19 @@ foreach net $tracks {
 }
 set section_x [expr {$x + 1.5}]
 
-# Centre the section's pins on the gap between bias and readout
-set low 1e9
-set high -1e9
-foreach pin $pins(sos) {
-    lassign $pinat(sos,$pin) y
-    set low [expr {min($low, $y)}]
-    set high [expr {max($high, $y)}]
+# Set the section's pins just below the readout's, so V1 and V2 run a few um
+# No left-column pin lies level with the section's, so their stubs never meet.
+proc pin_span {block} {
+    set ys {}
+    foreach pin $::pins($block) {lappend ys [lindex $::pinat($block,$pin) 0]}
+    list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-lassign $outline(sos) x1 y1 x2 y2
-lassign [size bias] w h
-set band [expr {$y_bias + $h + $band_gap / 2.0}]
-set y_section [expr {$band - ($low + $high) / 2.0 + $y1}]
+lassign [pin_span readout] low
+lassign $outline(readout) x1 y1
+set band_top [expr {$y_readout + $low - $y1 - 2.0}]
+lassign [pin_span sos] low high
+lassign $outline(sos) x1 y1
+set y_section [expr {$band_top - $high + $y1}]
 
 # Lift everything clear of the ring
 set lift [expr {max(0, $margin - $y_section)}]
