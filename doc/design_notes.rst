@@ -258,3 +258,18 @@ A whole-channel run spends about 2 s of CPU on each event, about 1900 Newton ite
 - The threshold bench sweeps by 2 mV and then by 0.1 mV within 1.5 mV of the crossing. A run takes 6 s, and the 30 samples lie within 1.4 uV of the finer sweep.
 - The function_high bench counts its high-range tone over 2 ms instead of 5 ms, because no row judges that count. The run takes 161 s.
 - The model bench runs its 100, 150 and 200 mVpp tones for 4 periods after settling instead of 6, and the high band for 10 to 15 periods instead of 20 to 30. The bench takes 2574 s, and the model row reads 2.947 % against 2.942 %, model_high 0.0012 %.
+
+Route loads refused by LVS
+--------------------------
+
+The channel top carried its estimated wire loads as ideal capacitors, and the macro's LVS refuses a schematic that holds ideal elements (scratch run of the section with one such capacitor added). The top now has three cells in cells/channel.spice. channel_blocks holds the four blocks with their inner nets brought out, channel wraps it with nothing else and is what LVS matches against the drawn macro, and channel_routed adds the route loads for the benches. Each load is the macro's extracted capacitance on that net less what the four blocks' own extractions hold (``make route-loads``, layout/route_loads.py).
+
+Readout wiring on the membrane and the rectifier node
+-----------------------------------------------------
+
+The first drawing of the readout ran its output and rectifier nodes over the whole block. Its extraction held 22.5 fF of wiring on OUT, which is the membrane in the channel, and 78.3 fF on ITH, the rectifier node. With it and the drawn bias bank extracted and the neuron still a schematic, a 60 mVpp tone gave 124 events at tt instead of 163, and the 30 mVpp tone of the sensitivity row 20 at ff_hot instead of 22 (scratch runs). The model row read 50.0 % and model_high 21.6 %, because the model's neuron deck does not see the readout's wiring on the membrane. The readout is now drawn with XO at the block's top right corner, its drain joined straight to the OUT pin, and the rectifier and clamp devices on one short ITH trunk beside the pair's output fingers. OUT holds 0.83 fF and ITH 24.8 fF, and the same scratch runs read 162 events, 22 events, and 2.94 % and 0.005 % for the model rows.
+
+Device probes of extracted blocks
+---------------------------------
+
+The model's readout deck read the clamp, sense, sink, diode, pair and threshold-source currents from named devices. The extracted readout and bias bank have their devices renumbered and split into fingers, so the model bench now finds each device by the nets at its terminals in the netlists that the deck includes, and sums its fingers. Magic names the channel ends of most extracted devices the other way round. ngspice reports a device's id with the same sign whichever end is named the drain (the readout deck on the schematic and on the extracted readout, scratch runs at tt, gave the same signs), so the sum needs no sign per device.
