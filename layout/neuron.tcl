@@ -6,13 +6,14 @@ set top neuron
 load $top -silent
 
 # Channel tracks, bottom to top, one channel below each band of devices
-# MEM runs between two VSS tracks in every channel and its tracks stay clear of the
-# REQ, ACK, RANGE and REQB tracks. REQ meets MEM only at XC2 and FB only at XC5.
+# The membrane's devices and capacitors sit at the right ends of the bands, next to the
+# first riser, so that MEM's tracks stay short. MEM's neighbouring tracks carry quiet
+# nets, never REQ, ACK, RANGE or REQB, so that REQ meets MEM only at XC2 and FB only at XC5.
 # Nets in braces share a track.
 set tracks(0) {VSS IRF ILK FB}
-set tracks(1) {VSS PB PON HOLD VSS MEM VSS ILK RISE FALL RANGE REQB REQ ACK}
-set tracks(2) {VSS MEM VSS {RH NS} RISE FALL KEEP FB RB REQB REQ ACKB RANGEB HOLD PS VDD}
-set tracks(3) {ACK ACKB REQB RANGE PB RB VSS MEM VSS FB HOLD PON RISE FALL RANGEB REQ VDD}
+set tracks(1) {VSS PB PON HOLD ILK MEM RISE FALL RANGE REQB REQ ACK}
+set tracks(2) {VSS NS RH MEM RISE FALL KEEP FB RB HOLD PS REQB REQ ACKB RANGEB VDD}
+set tracks(3) {VSS MEM PB RB HOLD FB PON RISE FALL RANGEB RANGE ACKB ACK REQB REQ VDD}
 
 # Pins, top to bottom on the right edge, RANGE on the left
 set ports {VDD VSS MEM ILK IRF RANGE ACK REQ}
@@ -167,26 +168,26 @@ set y_strip_low $y
 set bottom [expr {$y + 1.0}]
 set top_channel(0) [channel 0 $bottom]
 
-# Band 1: ILK diode, leak copies, refractory mirror and the starving current source
+# Band 1: refractory mirror, starving current source, ILK diode and leak copies
 set height 0
 set base1 $top_channel(0)
-set x [group nfet_01v8 10 $left $base1 {{4 ILK ILK VSS g}} 1 0]
+set x [group nfet_01v8 2 $left $base1 \
+    {{4 PB ILK VSS} {4 HOLD IRF VSS} {4 IRF IRF VSS g}} 1 0]
+set x [group nfet_01v8 10 [expr {$x + 0.8}] $base1 {{4 ILK ILK VSS g}} 1 0]
 set x [leak_stack [expr {$x + 0.8}] $base1]
-set x [group nfet_01v8 2 [expr {$x + 0.8}] $base1 \
-    {{4 PB ILK VSS} {4 IRF IRF VSS g} {4 HOLD IRF VSS}} 1 0]
 set band_right $x
 set top1 [expr {$base1 + $height}]
 set top_channel(1) [channel 1 $top1]
 
-# Band 2: small switches, first inverter and hold sources
+# Band 2: hold sources, small switches, membrane switches and the first inverter
 set height 0
 set base2 $top_channel(1)
-set x [group nfet_01v8 0.42 $left $base2 {
+set x [group nfet_01v8 1 $left $base2 {{8 FALL ILK VSS} {4 RISE ILK VSS} {0.35 NS REQ VSS}} 2 1]
+set x [group nfet_01v8 0.42 [expr {$x + 0.8}] $base2 {
     {0.5 RANGEB RANGE VSS} {0.35 ACKB ACK VSS} {0.35 FB ACK VSS} {0.35 RB HOLD VSS}
     {0.35 REQ REQB VSS} {0.35 RH REQB VSS} {2 RH RISE MEM} {2 MEM FALL RH}
     {4 KEEP REQ MEM} {0.5 MEM ACK VSS} {0.5 MEM HOLD VSS} {0.5 MEM PON VSS}} 2 1]
-set x [group nfet_01v8 4 [expr {$x + 0.8}] $base2 {{0.5 REQB MEM NS} {0.5 NS NS VSS d}} 2 1]
-set x [group nfet_01v8 1 [expr {$x + 0.8}] $base2 {{0.35 NS REQ VSS} {4 RISE ILK VSS} {8 FALL ILK VSS}} 2 1]
+set x [group nfet_01v8 4 [expr {$x + 0.8}] $base2 {{0.5 NS NS VSS d} {0.5 NS MEM REQB}} 2 1]
 set band_right [expr {max($band_right, $x)}]
 set top2 [expr {$base2 + $height}]
 set top_channel(2) [channel 2 $top2]
@@ -194,11 +195,11 @@ set top_channel(2) [channel 2 $top2]
 # Band 3: PMOS, S/D down to channel 2 and gates up to channel 3
 set height 0
 set base3 $top_channel(2)
-set x [group pfet_01v8 0.42 [expr {$left + 1.0}] $base3 {
-    {0.5 REQB MEM PS} {0.35 PS RB VDD} {4 PS PB VDD} {4 PB PB VDD g}
-    {0.5 RB PB VDD} {0.35 FB REQB VDD} {1 KEEP ACK VDD} {0.35 HOLD ACKB VDD}} 2 3]
+set x [group pfet_01v8 0.84 [expr {$left + 1.0}] $base3 {{0.5 RANGEB RANGE VDD} {0.35 ACKB ACK VDD}} 2 3]
 set x [group pfet_01v8 1 [expr {$x + 0.8}] $base3 {{0.35 REQ REQB VDD}} 2 3]
-set x [group pfet_01v8 0.84 [expr {$x + 0.8}] $base3 {{0.35 ACKB ACK VDD} {0.5 RANGEB RANGE VDD}} 2 3]
+set x [group pfet_01v8 0.42 [expr {$x + 0.8}] $base3 {
+    {0.35 HOLD ACKB VDD} {1 KEEP ACK VDD} {0.35 FB REQB VDD} {0.5 RB PB VDD}
+    {4 PB PB VDD g} {4 PS PB VDD} {0.35 PS RB VDD} {0.5 PS MEM REQB}} 2 3]
 rect nwell [expr {$left + 0.7}] $base3 [expr {$x + 0.3}] [expr {$base3 + $height}]
 set band_right [expr {max($band_right, $x)}]
 set top3 [expr {$base3 + $height}]
@@ -209,8 +210,8 @@ set height 0
 set base4 [expr {$top_channel(3) + 1.0}]
 set x [expr {$left + 0.5}]
 foreach {size topnet bottomnet} {
-    {3 3} MEM VSS  {2.1 2.1} MEM REQ  {2.1 2.1} FB MEM  {2.1 2.1} RB VSS
-    {1.4 1.4} HOLD VSS  {7 7} VDD PON  {3 3} RANGE RISE  {5.2 5.2} RANGEB FALL} {
+    {7 7} VDD PON  {5.2 5.2} RANGEB FALL  {3 3} RANGE RISE  {1.4 1.4} HOLD VSS
+    {2.1 2.1} RB VSS  {2.1 2.1} FB MEM  {2.1 2.1} MEM REQ  {3 3} MEM VSS} {
     set x [expr {[mim $size $topnet $bottomnet $x $base4] + 1.4}]
 }
 set band_right [expr {max($band_right, $x)}]
@@ -256,19 +257,6 @@ foreach e $ends {
     lappend points($index,$ty,$net) $x
 }
 
-# Run the VSS tracks beside MEM as far as MEM runs
-foreach index {0 1 2 3} {
-    set entries [lmap item $level($index) {lindex $item 0}]
-    set at [lsearch $entries MEM]
-    if {$at < 0} continue
-    set my [lindex $level($index) $at 1]
-    foreach side {-1 1} {
-        set item [lindex $level($index) [expr {$at + $side}]]
-        if {[lindex $item 0] ne "VSS"} continue
-        lappend points($index,[lindex $item 1],VSS) {*}$points($index,$my,MEM)
-    }
-}
-
 # Give every net on more than one track, and every pin, a metal4 riser
 foreach key [array names points] {
     lassign [split $key ,] index ty net
@@ -278,8 +266,7 @@ set risers {}
 foreach net [lsort [array names spans]] {
     if {[llength $spans($net)] > 1 || [lsearch $right_pins $net] >= 0} {lappend risers $net}
 }
-set risers [lsort -command {apply {{a b} {
-    expr {[lsearch $::right_pins $a] - [lsearch $::right_pins $b]}}}} $risers]
+set risers [linsert [lsearch -all -inline -not $risers MEM] 0 MEM]
 set column 0
 foreach net $risers {
     if {$net eq "RANGE"} {
