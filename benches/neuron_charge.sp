@@ -40,8 +40,8 @@ cwire req vss 20f
 set num_threads=1
 let half = vsupply/2
 
-* time six events after the first
-tran 0.05u 500u 0 0.1u
+* time six events after the first, with room for slow events
+tran 0.05u 1.5m 0 0.1u
 let tfirst = -1
 let tlast = -1
 let iavg = -1
