@@ -9,7 +9,6 @@ load $top -silent
 # The membrane's devices and capacitors sit at the right ends of the bands, next to the
 # first riser, so that MEM's tracks stay short. MEM's neighbouring tracks carry quiet
 # nets, never REQ, ACK, RANGE or REQB, so that REQ meets MEM only at XC2 and FB only at XC5.
-# Nets in braces share a track.
 set tracks(0) {VSS IRF ILK FB}
 set tracks(1) {VSS PB PON HOLD ILK MEM RISE FALL RANGE REQB REQ ACK}
 set tracks(2) {VSS NS RH MEM RISE FALL KEEP FB RB HOLD PS REQB REQ ACKB RANGEB VDD}
