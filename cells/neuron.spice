@@ -2,7 +2,7 @@
 .subckt neuron VDD VSS MEM ILK IRF RANGE ACK REQ
 
 * membrane
-XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF: with XC2, XC5 and the gates 46 fC an event at tt, 34 to 55 fC over the corners
+XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF: 20 fF less the 9.8 fF of wiring on the drawn membrane (extracted), for 49 fC an event at tt and 38 to 58 fC over the corners on the extracted neuron
 XC2 MEM REQ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: positive feedback once REQ rises
 
 * first inverter, current-starved
@@ -54,7 +54,7 @@ XM11 HOLD IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS
 XM12 ACKB ACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.35: low leakage, still follows a 1 ns ACK pulse
 XM13 ACKB ACK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ as XM12, twice as wide for the lower hole mobility
 XM14 HOLD ACKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ charges HOLD to VDD within a 1 ns ACK pulse
-XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 4.8 fF: about 12 us at 1 nA with the HOLD parasitics and XM24's gate
+XC3 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF: 4.8 fF less the 2.6 fF of wiring on the drawn HOLD (extracted), which then holds for about 12 us at 1 nA
 XM15 MEM HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.5: small load on HOLD, sinks several nA from MEM
 
 * power-on hold
