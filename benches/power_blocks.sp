@@ -21,21 +21,21 @@ xsos vddsection 0 in v1 v2 it1 it2 iq sos
 xro vddreadout 0 v1 v2 ir ith ilk mem readout
 xn vddneuron 0 mem ilk irf range ack req neuron
 
-* estimated wire loads, as in the channel
-cw_in in 0 10f
-cw_range range 0 10f
-cw_v1 v1 0 20f
-cw_v2 v2 0 20f
-cw_it1 it1 0 10f
-cw_it2 it2 0 10f
-cw_iq iq 0 10f
-cw_ir ir 0 15f
-cw_ith ith 0 15f
-cw_mem mem 0 5f
-cw_ilk ilk 0 15f
-cw_irf irf 0 15f
-cw_req req 0 10f
-cw_ack ack 0 10f
+* route loads, as in the channel
+cw_in in 0 7.00f
+cw_range range 0 16.76f
+cw_v1 v1 0 5.64f
+cw_v2 v2 0 4.87f
+cw_it1 it1 0 13.39f
+cw_it2 it2 0 15.15f
+cw_iq iq 0 15.57f
+cw_ir ir 0 13.63f
+cw_ith ith 0 12.74f
+cw_mem mem 0 2.46f
+cw_ilk ilk 0 11.97f
+cw_irf irf 0 9.09f
+cw_req req 0 12.62f
+cw_ack ack 0 12.69f
 
 .csparam supply={vdd}
 

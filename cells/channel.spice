@@ -29,20 +29,21 @@ XN VDD VSS MEM ILK IRF RANGE ACK REQ neuron
 XBLOCKS VDD VSS IN IREF RANGE ACK REQ V1 V2 IT1 IT2 IQ IR ITH ILK IRF MEM channel_blocks
 
 * route loads
-* about 0.1 fF/um of metal 2 over the planned routes between blocks
-CW_IN IN VSS 10f
-CW_RANGE RANGE VSS 10f
-CW_V1 V1 VSS 20f
-CW_V2 V2 VSS 20f
-CW_IT1 IT1 VSS 10f
-CW_IT2 IT2 VSS 10f
-CW_IQ IQ VSS 10f
-CW_IR IR VSS 15f
-CW_ITH ITH VSS 15f
-CW_MEM MEM VSS 5f
-CW_ILK ILK VSS 15f
-CW_IRF IRF VSS 15f
-CW_REQ REQ VSS 10f
-CW_ACK ACK VSS 10f
+* Each is the macro's extracted capacitance on the net less what the blocks' own extractions
+* hold (make route-loads), so it stands for the routes between the blocks alone.
+CW_IN IN VSS 7.00f $ 7.00 fF extracted
+CW_RANGE RANGE VSS 16.76f $ 16.76 fF extracted
+CW_V1 V1 VSS 5.64f $ 5.64 fF extracted
+CW_V2 V2 VSS 4.87f $ 4.87 fF extracted
+CW_IT1 IT1 VSS 13.39f $ 13.39 fF extracted
+CW_IT2 IT2 VSS 15.15f $ 15.15 fF extracted
+CW_IQ IQ VSS 15.57f $ 15.57 fF extracted
+CW_IR IR VSS 13.63f $ 13.63 fF extracted
+CW_ITH ITH VSS 12.74f $ 12.74 fF extracted
+CW_MEM MEM VSS 2.46f $ 2.46 fF extracted
+CW_ILK ILK VSS 11.97f $ 11.97 fF extracted
+CW_IRF IRF VSS 9.09f $ 9.09 fF extracted
+CW_REQ REQ VSS 12.62f $ 12.62 fF extracted
+CW_ACK ACK VSS 12.69f $ 12.69 fF extracted
 
 .ends channel_routed

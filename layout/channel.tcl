@@ -21,10 +21,10 @@ set nets(neuron) {}
 set ports {VDD VSS IN IREF RANGE ACK REQ}
 
 # Channel tracks between the left column and the section, left to right
-# REQ and ACK rise from the neuron's top pins to the top edge, and MEM joins the readout's top
-# pin to the neuron's bottom pin, so none of the three runs beside another route. The bias
-# nets and the supplies stand between them and the section's nets, and V1 and V2 lie next to
-# the section, farthest from the handshake.
+# REQ and ACK rise from the neuron's top pins to the top edge, crossed only by the bias bank's
+# stubs, and MEM joins the readout's top pin to the neuron's bottom pin, so no route runs beside
+# any of the three. The bias nets and the supplies stand between them and the section's nets,
+# and V1 and V2 lie next to the section, farthest from the handshake.
 set tracks {REQ ACK MEM ILK IRF ITH IR VSS VDD IQ IT2 IT1 IN V2 V1}
 set wide {VDD VSS}
 
@@ -47,8 +47,8 @@ proc outline {block} {
             error "channel: $block has no pin $pin"
         }
         lassign [box values] px1 py1 px2 py2
-        set edge [expr {abs($px2 - $x2) < 0.01 ? "right" : (abs($px1 - $x1) < 0.01 ? "left" : "none")}]
-        if {$edge eq "none"} {error "channel: $block pin $pin is not on the left or right edge"}
+        set edge [expr {$x2 - $px2 < 3.0 ? "right" : ($px1 - $x1 < 3.0 ? "left" : "none")}]
+        if {$edge eq "none"} {error "channel: $block pin $pin is not within 3 um of the left or right edge"}
         set ::pinat($block,$pin) [list [expr {($py1 + $py2) / 2.0}] [expr {$py2 - $py1}] $edge]
     }
 }
@@ -91,18 +91,19 @@ load $top -silent
 units microns
 set vias {}
 
-# Stack the left column: bias at the bottom, readout, then neuron
-# The readout's top pin (OUT) faces the neuron's bottom pin (MEM), so MEM stays a few um long.
+# Stack the left column: readout at the bottom, neuron, then bias
+# The readout's top pin (OUT) faces the neuron's bottom pin (MEM), so MEM stays a few um long,
+# and RANGE runs from the bias bank down to the neuron without passing the readout.
 set column 0
 foreach block {readout bias neuron} {set column [expr {max($column, [lindex [size $block] 0])}]}
 set range_x [expr {$margin + 1.0}]
 set shield_x [expr {$range_x + 1.5}]
 set column_right [expr {$shield_x + 3.0 + $column}]
-lassign [size bias] w h
-set y_bias $margin
-set y_readout [expr {$y_bias + $h + $gap}]
+set y_readout $margin
 lassign [size readout] w h
 set y_neuron [expr {$y_readout + $h + $gap}]
+lassign [size neuron] w h
+set y_bias [expr {$y_neuron + $h + $gap}]
 
 # Set the tracks right of the column
 set x [expr {$column_right + 2.0}]
@@ -143,7 +144,7 @@ put sos $section_x $y_section
 # Size the macro
 set right [expr {$section_x + [lindex [size sos] 0] + $margin}]
 set top_y 0
-foreach {block y} [list neuron $y_neuron sos $y_section] {
+foreach {block y} [list bias $y_bias sos $y_section] {
     set top_y [expr {max($top_y, $y + [lindex [size $block] 1])}]
 }
 set top_y [expr {$top_y + $margin}]
@@ -205,8 +206,8 @@ foreach net [concat $tracks RANGE] {
 }
 
 # Shield the column from RANGE
-# RANGE runs past the readout's left side, whose routing trunks carry the rectifier node, so a
-# VSS track stands between them, tied to the VSS ring at the bottom.
+# A VSS track stands between RANGE and the blocks' left sides, tied to the VSS ring at the
+# bottom, so RANGE's edges couple into VSS and not into the neuron's hold nodes.
 set low [tcl::mathfunc::min {*}$ends(RANGE)]
 set high [tcl::mathfunc::max {*}$ends(RANGE)]
 rect m3 [expr {$shield_x - 0.3}] 0 [expr {$shield_x + 0.3}] [expr {$high + 1.0}]

@@ -11,8 +11,8 @@ xn VDD 0 MEM ILK IRF 0 ACK REQ neuron
 xrx REQ ACK VDD 0 responder
 xload REQ 0 0 VDD VDD LOAD sky130_fd_sc_hd__buf_1
 cwire REQ 0 20f
-* the channel's wire load on the membrane
-cmem MEM 0 5f
+* the channel's route load on the membrane and the readout's own wiring on OUT (0.83 fF extracted)
+cmem MEM 0 3.29f
 .ends fed
 
 iin1 in1 0 0.7n

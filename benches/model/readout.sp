@@ -17,8 +17,8 @@ xbias vdd vbench 0 src rsel ir threshold ilk bias_rig
 vith threshold ith 0
 xro vdd 0 v1 v2 ir ith ilk mem readout
 vmem mem 0 0.3
-cw_ir ir 0 15f
-cw_ith ith 0 15f
+cw_ir ir 0 13.63f
+cw_ith ith 0 12.74f
 
 * a second readout on its own bias bank, with the rectifier node forced by vforce
 * The pair's output current and the membrane mirror are read with the node held.
