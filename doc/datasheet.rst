@@ -501,11 +501,72 @@ With a 30 mVpp tone at CF in the low range the whole channel draws 0.121 uW at t
 Layout
 ------
 
+The channel is delivered as one macro, drawn by layout/channel.tcl from the four blocks' stream files (``make layout`` writes build/layout/channel.gds and its LEF abstract, build/layout/channel.lef). It measures 388.6 x 215.4 um (0.084 mm2). The readout, the neuron and the bias bank stand in a column on the left, bottom to top, and the section stands on the right. The routes run between them in a channel, metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins down to the readout's, MEM a few um from the readout's top pin to the neuron's bottom pin, and REQ and ACK straight up from the neuron to the top edge, so none of these runs beside another signal. RANGE runs down the far left from the bias bank to the neuron, behind a VSS shield. The comments beside each route in layout/channel.tcl give its reason.
+
+.. image:: layout_channel.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - VDD
+     - inner ring, labelled along the top
+     - metal 4
+   * - VSS
+     - outer ring, labelled along the bottom
+     - metal 4
+   * - IN
+     - bottom
+     - metal 3
+   * - IREF, RANGE
+     - left
+     - metal 2
+   * - REQ, ACK
+     - top
+     - metal 3
+
+The LEF abstract hides everything but the pins under obstructions. ``signoff run signoff/macro.toml`` checks it, runs DRC and LVS against cells/channel.spice, and simulates the whole extracted macro, routes included, on its one row: the events in 20 ms for a 60 mVpp tone at CF in the low range at every corner, held to the specification's 20. Every row of the channel configuration simulates the four blocks extracted, each from its own layout, with the routes between them as the capacitors of cells/channel.spice. Each of those is the macro's extracted capacitance on its net less what the blocks' own extractions hold (``make route-loads``). The two differ only in the coupling between routes and blocks, which the capacitors to VSS stand in for.
+
+Each block has its own configuration of kind analog with one row on the extracted block alone, beside DRC and LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row
+   * - sos
+     - 205.6 x 150.0
+     - cf: CF error of the section, worse range, at most 25 %
+   * - readout
+     - 118.8 x 79.1
+     - threshold_low: threshold in the low range, 5.48 to 19.0 mV, as the channel's threshold row
+   * - bias
+     - 131.2 x 84.2
+     - range_ratio: IT1 in the high range over the low range, 10.33 to 11.41
+   * - neuron
+     - 37.2 x 28.1
+     - charge: charge per event, 30 to 60 fC
+
+The readout's pair is drawn as A1 and A2 are, in rows of single fingers in ABBA order with dummies at the row ends. The rectifier diode XD and the membrane mirror XO sit side by side at the block's top right corner, with five of the clamp's ten replica units on each side, and XO's drain joins the OUT pin directly. The rectifier node runs on one short trunk beside the pair's output fingers, where the clamp and its capacitor sit.
+
+The bias bank's unit PMOS mirrors form one array of five rows, with the reference unit XMREF0 at its centre and the units of IT1, IT2, IQ, IR and the neuron's diode pair placed symmetrically about it in the rows above and below, and dummies at the row ends. The NMOS divider is one row of its own with dummies.
+
+The neuron is drawn by function. The membrane's devices form one row over the leak stack, the matched copies of the leak device sit together beside the ILK diode, and each hold node's devices and capacitor form a cluster beside the switch that uses it. Its extraction holds 9.8 fF of wiring on the membrane and 2.6 fF on HOLD, and the membrane capacitor XC1 and the hold capacitor XC3 are smaller than the schematic first had them by about that much.
+
+.. image:: layout_readout.png
+
+.. image:: layout_bias.png
+
+.. image:: layout_neuron.png
+
+The pictures are drawn by doc/layout_png.py from the stream files (``make plots``).
+
 The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.8 x 21.8 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) below the transistors. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
 
 .. image:: layout_sos.png
-
-The picture is drawn by doc/layout_png.py from build/layout/sos.gds (``make plots``).
 
 The whole ``signoff run signoff/sos.toml`` of that run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 30840 um2, up from 27551 um2 because the gate-tied cascodes of A1 and A2 are now twice as wide, for headroom. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
 

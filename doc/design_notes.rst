@@ -273,3 +273,8 @@ Device probes of extracted blocks
 ---------------------------------
 
 The model's readout deck read the clamp, sense, sink, diode, pair and threshold-source currents from named devices. The extracted readout and bias bank have their devices renumbered and split into fingers, so the model bench now finds each device by the nets at its terminals in the netlists that the deck includes, and sums its fingers. Magic names the channel ends of most extracted devices the other way round. ngspice reports a device's id with the same sign whichever end is named the drain (the readout deck on the schematic and on the extracted readout, scratch runs at tt, gave the same signs), so the sum needs no sign per device.
+
+Neuron wiring on the membrane and hold nodes
+--------------------------------------------
+
+The first drawing of the neuron placed its devices in rows by type and ran every net along horizontal channels to a column of metal-4 risers. Its extraction held about 35 fF of wiring on the membrane and 25 to 38 fF on each hold node, against 4.8 fF for HOLD's own capacitor, and the charge per event read 112.6 / 74.5 / 116.0 fC at tt / ss_cold / ff_hot on the extracted neuron alone, against 46.7 / 57.2 / 34.3 fC on the schematic (neuron_charge bench). Each fF on HOLD lengthens the refractory hold, which the charge figure includes, and each fF on the membrane adds to the charge directly. The neuron is now drawn by function, with each hold node's devices and capacitor in one cluster and the membrane's devices in one row, in 1043 um2 instead of 5287 um2. The membrane then holds 9.8 fF of wiring and HOLD 2.6 fF, and the layout alone read 61.0 / 73.2 / 46.2 fC. The rest is the kit's own cells: a MIM cell carries about 0.1 fF/um2 between its plates and its bottom plate's capacitance to the substrate, and a long PMOS gate about 2 fF over its own n-well. The membrane capacitor XC1 is therefore 9.2 fF instead of 20 fF and the hold capacitor XC3 2.6 fF instead of 4.8 fF, each smaller by about its node's extracted wiring, and the extracted neuron reads 48.9 / 57.8 / 37.8 fC. The schematic alone now reads 35.9 / 42.8 / 27.4 fC and a refractory time of 9.3 us at tt, because it no longer carries the wiring that it was trimmed for (neuron bench, scratch runs).

@@ -18,11 +18,33 @@ lira-channel is a sound-activity channel for the always-on domain of a low-power
                                                                        +------------+
 ```
 
-The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). The second-order section is drawn in Magic from the kit's device generators (layout/sos.tcl), and every bench simulates its extracted netlist. The bias bank, readout and neuron are simulated as schematics. RANGE also reaches the neuron, whose hold keeps the membrane low while the section settles after a change of range. The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
+The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). Each of the four blocks is drawn in Magic from the kit's device generators (layout/sos.tcl, readout.tcl, bias.tcl and neuron.tcl), and layout/channel.tcl places them into one macro, wires them by hand, and writes its stream file and LEF abstract. Every channel bench simulates the four blocks extracted, with the routes between them as capacitors taken from the macro's extraction, and the macro's own bench simulates the whole extracted macro. RANGE also reaches the neuron, whose hold keeps the membrane low while the section settles after a change of range. The receiver belongs to the microcontroller and is modelled in the testbenches by kit standard cells.
+
+## The macro
+
+![Channel macro](doc/layout_channel.png)
+
+The macro measures 388.6 x 215.4 um (0.084 mm2). The readout, neuron and bias bank stand in a column on the left, the section on the right, and the routes run in a channel between them, in metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins to the readout's, MEM a few um from the readout to the neuron, and REQ and ACK rise from the neuron straight to the top edge. RANGE runs on the far left behind a VSS shield. The LEF abstract (build/layout/channel.lef, written by `make layout`) hides everything but the pins.
+
+| Pin | Edge | Layer |
+|---|---|---|
+| VDD | inner ring, labelled along the top | metal 4 |
+| VSS | outer ring, labelled along the bottom | metal 4 |
+| IN | bottom | metal 3 |
+| IREF, RANGE | left | metal 2 |
+| REQ, ACK | top | metal 3 |
+
+| Block | Size (um) | Configuration and row |
+|---|---|---|
+| sos | 205.6 x 150.0 | signoff/sos.toml: CF error of the extracted section |
+| readout | 118.8 x 79.1 | signoff/readout.toml: threshold in the low range |
+| bias | 131.2 x 84.2 | signoff/bias.toml: range ratio of IT1 |
+| neuron | 37.2 x 28.1 | signoff/neuron.toml: charge per event |
+| channel | 388.6 x 215.4 | signoff/macro.toml: events for a 60 mVpp tone at CF, LEF, DRC and LVS against cells/channel.spice |
 
 ## Results
 
-The table below is the sign-off command's own table of the whole `signoff run signoff/channel.toml` and `signoff run signoff/sos.toml` named in its first line, copied by `make tables`. Each row gives its worst figure over the corners and mismatch samples. Every bench that holds the section simulates its extracted layout, with the bias bank, readout and neuron as schematics, and the model rows compare the Python model with the whole channel on the extracted section. Rows after the specification's are the project's own. The command writes "met on the schematic" for the channel because its configuration is of kind models, in which the bias bank, readout and neuron stay schematics, while the section in those benches is its extracted layout. The datasheet (doc/datasheet.rst) gives every figure at each corner.
+The table below is the sign-off command's own table of the whole `signoff run` of every configuration named in its first line, copied by `make tables`: the channel, then each drawn block and the macro. Each row gives its worst figure over the corners and mismatch samples. Every channel bench simulates the four blocks extracted, so every row of the specification and of the project is judged on the extracted channel, and the macro's row on the whole extracted macro with its routes. Rows after the specification's are the project's own. The command writes "met on the schematic" for the channel because its configuration is of kind models, which only the top (cells/channel.spice) is, while every block below it in those benches is its extracted layout. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
 <!-- results table begins -->
 
@@ -67,7 +89,7 @@ Both configurations ended in SIGNOFF PASS in the clean-clone `.ci/run` of commit
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure; it is installed on the project's machines and is not part of this repository), ngspice 45, Magic, GNU make and Python 3 with its venv module. The kit must be under `$PDK_ROOT/sky130A`. The make targets build their own Python environment in build/venv from requirements.txt the first time they need it, and draw the section into build/layout/sos.gds, so a fresh clone needs no other set-up.
+The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure; it is installed on the project's machines and is not part of this repository), ngspice 45, Magic, GNU make and Python 3 with its venv module. The kit must be under `$PDK_ROOT/sky130A`. The make targets build their own Python environment in build/venv from requirements.txt the first time they need it, and draw every block and the macro into build/layout/, so a fresh clone needs no other set-up.
 
 Run the whole channel at the typical corner and print its figures:
 
@@ -77,7 +99,7 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws the section. `make plots` redraws the datasheet's plots, and `make tables` its generated tables and the table above, from the runs that the last `make signoff` left in build/signoff, from the model's records and from the crossed-corner record. `make crossed` runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, and writes doc/records/crossed.csv.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, `make layout` redraws every block and the macro, and `make route-loads` prints the route loads that cells/channel.spice carries, from the macro's extraction less the blocks'. `make plots` redraws the datasheet's plots, and `make tables` its generated tables and the table above, from the runs that the last `make signoff` left in build/signoff, from the model's records and from the crossed-corner record. `make crossed` runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, and writes doc/records/crossed.csv.
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
@@ -94,9 +116,9 @@ The datasheet's open items list what stands outside it: the thin margins of the 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: wlr_ota, q_ota, sos, readout, bias, neuron and the top, channel |
-| layout/ | sos.tcl, the Magic script that draws the section from the kit's device generators |
+| layout/ | one Magic script a block (sos.tcl, readout.tcl, bias.tcl, neuron.tcl) that draws it from the kit's device generators, draw.tcl with their painting helpers, channel.tcl, which places and wires the macro and writes its LEF, and route_loads.py |
 | benches/ | ngspice testbenches, the test rigs and the receiver model, measure.py, which turns waveforms into figures, and the model bench's block decks in benches/model/ |
-| signoff/ | the configurations of the channel and of the drawn section, the locked limits and the pending list |
+| signoff/ | the configurations of the channel, of each drawn block and of the macro, the locked limits and the pending list |
 | model/ | the channel model (channel.py), its bench (bench.py) and the long records (records.py) |
-| tests/ | tests of measure.py, of the model and of the datasheet scripts, and the planted faults in tests/faults/ |
+| tests/ | tests of measure.py, of the model, of the route loads and of the datasheet scripts, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review, the records in doc/records/, the scripts that draw the plots and tables, and the crossed-corner runner with its configuration |
