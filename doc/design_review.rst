@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, a review of the first landing added those marked R3, and a review of the signed-off channel, run at one corner at a time, added those marked R4.
+The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, a review of the first landing added those marked R3, and a review of the signed-off channel, run at one corner at a time, added those marked R4. The cases marked R5 were met in runs of the drawn blocks while the channel was drawn, and were not part of a review.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,24 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - minor
      - The gate-tied cascodes of A1 and A2 are twice as wide, in the schematic and the layout. The crossing now reads 4.20 U_T, where the readout's pair is the limit.
      - the headroom row, and the crossed-corner runs
+   * - R5.1
+     - The first drawing of the neuron held 25 to 38 fF of wiring on each hold node and 35 fF on the membrane, and its charge per event read 112.6 fC at tt against the schematic's 46.7 fC, which would have halved every event rate.
+     - serious
+     - The neuron is drawn by function in clusters, and XC1 and XC3 are smaller by their nodes' extracted wiring (design notes).
+     - the neuron configuration's charge row (30 to 60 fC on the extracted neuron, every corner), and every channel row on the extracted channel
+   * - R5.2
+     - The first drawing of the readout held 22.5 fF on its output and 78.3 fF on the rectifier node. A 60 mVpp tone gave 124 events at tt instead of 163, the sensitivity row read 20 at ff_hot, and the model row 50 %.
+     - serious
+     - XO sits at the OUT pin and the rectifier node runs on one short trunk: 0.83 and 24.8 fF.
+     - the function, sensitivity and model rows on the extracted channel
+   * - R5.3
+     - The channel top held its wire loads as ideal capacitors, which the macro's LVS refuses.
+     - minor
+     - cells/channel.spice holds the macro's cell without loads and the benches' cell with them, both on one cell of the four blocks.
+     - the macro's LVS, and the route loads of ``make route-loads``
+   * - R5.4
+     - The model's readout deck probed devices by name, which the extracted readout renumbers and splits into fingers.
+     - serious
+     - The model bench finds each device by the nets at its terminals and sums its fingers.
+     - tests of the device probes in tests/test_model.py, and the model rows
+
