@@ -50,7 +50,7 @@ XM9 MEM ILK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=
 
 * refractory
 XM10 IRF IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ diode, large area for a steady I_RF
-XM11 HOLD IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 1:1 copy of XM10
+XM11 HOLD IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2.2 L=4 AD=0.638 AS=0.638 PD=4.98 PS=4.98 $ a tenth wider than XM10: the drawn HOLD carries 0.4 fF more than XC3 gives back, and the tenth more current keeps the hold at the schematic's 12 us
 XM12 ACKB ACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ L=0.35: low leakage, still follows a 1 ns ACK pulse
 XM13 ACKB ACK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26 $ as XM12, twice as wide for the lower hole mobility
 XM14 HOLD ACKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ charges HOLD to VDD within a 1 ns ACK pulse

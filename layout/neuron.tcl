@@ -150,7 +150,7 @@ set x [fet XM34 nfet_01v8 0.42 2 [expr {$x + 1.715}] $row_y RH FALL MEM]
 set x [fet XM6 nfet_01v8 0.42 4 [expr {$x + 2.715}] $row_y MEM REQ KEEP]
 
 # Refractory mirror left of the row, XM10 stacked on XM11
-fet XM11 nfet_01v8 2 4 11.795 10.815 VSS IRF HOLD
+fet XM11 nfet_01v8 2.2 4 11.795 10.715 VSS IRF HOLD
 fet XM10 nfet_01v8 2 4 11.795 14.385 VSS IRF IRF
 
 # Hold and reset switches above the row's left end
