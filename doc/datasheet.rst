@@ -51,7 +51,7 @@ so the gain at CF equals Q. A1 and A2 degenerate their input devices with diode-
 
 The readout is a further WLR pair, with a larger mirror and degeneration diodes than the section's for matching, whose output current, less the threshold current I_TH from the bias bank, flows into a PMOS diode that mirrors it onto the membrane. I_TH is a fixed share of the readout's tail current, so the threshold in volts follows the readout's transconductance over corners and range, near 8.9 mV at tt in either range (model bench). Below threshold a clamp holds the rectifier node about 0.25 V short of the diode's conduction, where the diode carries a tenth of the membrane leak. A tone therefore reaches the membrane within a small fraction of its period instead of first swinging the node by 0.7 V.
 
-The neuron's membrane is a 20 fF MIM capacitor with 10 fF of feedback from REQ. The membrane leaks I_LK, 25 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
+The neuron's membrane is a 9.2 fF MIM capacitor, which with the drawn neuron's 9.8 fF of wiring stands for the 20 fF that the design first had, and 10 fF of feedback from REQ. The membrane leaks I_LK, 25 pA at 25 C. Its first inverter is current-starved at about 0.2 nA, so a membrane that creeps near the threshold draws no crossover current, and a 10 fF kick carries the membrane through the threshold once the inverter starts to switch. REQ rises and a keeper holds the membrane high until ACK. ACK resets the membrane and charges a hold node, which keeps the membrane low for the refractory time set by I_RF. The neuron bench holds ACK back for 20 ms at every corner and sees REQ stay high throughout.
 
 RANGE switches the bias bank's reference between eleven unit diodes and one, so every filter and readout current steps by eleven while the neuron's leak and refractory currents stay put. The mirror pole of A1 and A2 lowers the high band, so the CFs of the two bands stand about ten apart (see Characteristics).
 

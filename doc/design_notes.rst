@@ -278,3 +278,8 @@ Neuron wiring on the membrane and hold nodes
 --------------------------------------------
 
 The first drawing of the neuron placed its devices in rows by type and ran every net along horizontal channels to a column of metal-4 risers. Its extraction held about 35 fF of wiring on the membrane and 25 to 38 fF on each hold node, against 4.8 fF for HOLD's own capacitor, and the charge per event read 112.6 / 74.5 / 116.0 fC at tt / ss_cold / ff_hot on the extracted neuron alone, against 46.7 / 57.2 / 34.3 fC on the schematic (neuron_charge bench). Each fF on HOLD lengthens the refractory hold, which the charge figure includes, and each fF on the membrane adds to the charge directly. The neuron is now drawn by function, with each hold node's devices and capacitor in one cluster and the membrane's devices in one row, in 1043 um2 instead of 5287 um2. The membrane then holds 9.8 fF of wiring and HOLD 2.6 fF, and the layout alone read 61.0 / 73.2 / 46.2 fC. The rest is the kit's own cells: a MIM cell carries about 0.1 fF/um2 between its plates and its bottom plate's capacitance to the substrate, and a long PMOS gate about 2 fF over its own n-well. The membrane capacitor XC1 is therefore 9.2 fF instead of 20 fF and the hold capacitor XC3 2.6 fF instead of 4.8 fF, each smaller by about its node's extracted wiring, and the extracted neuron reads 48.9 / 57.8 / 37.8 fC. The schematic alone now reads 35.9 / 42.8 / 27.4 fC and a refractory time of 9.3 us at tt, because it no longer carries the wiring that it was trimmed for (neuron bench, scratch runs).
+
+Refractory time of the drawn neuron
+-----------------------------------
+
+With every block drawn, the model row read 11.2 % and model_high 16.7 % at tt (CI run on a clean clone of 45306cd). The transistors still gave three events a period at 30 mVpp and four a period at 200 mVpp in the high range, but the model's dead time, fitted from the neuron deck, had grown from 12.3 to 13.2 us, and the model lost one of those events. The drawn HOLD carries about 0.4 fF more than the smaller XC3 gave back, so the hold lasted longer, and the model's bursts near a whole number of events a period turn on less than 1 us of dead time (the model alone gives three events a period at 30 mVpp up to 12.8 us and 2.66 at 13.2 us). XM11, which copies I_RF onto HOLD, is now a tenth wider than its diode XM10, and the fitted dead time is 12.0 us. The model rows then read 3.56 % and 4.17 % (model bench at tt, scratch run).
