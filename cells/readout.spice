@@ -61,8 +61,8 @@ XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 1:1, tail current mismatch moves the threshold by its share only
 
 * diode degeneration
-XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ twice the WLR OTA's area: a third of the offset variance at that size
-XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XD1
+XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ 512 um2: twice the area halves the diodes' share of the threshold variance, 29 % at W=64
+XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ as XD1
 
 * input pair
 XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA: under a tenth of the offset variance
@@ -73,9 +73,9 @@ XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 
 XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XC1
 
 * self-cascoded mirror
-XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ 1024 um2, four times the WLR OTA's: the mirror carried 60 % of the offset variance
-XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ 128 um2: with the wider lower device its mismatch counts for a third
-XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XP1
-XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XP1B
+XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=16 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ 2048 um2: twice the area halves the lower mirror devices' share of the threshold variance, 29 % at W=64
+XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=128.58 PS=128.58 $ 256 um2: twice the area halves the upper mirror devices' share of the threshold variance, 20 % at W=32
+XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=16 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ as XP1
+XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=4 AD=18.56 AS=18.56 PD=128.58 PS=128.58 $ as XP1B
 
 .ends readout_pair

@@ -135,21 +135,28 @@ set xp2 {X2 DM VDD}
 set xp1b {DM DM X1}
 set xp2b {ITH DM X2}
 
-# Stack the mirror at the bottom, as two crossed rows
+# Stack the mirror at the bottom, as four rows crossed about the middle
 # The mirror's nets are the least sensitive to wiring, so they take the long
 # trunks, and the pair's output rows can face each other at the top.
 puts "readout: drawing the mirror rows"
 tap VDD $x0 [expr {0.5 + [dict get [shape pfet_01v8_lvt 16 16] hy]}]
-set y [row pfet_01v8_lvt 16 16 $x0 0 [list dummy $xp1 $xp2 $xp2 $xp1 dummy] DM - {X1 X2}]
-set y [row pfet_01v8_lvt 16 16 $x0 $y [list dummy $xp2 $xp1 $xp1 $xp2 dummy] DM - {X1 X2}]
+set y 0
+foreach order {{1 2 2 1} {2 1 1 2} {2 1 1 2} {1 2 2 1}} {
+    set fingers [lmap side $order {set xp$side}]
+    set y [row pfet_01v8_lvt 16 16 $x0 $y [list dummy {*}$fingers dummy] DM - {X1 X2}]
+}
 
-# Stack the pair's nmos rows, eight fingers a device in ABBA order
-# The first ring stands 1.5 um clear of the n-well rows, and its li stub
-# stops short of them. The rings meet VSS at the pin, through the sink's ring.
+# Stack the pair's nmos rows, ABBA order
+# The diodes take sixteen fingers a device in two crossed rows, the input
+# pair eight. The first ring stands 1.5 um clear of the n-well rows, and its
+# li stub stops short of them. The rings meet VSS at the pin, through the
+# sink's ring.
 puts "readout: drawing the nmos rows"
 set y [expr {$y + 1.0}]
 set y [row nfet_01v8_lvt 8 4 $x0 $y \
     [list dummy {*}[repeat 4 [list $xd1 $xd2 $xd2 $xd1]] dummy] S1 S2 {S1 TAIL S2}]
+set y [row nfet_01v8_lvt 8 4 $x0 $y \
+    [list dummy {*}[repeat 4 [list $xd2 $xd1 $xd1 $xd2]] dummy] S1 S2 {S1 TAIL S2}]
 set y [row nfet_01v8 4 4 $x0 $y \
     [list dummy {*}[repeat 4 [list $xm1 $xm2 $xm2 $xm1]] dummy] V2 V1 {C1 S1 S2 C2}]
 set floor $y
@@ -206,18 +213,20 @@ cells nfet_01v8 1 20 $xsink $yref [list {sense_bias ILK VSS}] ILK {ILK -} $floor
 cells nfet_01v8 1 20 $xsink $ysink [list {clamp_gate ILK VSS}] ILK {ILK - clamp_gate 0.3} \
     [expr {$yref + [dict get [shape nfet_01v8 1 20] hy]}]
 
-# Stack the mirror's cascodes over the cascodes, four 8 um fingers a device
-# ITH runs near the top of the row, towards the rectifier, 3 um from X2. The
-# tap takes the unused slot.
+# Stack the mirror's cascodes over the cascodes, eight 8 um fingers a device
+# XP2B's fingers stand together between XP1B's halves, so the ITH track
+# crosses none of XP1B's gates. ITH runs near the top of the row, towards the
+# rectifier, 3 um from X2. The tap takes the unused slot.
 puts "readout: drawing the pmos rows"
 set c7 [shape pfet_01v8_lvt 8 4]
-set x7 [expr {$edge - 3.5 - 20 * [dict get $c7 hx]}]
+set x7 [expr {$edge - 3.5 - 36 * [dict get $c7 hx]}]
 set base [expr {$ceiling + 1.0}]
 set yc7 [expr {$base + 0.5 + [dict get $c7 hy]}]
 tap VDD $x7 [expr {$yc7 + 1.5}]
 set from [llength $vias]
 set y [row pfet_01v8_lvt 8 4 $x7 $base \
-    [list dummy {*}[repeat 2 [list $xp1b $xp2b $xp2b $xp1b]] dummy] - - {DM X1 X2 - ITH}]
+    [list dummy {*}[repeat 4 [list $xp1b]] {*}[repeat 8 [list $xp2b]] {*}[repeat 4 [list $xp1b]] dummy] \
+    - - {DM X1 X2 - ITH}]
 contacts $from $yc7 4.0
 set roof $y
 set ith7 [expr {$yc7 + 3.0}]
