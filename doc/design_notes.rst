@@ -283,3 +283,8 @@ Refractory time of the drawn neuron
 -----------------------------------
 
 With every block drawn, the model row read 11.2 % and model_high 16.7 % at tt (CI run on a clean clone of 45306cd). The transistors still gave three events a period at 30 mVpp and four a period at 200 mVpp in the high range, but the model's dead time, fitted from the neuron deck, had grown from 12.3 to 13.2 us, and the model lost one of those events. The drawn HOLD carries about 0.4 fF more than the smaller XC3 gave back, so the hold lasted longer, and the model's bursts near a whole number of events a period turn on less than 1 us of dead time (the model alone gives three events a period at 30 mVpp up to 12.8 us and 2.66 at 13.2 us). XM11, which copies I_RF onto HOLD, is now a tenth wider than its diode XM10, and the fitted dead time is 12.0 us. The model rows then read 3.56 % and 4.17 % (model bench at tt, scratch run).
+
+Threshold spread on the drawn readout
+-------------------------------------
+
+With every block drawn, one mismatch sample of the threshold row read 5.07 mV at ss_cold against the row's 5.48 mV (CI run of 45306cd). The 30 samples read sd 1.09 mV there, about the schematic readout's spread, and that sample lay 2.9 sd below the mean at every corner. The threshold cannot rise, because the sensitivity row's 30 mVpp tone then loses its events at ff_hot, so the readout pair's matched devices are larger. The degeneration diodes XD1 and XD2 are twice as wide (W=128, L=4), and the mirror's devices keep their W/L at 1.6 and 1.9 times the area (XP1 and XP2 W=80 L=20, XP1B and XP2B W=44 L=5.5). Doubling the mirror's width instead lowered its gate drive so far at ff_hot that XP1B left saturation and shifted the pair's offset by 4.7 mV, and the sensitivity bench read no event there. On the extracted channel the 30 samples now read mean 8.31 / 7.82 / 11.04 mV, sd 1.04 / 1.03 / 1.09 mV and least 6.89 / 6.40 / 9.49 mV at tt / ss_cold / ff_hot, and the sensitivity bench 22 events at ff_hot (scratch runs). The schematic readout at these sizes read sd 0.72 mV at ss_cold, and why the extracted readout spreads more was not found.
