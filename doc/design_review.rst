@@ -170,7 +170,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R5.2
      - The first drawing of the readout held 22.5 fF on its output and 78.3 fF on the rectifier node. A 60 mVpp tone gave 124 events at tt instead of 163, the sensitivity row read 20 at ff_hot, and the model row 50 %.
      - serious
-     - XO sits at the OUT pin and the rectifier node runs on one short trunk: 0.83 and 24.8 fF.
+     - XO sits at the OUT pin and the rectifier node runs on one short trunk: 0.83 and 27.2 fF with the larger pair of R5.5.
      - the function, sensitivity and model rows on the extracted channel
    * - R5.3
      - The channel top held its wire loads as ideal capacitors, which the macro's LVS refuses.
@@ -182,4 +182,13 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - serious
      - The model bench finds each device by the nets at its terminals and sums its fingers.
      - tests of the device probes in tests/test_model.py, and the model rows
-
+   * - R5.5
+     - On the extracted channel one of 30 threshold samples read 5.07 mV at ss_cold, under the row's 5.48 mV, with sd 1.09 mV, and the threshold cannot rise without losing the 30 mVpp tone at ff_hot.
+     - serious
+     - The readout pair's degeneration diodes and mirror are larger, the mirror at its former W/L (design notes). The least sample now reads 6.40 mV, at 2.3 sd below the mean, so the margin stays thin.
+     - the threshold row (30 samples at every corner) and the sensitivity row
+   * - R5.6
+     - The drawn neuron's dead time grew from 12.3 to 13.2 us, and the model lost one event a period at 30 mVpp and at 200 mVpp in the high range: model 11.2 %, model_high 16.7 %.
+     - serious
+     - XM11 is a tenth wider than XM10, which brings the dead time back to 12.0 us.
+     - the model and model_high rows
