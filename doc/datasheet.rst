@@ -219,7 +219,7 @@ Characteristics
 
 .. characteristics table ends
 
-The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.81 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, which runs on schematics. Every other line holds the extracted section. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
+The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.81 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, on the extracted neuron alone. Every other line holds the extracted channel. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
 
 Frequency response
 ------------------
@@ -265,7 +265,7 @@ The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank,
 
 .. image:: spread.png
 
-The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench runs on schematics. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model bench of the same run gives 1.62 mV for the section's offset sigma and 1.02 mV for the threshold's at tt, against the samples' 1.81 and 0.89 mV above, which is within the spread of a sigma over 30 samples, and puts the chance that a sample fires with no input at 4.5e-7.
+The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench the extracted readout and bias bank. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model bench of the same run gives 1.62 mV for the section's offset sigma and 1.02 mV for the threshold's at tt, against the samples' 1.81 and 0.89 mV above, which is within the spread of a sigma over 30 samples, and puts the chance that a sample fires with no input at 4.5e-7.
 
 Event rate
 ----------
@@ -328,7 +328,7 @@ Near the threshold the rate locks to whole events a period. In the run named at 
 
 .. event rate table ends
 
-The model row of the specification holds the worst error of the low range to 10 %, and the project's model_high row that of the high range. The model's rates come from the model itself, fed its parameters from the same run of the model bench, and the transistor rates from the whole channel on the extracted section.
+The model row of the specification holds the worst error of the low range to 10 %, and the project's model_high row that of the high range. The model's rates come from the model itself, fed its parameters from the same run of the model bench, and the transistor rates from the whole extracted channel.
 
 .. image:: event_rate.png
 
@@ -337,7 +337,7 @@ The curves come from doc/records/rate_level.csv (``make record-level``), which t
 Model
 -----
 
-model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (extracted section, other blocks as schematics). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer, lagged by one pole for its mirror, less I_TH, into the rectifier node. The node and the clamp's gate are two states joined by the coupling capacitor: the clamp sinks from the node exponentially in its gate voltage, the sense device passes current from the node to the gate while the node stands above its hold level, and the gate's sink, a copy of I_LK, discharges the gate. The membrane current is the EKV diode law of the node voltage, with the mirror's floor. Each step of these two states is backward Euler. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
+model/channel.py describes the channel block by block, and model/bench.py, the command bench ``model``, takes every parameter from block runs at the same corner through the corner's header and netlist (every block extracted). Nothing is typed in from an earlier run. The section is two poles with Q = 1/(2 - a), with the tanh scales of A1, A2 and A3, the mirror pole that lifts Q in the high range, and the second harmonic and mean shift that a level sweep of the section shows. The readout is its pair's tanh transfer, lagged by one pole for its mirror, less I_TH, into the rectifier node. The node and the clamp's gate are two states joined by the coupling capacitor: the clamp sinks from the node exponentially in its gate voltage, the sense device passes current from the node to the gate while the node stands above its hold level, and the gate's sink, a copy of I_LK, discharges the gate. The membrane current is the EKV diode law of the node voltage, with the mirror's floor. Each step of these two states is backward Euler. The neuron fires when its membrane has integrated the charge per event above I_LK, and then ignores its input for the dead time, which holds both the handshake and the refractory hold.
 
 Every parameter that depends on the range comes from block runs in that range: the bench runs its readout, tone and transconductor decks with RANGE low and high, and the readout's fit windows scale with the ratio of the two ranges' largest membrane currents, which the runs measure.
 
@@ -594,7 +594,7 @@ Each of V1 and V2 carried about 250 fF more on the extracted section than on the
 Crossed corners
 ---------------
 
-doc/crossed.py (``make crossed``) runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, with the reference current set to 10 nA x T / 298.15 K for each temperature. It made one nominal run of each bench, and five mismatch samples for the threshold and range_switch benches, whose rows are judged on samples alone. The runs hold the circuits of commit 82326f8, which this revision keeps, on the extracted section with the other blocks as schematics. The function, function_high, sensitivity, power, handshake, idle, range_switch and threshold benches were run again on revision 81a35b6 (with document edits not yet committed, hence the record's dirty flag), after their decks changed, and the runs of the other six benches were kept from revision 1c2054c. The power bench has since dropped a reset before its low-range operating point, which gave the same figures at ss, 1.62 V, 70 C and at tt in scratch runs (design notes). The passive crossings use doc/crossed.toml, which adds two corners with the resistor and capacitor corners swapped. The record is doc/records/crossed.csv.
+doc/crossed.py (``make crossed``) runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, with the reference current set to 10 nA x T / 298.15 K for each temperature. It made one nominal run of each bench, and five mismatch samples for the threshold and range_switch benches, whose rows are judged on samples alone. The runs hold the circuits of commit 82326f8, on the extracted section with the other blocks as schematics. This revision draws every block and changed the readout pair and the neuron's capacitors and hold mirror, and the crossed corners were not run again on it, so the table below is out of date. The function, function_high, sensitivity, power, handshake, idle, range_switch and threshold benches were run again on revision 81a35b6 (with document edits not yet committed, hence the record's dirty flag), after their decks changed, and the runs of the other six benches were kept from revision 1c2054c. The power bench has since dropped a reset before its low-range operating point, which gave the same figures at ss, 1.62 V, 70 C and at tt in scratch runs (design notes). The passive crossings use doc/crossed.toml, which adds two corners with the resistor and capacitor corners swapped. The record is doc/records/crossed.csv.
 
 .. crossed corners table begins
 
@@ -805,6 +805,10 @@ signoff/pending is empty: every row of the specification and of the project is m
 - The membrane leak reads 37.9 pA at ff_hot in the run named at the top of this page (neuron bench, schematic), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
 - Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand.
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
-- A3 is drawn in plain rows, without common centroid. The readout, the bias bank and the neuron are simulated as schematics and are not drawn yet.
+- A3 is drawn in plain rows, without common centroid. In the bias bank, I_TH, the leak mirror and the refractory mirror are single units, so they cannot stand symmetric about the reference as the other outputs do.
+- The threshold row's least sample reads 6.40 mV at ss_cold against its 5.48 mV, 2.3 sd below the mean, and the extracted readout spreads by about 1.04 mV sd where the schematic at the same sizes spread by 0.72 mV, for a reason not found (design notes).
+- The crossed corners were not run again with the drawn blocks, and their table above comes from the channel with the section alone drawn.
+- The neuron's charge per event reads 57.8 fC at ss_cold on the extracted neuron, against its configuration's 60 fC.
+- The macro is not compacted: the section sets its height, and the space below the section and beside the neuron is empty.
 - In this revision the three tone levels of the model_high row (60, 100 and 200 mVpp) all lock to whole events a period, so the row tests the model's locking and not the slope of its rate in the high range. A level between the locking steps would test the slope, and none was added.
 - CI meets its aim of 30 minutes by a thin margin. The clean-clone run of 3def434 took 1487 s on an otherwise idle 8-core machine and used 171 minutes of CPU time, and that of 55eda65 1777 s and 201 minutes, so a slower or smaller machine will exceed it. The model bench and its rerun under the readout fault take over half of it (see the design notes on CPU time).
