@@ -61,8 +61,8 @@ XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 1:1, tail current mismatch moves the threshold by its share only
 
 * diode degeneration
-XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ 512 um2: twice the area halves the diodes' share of the threshold variance, 29 % at W=64
-XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=256.58 PS=256.58 $ as XD1
+XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=192 L=4 AD=55.68 AS=55.68 PD=385.16 PS=385.16 $ 768 um2: at W=64 the diodes carried 29 % of the threshold variance on the drawn readout, and in weak inversion their width leaves the pair's transfer and the mirror's load alone
+XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=192 L=4 AD=55.68 AS=55.68 PD=385.16 PS=385.16 $ as XD1
 
 * input pair
 XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA: under a tenth of the offset variance
@@ -73,9 +73,9 @@ XC1 DM INP C1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 
 XC2 OUT INN C2 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XC1
 
 * self-cascoded mirror
-XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=20 AD=23.2 AS=23.2 PD=160.58 PS=160.58 $ 1600 um2 cuts the lower mirror devices' share of the threshold variance (29 % at 1024 um2). W/L stays 4, so XP1B stays saturated at ff_hot
-XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=44 L=5.5 AD=12.76 AS=12.76 PD=88.58 PS=88.58 $ 242 um2 cuts the upper mirror devices' share of the threshold variance (20 % at 128 um2). W/L stays 8, as for XP1
-XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=20 AD=23.2 AS=23.2 PD=160.58 PS=160.58 $ as XP1
-XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=44 L=5.5 AD=12.76 AS=12.76 PD=88.58 PS=88.58 $ as XP1B
+XP1 X1 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ 1024 um2, four times the WLR OTA's: the mirror carried 60 % of the offset variance
+XP1B DM DM X1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ 128 um2: with the wider lower device its mismatch counts for a third
+XP2 X2 DM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=16 AD=18.56 AS=18.56 PD=129.16 PS=129.16 $ as XP1
+XP2B OUT DM X2 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as XP1B
 
 .ends readout_pair

@@ -287,4 +287,10 @@ With every block drawn, the model row read 11.2 % and model_high 16.7 % at tt (C
 Threshold spread on the drawn readout
 -------------------------------------
 
-With every block drawn, one mismatch sample of the threshold row read 5.07 mV at ss_cold against the row's 5.48 mV (CI run of 45306cd). The 30 samples read sd 1.09 mV there, about the schematic readout's spread, and that sample lay 2.9 sd below the mean at every corner. The threshold cannot rise, because the sensitivity row's 30 mVpp tone then loses its events at ff_hot, so the readout pair's matched devices are larger. The degeneration diodes XD1 and XD2 are twice as wide (W=128, L=4), and the mirror's devices keep their W/L at 1.6 and 1.9 times the area (XP1 and XP2 W=80 L=20, XP1B and XP2B W=44 L=5.5). Doubling the mirror's width instead lowered its gate drive so far at ff_hot that XP1B left saturation and shifted the pair's offset by 4.7 mV, and the sensitivity bench read no event there. On the extracted channel the 30 samples now read mean 8.31 / 7.82 / 11.04 mV, sd 1.04 / 1.03 / 1.09 mV and least 6.89 / 6.40 / 9.49 mV at tt / ss_cold / ff_hot, and the sensitivity bench 22 events at ff_hot (scratch runs). The schematic readout at these sizes read sd 0.72 mV at ss_cold, and why the extracted readout spreads more was not found.
+With every block drawn, one mismatch sample of the threshold row read 5.07 mV at ss_cold against the row's 5.48 mV (CI run of 45306cd). The 30 samples read sd 1.09 mV there, and that sample lay 2.9 sd below the mean at every corner. The threshold cannot rise, because the sensitivity row's 30 mVpp tone then loses its events at ff_hot, so the spread must shrink. On the drawn readout the mirror's lower devices carried 29 % of the threshold variance, its upper devices 20 %, the degeneration diodes 29 % and the input pair 16 % (the model bench's device shares). Three sizings were tried, each drawn and run (scratch runs):
+
+- Twice the width for the diodes and both mirror devices lowered the mirror's gate drive so far at ff_hot that XP1B left saturation, shifted the pair's offset by 4.7 mV, and the sensitivity bench read no event there.
+- Twice the diodes' width and the mirror at 1.6 and 1.9 times its area at its former W/L held every sample (least 6.40 mV at ss_cold), but the extracted samples still spread by sd 1.03 mV, where the schematic at those sizes gave 0.72 mV, for a reason not found. The larger mirror also slowed the pair's output by a quarter (pair lag 19.7 against 15.8 us), and a 30 mVpp tone then gave two and three events in turn each period where the model predicts three, so the model row read 17.0 % (CI run of c7aff57).
+- Three times the diodes' width (W=192, L=4) alone, with the mirror as it was. In weak inversion the diodes' width changes neither the pair's transfer nor the mirror's load. The 30 samples read mean 8.79 / 8.24 / 12.11 mV, sd 0.84 / 0.82 / 0.89 mV and least 7.38 / 6.86 / 10.69 mV at tt / ss_cold / ff_hot, and the sensitivity bench 22 events at ff_hot.
+
+The readout now has the third sizing.

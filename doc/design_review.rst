@@ -170,7 +170,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R5.2
      - The first drawing of the readout held 22.5 fF on its output and 78.3 fF on the rectifier node. A 60 mVpp tone gave 124 events at tt instead of 163, the sensitivity row read 20 at ff_hot, and the model row 50 %.
      - serious
-     - XO sits at the OUT pin and the rectifier node runs on one short trunk: 0.83 and 27.2 fF with the larger pair of R5.5.
+     - XO sits at the OUT pin and the rectifier node runs on one short trunk: 0.83 and 24.8 fF.
      - the function, sensitivity and model rows on the extracted channel
    * - R5.3
      - The channel top held its wire loads as ideal capacitors, which the macro's LVS refuses.
@@ -185,7 +185,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R5.5
      - On the extracted channel one of 30 threshold samples read 5.07 mV at ss_cold, under the row's 5.48 mV, with sd 1.09 mV, and the threshold cannot rise without losing the 30 mVpp tone at ff_hot.
      - serious
-     - The readout pair's degeneration diodes and mirror are larger, the mirror at its former W/L (design notes). The least sample now reads 6.40 mV, at 2.3 sd below the mean, so the margin stays thin.
+     - The readout pair's degeneration diodes are three times as wide, which leaves the pair's transfer and the mirror's load alone (design notes). The spread falls to sd 0.82 mV at ss_cold, and the least sample reads 6.86 mV.
      - the threshold row (30 samples at every corner) and the sensitivity row
    * - R5.6
      - The drawn neuron's dead time grew from 12.3 to 13.2 us, and the model lost one event a period at 30 mVpp and at 200 mVpp in the high range: model 11.2 %, model_high 16.7 %.

@@ -119,7 +119,7 @@ set x0 [expr {[llength $nets] + 2.0}]
 # Set the right edge at the n-well of the widest row, the mirror
 # The n-well of a pmos cell reaches 0.265 um past its boundary.
 set well 0.265
-set edge [expr {$x0 + 12 * [dict get [shape pfet_01v8_lvt 20 20] hx] + $well}]
+set edge [expr {$x0 + 12 * [dict get [shape pfet_01v8_lvt 16 16] hx] + $well}]
 
 # Name the pair's devices by their nets in the block
 set xb {IR IR VSS}
@@ -135,38 +135,34 @@ set xp2 {X2 DM VDD}
 set xp1b {DM DM X1}
 set xp2b {ITH DM X2}
 
-# Stack the mirror at the bottom, four 20 um fingers a device in two crossed rows
+# Stack the mirror at the bottom, as two crossed rows
 # The mirror's nets are the least sensitive to wiring, so they take the long
 # trunks, and the pair's output rows can face each other at the top.
 puts "readout: drawing the mirror rows"
-tap VDD $x0 [expr {0.5 + [dict get [shape pfet_01v8_lvt 20 20] hy]}]
-set y 0
-foreach order {{1 2 2 1} {2 1 1 2}} {
-    set fingers [lmap side $order {set xp$side}]
-    set y [row pfet_01v8_lvt 20 20 $x0 $y [list dummy {*}$fingers dummy] DM - {X1 X2}]
-}
+tap VDD $x0 [expr {0.5 + [dict get [shape pfet_01v8_lvt 16 16] hy]}]
+set y [row pfet_01v8_lvt 16 16 $x0 0 [list dummy $xp1 $xp2 $xp2 $xp1 dummy] DM - {X1 X2}]
+set y [row pfet_01v8_lvt 16 16 $x0 $y [list dummy $xp2 $xp1 $xp1 $xp2 dummy] DM - {X1 X2}]
 
-# Stack the pair's nmos rows, ABBA order
-# The diodes take sixteen fingers a device in two crossed rows, the input
-# pair eight. The first ring stands 1.5 um clear of the n-well rows, and its
-# li stub stops short of them. The rings meet VSS at the pin, through the
-# sink's ring.
+# Stack the pair's nmos rows in ABBA order
+# The diodes take 24 fingers a device in three crossed rows, the input pair
+# eight. The first ring stands 1.5 um clear of the n-well rows, and its li
+# stub stops short of them. The rings meet VSS at the pin, through the sink's
+# ring.
 puts "readout: drawing the nmos rows"
 set y [expr {$y + 1.0}]
-set y [row nfet_01v8_lvt 8 4 $x0 $y \
-    [list dummy {*}[repeat 4 [list $xd1 $xd2 $xd2 $xd1]] dummy] S1 S2 {S1 TAIL S2}]
-set y [row nfet_01v8_lvt 8 4 $x0 $y \
-    [list dummy {*}[repeat 4 [list $xd2 $xd1 $xd1 $xd2]] dummy] S1 S2 {S1 TAIL S2}]
+foreach order [list [list $xd1 $xd2 $xd2 $xd1] [list $xd2 $xd1 $xd1 $xd2] [list $xd1 $xd2 $xd2 $xd1]] {
+    set y [row nfet_01v8_lvt 8 4 $x0 $y [list dummy {*}[repeat 4 $order] dummy] S1 S2 {S1 TAIL S2}]
+}
 set y [row nfet_01v8 4 4 $x0 $y \
     [list dummy {*}[repeat 4 [list $xm1 $xm2 $xm2 $xm1]] dummy] V2 V1 {C1 S1 S2 C2}]
 set floor $y
 
 # Draw the output rows' fingers with li alone on source and drain
-# m1 along every 8 or 11 um strip would add 0.7 to 1 fF a finger to ITH. row
+# m1 along every 8 um strip would add about 0.7 fF a finger to ITH. row
 # takes these cells, because device draws each size once.
 set options {nf 1 m 1 guard 1 full_metal 1 viasrc 0 viadrn 0}
 device nfet_01v8_lvt 8 1 $options
-device pfet_01v8_lvt 11 5.5 $options
+device pfet_01v8_lvt 8 4 $options
 
 # Place the cascodes, four 8 um fingers a device, under the output side
 # Fewer, wider fingers keep the ITH track short. The row stands where the ITH
@@ -209,29 +205,22 @@ set gate_track [expr {$ith6 + 0.775}]
 set xsink [expr {$edge - 0.3 - 2 * [dict get [shape nfet_01v8 1 20] hx]}]
 set ysink [expr {$gate_track - 0.3}]
 set yref [expr {$ysink - 2 * [dict get [shape nfet_01v8 1 20] hy] - 0.5}]
-cells nfet_01v8 1 20 $xsink $yref [list {sense_bias ILK VSS}] ILK {ILK -}
+cells nfet_01v8 1 20 $xsink $yref [list {sense_bias ILK VSS}] ILK {ILK -} $floor
 cells nfet_01v8 1 20 $xsink $ysink [list {clamp_gate ILK VSS}] ILK {ILK - clamp_gate 0.3} \
     [expr {$yref + [dict get [shape nfet_01v8 1 20] hy]}]
 
-# Join the sink's ring to the clamp's in li
-# The sink stands right of the input row, so it has no ring below to join.
-rect li [expr {$xclamp + 4 * [dict get $c1 hx] - 0.085}] [expr {$ith6 - 0.585}] \
-    [expr {$xsink + 0.085}] [expr {$ith6 - 0.415}]
-
-# Stack the mirror's cascodes over the cascodes, four 11 um fingers a device
-# XP2B's fingers stand together between XP1B's halves, so the ITH track
-# crosses none of XP1B's gates. ITH runs near the top of the row, towards the
-# rectifier, 3 um from X2. The tap takes the unused slot.
+# Stack the mirror's cascodes over the cascodes, four 8 um fingers a device
+# ITH runs near the top of the row, towards the rectifier, 3 um from X2. The
+# tap takes the unused slot.
 puts "readout: drawing the pmos rows"
-set c7 [shape pfet_01v8_lvt 11 5.5]
+set c7 [shape pfet_01v8_lvt 8 4]
 set x7 [expr {$edge - 3.5 - 20 * [dict get $c7 hx]}]
 set base [expr {$ceiling + 1.0}]
 set yc7 [expr {$base + 0.5 + [dict get $c7 hy]}]
 tap VDD $x7 [expr {$yc7 + 1.5}]
 set from [llength $vias]
-set y [row pfet_01v8_lvt 11 5.5 $x7 $base \
-    [list dummy {*}[repeat 2 [list $xp1b]] {*}[repeat 4 [list $xp2b]] {*}[repeat 2 [list $xp1b]] dummy] \
-    - - {DM X1 X2 - ITH}]
+set y [row pfet_01v8_lvt 8 4 $x7 $base \
+    [list dummy {*}[repeat 2 [list $xp1b $xp2b $xp2b $xp1b]] dummy] - - {DM X1 X2 - ITH}]
 contacts $from $yc7 4.0
 set roof $y
 set ith7 [expr {$yc7 + 3.0}]
@@ -368,9 +357,7 @@ foreach net $pins {
         }
         ITH {
             # Extend the rectifier diode's riser down to the pin
-            # The pin lies just under the pair's track, so the gap is filled.
             riser $xd [list $pin(ITH) $ith7]
-            rect m2 [expr {$xd - 0.2}] $pin(ITH) [expr {$xd + 0.2}] $ith7
         }
         IR - V2 - V1 {
             # Run from the trunk to the pin in m4, the via stack's m3 grown to the minimum area
