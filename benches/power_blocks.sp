@@ -22,7 +22,7 @@ xro vddreadout 0 v1 v2 ir ith ilk mem readout
 xn vddneuron 0 mem ilk irf range ack req neuron
 
 * route loads, as in the channel
-cw_in in 0 8.72f
+cw_in in 0 7.86f
 cw_range range 0 16.76f
 cw_v1 v1 0 5.64f
 cw_v2 v2 0 4.87f

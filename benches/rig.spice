@@ -52,7 +52,7 @@ XLK ILK ILK VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=2
 XRF IRF IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * route loads, as in the channel
-CW_IN IN VSS 8.72f
+CW_IN IN VSS 7.86f
 CW_V1 V1 VSS 5.64f
 CW_V2 V2 VSS 4.87f
 .ends section_rig

@@ -31,7 +31,7 @@ XBLOCKS VDD VSS IN IREF RANGE ACK REQ V1 V2 IT1 IT2 IQ IR ITH ILK IRF MEM channe
 * route loads
 * Each is the macro's extracted capacitance on the net less what the blocks' own extractions
 * hold (make route-loads), so it stands for the routes between the blocks alone.
-CW_IN IN VSS 8.72f $ 8.72 fF extracted
+CW_IN IN VSS 7.86f $ 7.86 fF extracted
 CW_RANGE RANGE VSS 16.76f $ 16.76 fF extracted
 CW_V1 V1 VSS 5.64f $ 5.64 fF extracted
 CW_V2 V2 VSS 4.87f $ 4.87 fF extracted

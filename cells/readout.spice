@@ -61,8 +61,8 @@ XB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ 1:1, tail current mismatch moves the threshold by its share only
 
 * diode degeneration
-XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=192 L=4 AD=55.68 AS=55.68 PD=385.16 PS=385.16 $ 768 um2: at W=64 the diodes carried 29 % of the threshold variance on the drawn readout, and in weak inversion their width leaves the pair's transfer and the mirror's load alone
-XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=192 L=4 AD=55.68 AS=55.68 PD=385.16 PS=385.16 $ as XD1
+XD1 S1 S1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=257.16 PS=257.16 $ 512 um2: at W=64 the diodes carried 29 % of the threshold variance on the drawn readout, and in weak inversion their width leaves the pair's transfer and the mirror's load alone
+XD2 S2 S2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=4 AD=37.12 AS=37.12 PD=257.16 PS=257.16 $ as XD1
 
 * input pair
 XM1 C1 INP S1 VSS sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58 $ as in the WLR OTA: under a tenth of the offset variance

@@ -291,6 +291,7 @@ With every block drawn, one mismatch sample of the threshold row read 5.07 mV at
 
 - Twice the width for the diodes and both mirror devices lowered the mirror's gate drive so far at ff_hot that XP1B left saturation, shifted the pair's offset by 4.7 mV, and the sensitivity bench read no event there.
 - Twice the diodes' width and the mirror at 1.6 and 1.9 times its area at its former W/L held every sample (least 6.40 mV at ss_cold), but the extracted samples still spread by sd 1.03 mV, where the schematic at those sizes gave 0.72 mV, for a reason not found. The larger mirror also slowed the pair's output by a quarter (pair lag 19.7 against 15.8 us), and a 30 mVpp tone then gave two and three events in turn each period where the model predicts three, so the model row read 17.0 % (CI run of c7aff57).
-- Three times the diodes' width (W=192, L=4) alone, with the mirror as it was. In weak inversion the diodes' width changes neither the pair's transfer nor the mirror's load. The 30 samples read mean 8.79 / 8.24 / 12.11 mV, sd 0.84 / 0.82 / 0.89 mV and least 7.38 / 6.86 / 10.69 mV at tt / ss_cold / ff_hot, and the sensitivity bench 22 events at ff_hot.
+- Three times the diodes' width (W=192, L=4) alone, with the mirror as it was. In weak inversion the diodes' width changes neither the pair's transfer nor the mirror's load. The 30 samples read sd 0.84 / 0.82 / 0.89 mV and least 7.38 / 6.86 / 10.69 mV at tt / ss_cold / ff_hot, but the pair's output became faster (pair lag 12.3 against 15.8 us), and a 100 mVpp tone in the high range gave 3.4 events a period where the model predicts three, so model_high read 11.0 %.
+- Twice the diodes' width (W=128, L=4) alone, with the mirror as it was. The 30 samples read least 7.31 / 6.80 / 10.62 mV at tt / ss_cold / ff_hot, the sensitivity bench 22 events at ff_hot, and the model rows 0.08 % and 8.79 % at tt.
 
-The readout now has the third sizing.
+The readout now has the last sizing. The model rows turn on whole events a period at several tone levels, so every sizing moved one of them by several points, and model_high keeps only 1.2 points of margin.

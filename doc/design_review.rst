@@ -185,7 +185,7 @@ The channel's plan was reviewed before design work by reviewers who had no part 
    * - R5.5
      - On the extracted channel one of 30 threshold samples read 5.07 mV at ss_cold, under the row's 5.48 mV, with sd 1.09 mV, and the threshold cannot rise without losing the 30 mVpp tone at ff_hot.
      - serious
-     - The readout pair's degeneration diodes are three times as wide, which leaves the pair's transfer and the mirror's load alone (design notes). The spread falls to sd 0.82 mV at ss_cold, and the least sample reads 6.86 mV.
+     - The readout pair's degeneration diodes are twice as wide, which leaves the pair's transfer and the mirror's load alone (design notes). The least sample reads 6.80 mV at ss_cold.
      - the threshold row (30 samples at every corner) and the sensitivity row
    * - R5.6
      - The drawn neuron's dead time grew from 12.3 to 13.2 us, and the model lost one event a period at 30 mVpp and at 200 mVpp in the high range: model 11.2 %, model_high 16.7 %.

@@ -144,13 +144,13 @@ set y [row pfet_01v8_lvt 16 16 $x0 0 [list dummy $xp1 $xp2 $xp2 $xp1 dummy] DM -
 set y [row pfet_01v8_lvt 16 16 $x0 $y [list dummy $xp2 $xp1 $xp1 $xp2 dummy] DM - {X1 X2}]
 
 # Stack the pair's nmos rows in ABBA order
-# The diodes take 24 fingers a device in three crossed rows, the input pair
+# The diodes take 16 fingers a device in two crossed rows, the input pair
 # eight. The first ring stands 1.5 um clear of the n-well rows, and its li
 # stub stops short of them. The rings meet VSS at the pin, through the sink's
 # ring.
 puts "readout: drawing the nmos rows"
 set y [expr {$y + 1.0}]
-foreach order [list [list $xd1 $xd2 $xd2 $xd1] [list $xd2 $xd1 $xd1 $xd2] [list $xd1 $xd2 $xd2 $xd1]] {
+foreach order [list [list $xd1 $xd2 $xd2 $xd1] [list $xd2 $xd1 $xd1 $xd2]] {
     set y [row nfet_01v8_lvt 8 4 $x0 $y [list dummy {*}[repeat 4 $order] dummy] S1 S2 {S1 TAIL S2}]
 }
 set y [row nfet_01v8 4 4 $x0 $y \

@@ -24,7 +24,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). Eac
 
 ![Channel macro](doc/layout_channel.png)
 
-The macro measures 388.6 x 235.5 um (0.092 mm2). The readout, neuron and bias bank stand in a column on the left, the section on the right, and the routes run in a channel between them, in metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins to the readout's, MEM a few um from the readout to the neuron, and REQ and ACK rise from the neuron straight to the top edge. RANGE runs on the far left behind a VSS shield. The LEF abstract (build/layout/channel.lef, written by `make layout`) hides everything but the pins.
+The macro measures 388.6 x 225.4 um (0.088 mm2). The readout, neuron and bias bank stand in a column on the left, the section on the right, and the routes run in a channel between them, in metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins to the readout's, MEM a few um from the readout to the neuron, and REQ and ACK rise from the neuron straight to the top edge. RANGE runs on the far left behind a VSS shield. The LEF abstract (build/layout/channel.lef, written by `make layout`) hides everything but the pins.
 
 | Pin | Edge | Layer |
 |---|---|---|
@@ -37,10 +37,10 @@ The macro measures 388.6 x 235.5 um (0.092 mm2). The readout, neuron and bias ba
 | Block | Size (um) | Configuration and row |
 |---|---|---|
 | sos | 205.6 x 150.0 | signoff/sos.toml: CF error of the extracted section |
-| readout | 118.8 x 99.3 | signoff/readout.toml: threshold in the low range |
+| readout | 118.8 x 89.2 | signoff/readout.toml: threshold in the low range |
 | bias | 131.2 x 84.2 | signoff/bias.toml: range ratio of IT1 |
 | neuron | 37.2 x 28.1 | signoff/neuron.toml: charge per event |
-| channel | 388.6 x 235.5 | signoff/macro.toml: events for a 60 mVpp tone at CF, LEF, DRC and LVS against cells/channel.spice |
+| channel | 388.6 x 225.4 | signoff/macro.toml: events for a 60 mVpp tone at CF, LEF, DRC and LVS against cells/channel.spice |
 
 ## Results
 
