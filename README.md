@@ -109,7 +109,7 @@ The sign-off is bound by the cores. The whole-channel runs take most of it, beca
 
 signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason. CI prints it at the end of every run. In this revision it is empty.
 
-The datasheet's open items list what stands outside it: the thin margins of the sensitivity and cf_margin rows, crossed corners not run again on the drawn channel, the leak at ff_hot, power by block measured outside CI, the model's neuron deck fed by ideal bias currents, the single bias units that stand off the array's centre, the neuron's charge margin at ss_cold, the macro's empty space, and the CI time.
+The datasheet's open items list what stands outside it: the thin margins of the sensitivity, cf_margin and model_high rows, crossed corners not run again on the drawn channel, the leak at ff_hot, power by block measured outside CI, the model's neuron deck fed by ideal bias currents, the single bias units that stand off the array's centre, the neuron's charge margin at ss_cold, the macro's empty space, and the CI time.
 
 ## Layout of the repository
 
