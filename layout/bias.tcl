@@ -143,8 +143,5 @@ foreach net $ports {
 }
 
 # Write the stream file
-puts "bias: writing build/layout/bias.gds"
-select top cell
-file mkdir build/layout
-gds write build/layout/bias.gds
+write_stream
 quit -noprompt

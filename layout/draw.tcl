@@ -161,3 +161,11 @@ proc capacitor {size x y} {
     set cell [device cap_mim_m3_1 $w $l]
     place $cell [expr {$x + 0.73}] $y
 }
+
+# Write the block's stream file
+proc write_stream {} {
+    puts "$::top: writing build/layout/$::top.gds"
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$::top.gds
+}

@@ -436,6 +436,5 @@ foreach net $ports {
 
 select top cell
 puts "neuron: bounding box [lmap v [box values] {format %.3f [expr {$v / 200.0}]}] um"
-file mkdir build/layout
-gds write build/layout/neuron.gds
+write_stream
 quit -noprompt

@@ -391,7 +391,5 @@ property FIXED_BBOX [format "0 %d %d %d" [lindex $inner 1] \
     [expr {round($edge * $scale)}] [expr {round($top_edge * $scale)}]]
 
 # Write the stream file
-puts "readout: writing build/layout/readout.gds"
-file mkdir build/layout
-gds write build/layout/readout.gds
+write_stream
 quit -noprompt

@@ -151,8 +151,5 @@ foreach net $ports {
 }
 
 # Write the stream file
-puts "sos: writing build/layout/sos.gds"
-select top cell
-file mkdir build/layout
-gds write build/layout/sos.gds
+write_stream
 quit -noprompt
