@@ -295,3 +295,8 @@ With every block drawn, one mismatch sample of the threshold row read 5.07 mV at
 - Twice the diodes' width (W=128, L=4) alone, with the mirror as it was. The 30 samples read least 7.31 / 6.80 / 10.62 mV at tt / ss_cold / ff_hot, the sensitivity bench 22 events at ff_hot, and the model rows 0.08 % and 8.79 % at tt.
 
 The readout now has the last sizing. The model rows turn on whole events a period at several tone levels, so every sizing moved one of them by several points, and model_high keeps only 1.2 points of margin.
+
+CF margin with the extracted route loads
+----------------------------------------
+
+The section's bench had carried the estimated wire loads of 20 fF on V1 and V2, and the macro's extraction gives 5.65 and 4.87 fF. With the smaller loads every CF rose by about 0.3 %, and the project's cf_margin row read 15.04 % at ff_hot against its 15 % (CI run of e588894). The MIM units are now 21.87 x 21.87 um instead of 21.8 x 21.8 um, which centres both bands again: the CF error reads 14.27 % at ss_cold and 14.45 % at ff_hot (section bench, scratch run).
