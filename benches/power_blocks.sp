@@ -24,7 +24,7 @@ xn vddneuron 0 mem ilk irf range ack req neuron
 * route loads, as in the channel
 cw_in in 0 7.86f
 cw_range range 0 16.76f
-cw_v1 v1 0 5.65f
+cw_v1 v1 0 5.64f
 cw_v2 v2 0 4.87f
 cw_it1 it1 0 13.39f
 cw_it2 it2 0 15.15f

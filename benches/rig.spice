@@ -53,6 +53,6 @@ XRF IRF IRF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4
 
 * route loads, as in the channel
 CW_IN IN VSS 7.86f
-CW_V1 V1 VSS 5.65f
+CW_V1 V1 VSS 5.64f
 CW_V2 V2 VSS 4.87f
 .ends section_rig

@@ -33,7 +33,7 @@ XBLOCKS VDD VSS IN IREF RANGE ACK REQ V1 V2 IT1 IT2 IQ IR ITH ILK IRF MEM channe
 * hold (make route-loads), so it stands for the routes between the blocks alone.
 CW_IN IN VSS 7.86f $ 7.86 fF extracted
 CW_RANGE RANGE VSS 16.76f $ 16.76 fF extracted
-CW_V1 V1 VSS 5.65f $ 5.65 fF extracted
+CW_V1 V1 VSS 5.64f $ 5.64 fF extracted
 CW_V2 V2 VSS 4.87f $ 4.87 fF extracted
 CW_IT1 IT1 VSS 13.39f $ 13.39 fF extracted
 CW_IT2 IT2 VSS 15.15f $ 15.15 fF extracted

@@ -538,7 +538,7 @@ Each block has its own configuration of kind analog with one row on the extracte
      - Size (um)
      - Row
    * - sos
-     - 205.6 x 150.1
+     - 205.6 x 149.9
      - cf: CF error of the section, worse range, at most 25 %
    * - readout
      - 118.8 x 89.2
@@ -564,7 +564,7 @@ The neuron is drawn by function. The membrane's devices form one row over the le
 
 The pictures are drawn by doc/layout_png.py from the stream files (``make plots``).
 
-The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.87 x 21.87 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) below the transistors. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
+The section is drawn by layout/sos.tcl, a Magic script that places the kit's device generators and wires them by hand (``make layout`` writes build/layout/sos.gds). A1 and A2 are drawn alike. Their input pairs, degeneration diodes, cascodes and the short mirror devices are split into halves in ABBA order with dummies at the row ends, and the long mirror devices form a cross-coupled quad. Every finger sits in its own guard ring, which ties the substrate to VSS and the n-well to VDD. C1 and C2 are four 21.7 x 21.7 um MIM units each, interleaved in one common-centroid row (C1 C2 C1 C2 C2 C1 C2 C1) below the transistors. The ports are labelled on metal2 in the schematic's order (VDD VSS IN V1 V2 IT1 IT2 IQ).
 
 .. image:: layout_sos.png
 

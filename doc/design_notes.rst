@@ -296,7 +296,7 @@ With every block drawn, one mismatch sample of the threshold row read 5.07 mV at
 
 The readout now has the last sizing. The model rows turn on whole events a period at several tone levels, so every sizing moved one of them by several points, and model_high keeps only 1.2 points of margin.
 
-CF margin with the extracted route loads
-----------------------------------------
+CF margin on the drawn blocks
+-----------------------------
 
-The section's bench had carried the estimated wire loads of 20 fF on V1 and V2, and the macro's extraction gives 5.65 and 4.87 fF. With the smaller loads every CF rose by about 0.3 %, and the project's cf_margin row read 15.04 % at ff_hot against its 15 % (CI run of e588894). The MIM units are now 21.87 x 21.87 um instead of 21.8 x 21.8 um, which centres both bands again: the CF error reads 14.27 % at ss_cold and 14.45 % at ff_hot (section bench, scratch run).
+The section's own bench had loaded it with the readout's schematic and the estimated wire loads of 20 fF on V1 and V2. The drawn readout's input devices carry about 70 fF of extracted capacitance on each of V1 and V2, and the macro's routes 5.64 and 4.87 fF. The whole channel therefore read its CFs about 1 % lower than the section's own bench, and the high band's CF error reached 14.98 % at ss_cold in the channel while the section's bench, still on the schematic readout and the new route loads, read 15.04 % at ff_hot against the project's cf_margin row of 15 % (CI run of e588894). The section's bench now loads it with the drawn readout and feeds it from the drawn bias bank, both extracted, as the channel does, and the MIM units are 21.7 x 21.7 um instead of 21.8 x 21.8 um, which centres both bands on that load: the CF error reads 14.33 % at ss_cold and 14.04 % at ff_hot (section bench, scratch run).

@@ -5,8 +5,8 @@ set mirror_w 16
 set mirror_l 16
 
 # Capacitor units (W L in um), four a capacitor
-set c1_unit {21.87 21.87}
-set c2_unit {21.87 21.87}
+set c1_unit {21.7 21.7}
+set c2_unit {21.7 21.7}
 
 # Top-level buses, top to bottom
 set buses {VDD V2 IT1 IT2 IQ IN V1 VSS}

@@ -36,7 +36,7 @@ The macro measures 388.6 x 225.4 um (0.088 mm2). The readout, neuron and bias ba
 
 | Block | Size (um) | Configuration and row |
 |---|---|---|
-| sos | 205.6 x 150.1 | signoff/sos.toml: CF error of the extracted section |
+| sos | 205.6 x 149.9 | signoff/sos.toml: CF error of the extracted section |
 | readout | 118.8 x 89.2 | signoff/readout.toml: threshold in the low range |
 | bias | 131.2 x 84.2 | signoff/bias.toml: range ratio of IT1 |
 | neuron | 37.2 x 28.1 | signoff/neuron.toml: charge per event |
