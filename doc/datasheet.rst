@@ -568,7 +568,7 @@ The section is drawn by layout/sos.tcl, a Magic script that places the kit's dev
 
 .. image:: layout_sos.png
 
-The whole ``signoff run signoff/sos.toml`` of that run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 30840 um2, up from 27551 um2 because the gate-tied cascodes of A1 and A2 are now twice as wide, for headroom. Its section bench simulates the extracted section alone, fed by the bias bank and loaded by the readout.
+The whole ``signoff run signoff/sos.toml`` of that run finds no DRC error (KLayout and Magic rules), an LVS match of 39 devices and 8 ports, and an area of 30840 um2, up from 27551 um2 because the gate-tied cascodes of A1 and A2 are now twice as wide, for headroom. Its section bench simulates the extracted section, fed by the drawn bias bank and loaded by the drawn readout, both extracted, as in the channel.
 
 .. list-table::
    :header-rows: 1
