@@ -593,16 +593,19 @@ def channel_rate(folder, vdd, stop, settle=SETTLE):
 
 
 def compare(out, vdd, p, levels, settle, suffix=""):
-    """Each tone's event rate from the channel and the model; the worst error in percent."""
-    predictions, measurements, bounds, bounded = [], [], [], []
+    """Each tone's event rate from the channel and the model; the worst error in percent, or None
+    where a level's error can't be told, so that its row gets no figure and fails."""
+    predictions, measurements, bounds, bounded, undecided = [], [], [], [], []
     for amplitude, stop in levels:
         name = f"channel{suffix}_{round(amplitude * 1e3)}mv"
         cf, measured, bound, count = channel_rate(out / name, vdd, stop, settle)
         predicted = channel.event_rate(amplitude, cf, p)
         error = channel.level_error(predicted, measured, bound)
         if error is None:
-            fail(f"{name}: {count} events, too few to measure a rate, and the model's {predicted:.6g}/s "
-                 f"lies below the run's bound of {measured:.6g}/s")
+            report(f"note: {name}: {count} events, too few to measure a rate, and the model's {predicted:.6g}/s "
+                   f"lies below the run's bound of {measured:.6g}/s, so the error can't be told")
+            undecided.append(name)
+            continue
         predictions.append(predicted)
         measurements.append(measured)
         bounds.append(bound)
@@ -616,6 +619,9 @@ def compare(out, vdd, p, levels, settle, suffix=""):
             report(f"{name}: {count} events, transistors {measured:.6g}/s, model {predicted:.6g}/s, error {error:.3g} %")
             report(f"rate{suffix}_{level}mv = {measured:.6g}")
         report(f"model_rate{suffix}_{level}mv = {predicted:.6g}")
+    if undecided:
+        report(f"note: error{suffix}_pct is not printed, because " + ", ".join(undecided) + " can't be judged")
+        return None
     if bounded:
         report(f"note: error{suffix}_pct is a least value, because " + ", ".join(bounded) + " gave too few events for a rate")
     return channel.worst_error(predictions, measurements, bounds)
@@ -734,8 +740,10 @@ def main():
         return
 
     # compare each tone's event rate in both ranges
-    report(f"error_pct = {compare(out, vdd, p, LEVELS, SETTLE):.6g}")
-    report(f"error_high_pct = {compare(out, vdd, p_high, LEVELS_HIGH, SETTLE_HIGH, '_high'):.6g}")
+    for name, error in [("error_pct", compare(out, vdd, p, LEVELS, SETTLE)),
+                        ("error_high_pct", compare(out, vdd, p_high, LEVELS_HIGH, SETTLE_HIGH, "_high"))]:
+        if error is not None:
+            report(f"{name} = {error:.6g}")
 
 
 if __name__ == "__main__":

@@ -690,6 +690,20 @@ def test_compare_picks_the_worst_level_in_both_orders(tmp_path, monkeypatch):
         bench.compare(tmp_path, 1.8, PARAMETERS, [(0.200, 4e-3)], 1e-3, "_high")
 
 
+def test_compare_leaves_an_undecided_level_without_a_figure(tmp_path, monkeypatch, capsys):
+    cf = 10e3
+    # one burst only: the rate is bounded by 4 events in 3 ms, about 1333/s
+    channel_run(tmp_path / "channel_high_60mv", cf, [k / cf + d for k in range(5, 40) for d in (0, 20e-6)])
+    channel_run(tmp_path / "channel_high_100mv", cf, [1.5e-3, 1.52e-3, 1.54e-3])
+    levels = [(0.060, 4e-3), (0.100, 4e-3)]
+    monkeypatch.setattr(channel, "event_rate", lambda amplitude, frequency, p: {0.060: 20e3, 0.100: 1000.0}[amplitude])
+    assert bench.compare(tmp_path, 1.8, PARAMETERS, levels, 1e-3, "_high") is None
+    assert "can't be judged" in capsys.readouterr().out
+    # above the bound the least error is known, and the level counts
+    monkeypatch.setattr(channel, "event_rate", lambda amplitude, frequency, p: {0.060: 20e3, 0.100: 2000.0}[amplitude])
+    assert bench.compare(tmp_path, 1.8, PARAMETERS, levels, 1e-3, "_high") == pytest.approx(50.0, abs=0.1)
+
+
 # Device probes
 
 SCHEMATIC = """
