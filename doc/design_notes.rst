@@ -300,3 +300,8 @@ CF margin on the drawn blocks
 -----------------------------
 
 The section's own bench had loaded it with the readout's schematic and the estimated wire loads of 20 fF on V1 and V2. The drawn readout's input devices carry about 70 fF of extracted capacitance on each of V1 and V2, and the macro's routes 5.64 and 4.87 fF. The whole channel therefore read its CFs about 1 % lower than the section's own bench, and the high band's CF error reached 14.98 % at ss_cold in the channel while the section's bench, still on the schematic readout and the new route loads, read 15.04 % at ff_hot against the project's cf_margin row of 15 % (CI run of e588894). The section's bench now loads it with the drawn readout and feeds it from the drawn bias bank, both extracted, as the channel does, and the MIM units are 21.7 x 21.7 um instead of 21.8 x 21.8 um, which centres both bands on that load: the CF error reads 14.33 % at ss_cold and 14.04 % at ff_hot (section bench, scratch run).
+
+Planted readout fault voided the model bench
+--------------------------------------------
+
+Under the planted fault that wires the readout to IN, the high band's 100 mVpp run gave too few events for a rate, and the model's rate lay below the run's bound, so that level's error could not be told. The bench then stopped with an error, which voided the low range's figure too, and the fault run showed no row going from pass to fail (CI run of a347c45), although the low range read 46.8 %. The bench now leaves a figure that it cannot tell unprinted and says why, so that its row fails for the missing figure, and prints the others.
