@@ -305,3 +305,16 @@ Planted readout fault voided the model bench
 --------------------------------------------
 
 Under the planted fault that wires the readout to IN, the high band's 100 mVpp run gave too few events for a rate, and the model's rate lay below the run's bound, so that level's error could not be told. The bench then stopped with an error, which voided the low range's figure too, and the fault run showed no row going from pass to fail (CI run of a347c45), although the low range read 46.8 %. The bench now leaves a figure that it cannot tell unprinted and says why, so that its row fails for the missing figure, and prints the others.
+
+Figures on the extracted channel
+--------------------------------
+
+With the readout, the bias bank and the neuron drawn and every channel bench simulating them extracted, the rows moved as follows, from the clean-clone CI run of 3def434 (section alone drawn) to that of 8fc5481, least to greatest over the corners and samples:
+
+- CF fell by up to 0.5 % (low band 859.6 to 1136.7 Hz before, 858.9 to 1133.4 Hz now; high band 8594 to 11463 Hz before, 8566 to 11402 Hz now), and the section's own CF error now reads 1.66 to 14.33 % against 1.48 to 14.65 %.
+- Q in the high band rose to 1.356 to 1.502 from 1.338 to 1.469, and the damping ratio fell to 0.340 from 0.348 at its least.
+- The offset sigma reads 1.27 mV against 1.81 mV. The section is the same, and the 30 samples draw other values because the benches now hold more devices.
+- The threshold's samples read 6.80 to 14.68 mV against 6.55 to 13.84 mV.
+- A 60 mVpp tone gives 168 events at tt against 163, and 131 to 176 over the corners as before. The 30 mVpp tone of the sensitivity row still gives 22 to 56.
+- The model rows read 4.15 % and 4.16 % against 2.95 % and 0.001 %.
+- Power, THD, settling, ringing, headroom and the handshake moved by under 3 % or stayed within their first digits, and every silence row still reads no event.
