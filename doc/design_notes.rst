@@ -317,4 +317,4 @@ With the readout, the bias bank and the neuron drawn and every channel bench sim
 - The threshold's samples read 6.80 to 14.68 mV against 6.55 to 13.84 mV.
 - A 60 mVpp tone gives 168 events at tt against 163, and 131 to 176 over the corners as before. The 30 mVpp tone of the sensitivity row still gives 22 to 56.
 - The model rows read 4.15 % and 4.16 % against 2.95 % and 0.001 %.
-- Power, THD, settling, ringing, headroom and the handshake moved by under 3 % or stayed within their first digits, and every silence row still reads no event.
+- Power, THD and the settling time moved by under 1 %, and the headroom rose to 4.79 from 4.75 U_T. The ringing after a burst (at most 2.4e-5 mV) and the handshake's longest time at mid-supply (at most 0.0093 us) stay more than two orders of magnitude below their limits. Every silence row still reads no event.
