@@ -219,7 +219,7 @@ Characteristics
 
 .. characteristics table ends
 
-The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.81 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, on the extracted neuron alone. Every other line holds the extracted channel. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
+The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.27 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, on the extracted neuron alone. Every other line holds the extracted channel. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
 
 Frequency response
 ------------------
@@ -265,7 +265,7 @@ The threshold bench drives V1 - V2 at DC into the readout, fed by the bias bank,
 
 .. image:: spread.png
 
-The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench the extracted readout and bias bank. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model bench of the same run gives 1.62 mV for the section's offset sigma and 1.02 mV for the threshold's at tt, against the samples' 1.81 and 0.89 mV above, which is within the spread of a sigma over 30 samples, and puts the chance that a sample fires with no input at 4.5e-7.
+The histograms are drawn by doc/plots.py from the offset bench's samples at tt and the threshold bench's samples at every corner in the same run. The offset bench holds the extracted section, and the threshold bench the extracted readout and bias bank. The idle bench draws 30 other samples of the whole channel at every corner, and the idle_mismatch row holds each of them silent. The model bench of the same run gives 1.62 mV for the section's offset sigma and 0.92 mV for the threshold's at tt, against the samples' 1.27 and 0.95 mV. A sigma from 30 samples spreads by about 13 %, so the threshold's agree and the offset's samples read low by about two such spreads. The model puts the chance that a sample fires with no input at 2.2e-7.
 
 Event rate
 ----------
