@@ -1,7 +1,7 @@
 Sound-activity channel datasheet
 ================================
 
-The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 45 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
+The channel turns sound at the microphone preamplifier's output into events on a REQ/ACK link. A second-order gm-C section band-passes IN around its centre frequency (CF), a readout rectifies V1 - V2 against a threshold, and an integrate-and-fire neuron integrates the rectified current and requests an event each time its membrane holds about 47 fC (at tt). With no input it stays silent at every corner and on every mismatch sample.
 
 Unless a line names another run, every figure on this page comes from the whole ``signoff run`` of every configuration in signoff/ (channel, sos, readout, bias, neuron and macro) that ``.ci/run`` made on a clean clone of commit 8fc5481 on 2026-12-22, at the corners tt (1.8 V, 25 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). No circuit or bench changed after that commit. Every channel bench simulates the four drawn blocks extracted, with the routes between them as the capacitors that the macro's extraction gives, and the macro's bench simulates the whole extracted macro. Figures from the Python model say so, and the tables that doc/tables.py generates name their run.
 
