@@ -17,8 +17,11 @@ xload_it2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS
 xload_iq iq iq 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 xload_ir ir ir 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
-* Load the threshold node with the readout's diode, and the neuron currents with its diodes
-xload_ith ith ith vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* Hold the threshold node at the rectifier node's rest, 0.48 V below VDD
+* In the channel the readout's clamp sinks I_TH there. A PMOS diode to VDD sinks nothing, and
+* ITH then rose to VDD with XMITH carrying no current.
+vload_ith vdd ith 0.48
+* Load the neuron currents with its diodes
 xload_ilk ilk ilk 0 0 sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 xload_irf irf irf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 

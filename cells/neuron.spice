@@ -2,7 +2,7 @@
 .subckt neuron VDD VSS MEM ILK IRF RANGE ACK REQ
 
 * membrane
-XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF: 20 fF less the 9.8 fF of wiring on the drawn membrane (extracted), for 49 fC an event at tt and 38 to 58 fC over the corners on the extracted neuron
+XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF: 20 fF less the 9.8 fF of wiring on the drawn membrane (extracted), for 48 fC an event at tt and 37 to 56 fC over the corners on the extracted neuron
 XC2 MEM REQ sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF: positive feedback once REQ rises
 
 * first inverter, current-starved
