@@ -501,7 +501,7 @@ With a 30 mVpp tone at CF in the low range the whole channel draws 0.121 uW at t
 Layout
 ------
 
-The channel is delivered as one macro, drawn by layout/channel.tcl from the four blocks' stream files (``make layout`` writes build/layout/channel.gds and its LEF abstract, build/layout/channel.lef). It measures 388.6 x 225.4 um (0.088 mm2). The readout, the neuron and the bias bank stand in a column on the left, bottom to top, and the section stands on the right. The routes run between them in a channel, metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins down to the readout's, MEM a few um from the readout's top pin to the neuron's bottom pin, and REQ and ACK straight up from the neuron to the top edge, so none of these runs beside another signal. RANGE runs down the far left from the bias bank to the neuron, behind a VSS shield. The comments beside each route in layout/channel.tcl give its reason.
+The channel is delivered as one macro, drawn by layout/channel.tcl from the four blocks' stream files (``make layout`` writes build/layout/channel.gds and its LEF abstract, build/layout/channel.lef). It measures 388.6 x 225.4 um (0.088 mm2). The readout, the neuron and the bias bank stand in a column on the left, bottom to top, and the section stands on the right. The routes run between them in a channel, metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run from the section's pins straight to the readout's, with 5.6 and 4.9 fF of route each, MEM from the readout's top pin to the neuron's bottom pin with 2.5 fF (the macro's extraction less the blocks', ``make route-loads``), and REQ and ACK straight up from the neuron to the top edge, so none of these runs beside another signal. RANGE runs down the far left from the bias bank to the neuron, behind a VSS shield. The comments beside each route in layout/channel.tcl give its reason.
 
 .. image:: layout_channel.png
 
@@ -554,7 +554,7 @@ The readout's pair is drawn in rows of single fingers in common centroid with du
 
 The bias bank's unit PMOS mirrors form one array of five rows, with the reference unit XMREF0 at its centre and the units of IT1, IT2, IQ, IR and the neuron's diode pair placed symmetrically about it in the rows above and below, and dummies at the row ends. The NMOS divider is one row of its own with dummies.
 
-The neuron is drawn by function. The membrane's devices form one row over the leak stack, the matched copies of the leak device sit together beside the ILK diode, and each hold node's devices and capacitor form a cluster beside the switch that uses it. Its extraction holds 9.8 fF of wiring on the membrane and 2.6 fF on HOLD, and the membrane capacitor XC1 and the hold capacitor XC3 are smaller than the schematic first had them by about that much.
+The neuron is drawn by function. The membrane's devices form one row over the leak stack, the matched copies of the leak device sit together beside the ILK diode, and each hold node's devices and capacitor form a cluster beside the switch that uses it. Its extraction holds 9.8 fF of wiring on the membrane and 2.6 fF on HOLD, and the membrane capacitor XC1 and the hold capacitor XC3 are smaller than the schematic first had them by about that much. XM11, which copies I_RF onto HOLD, is a tenth wider than its diode, so the refractory time stays near 12 us.
 
 .. image:: layout_readout.png
 
@@ -807,7 +807,7 @@ signoff/pending is empty: every row of the specification and of the project is m
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. In the bias bank, I_TH, the leak mirror and the refractory mirror are single units, so they cannot stand symmetric about the reference as the other outputs do.
 - With the readout's mirror at 1.6 times its area, the extracted readout's threshold spread by sd 1.03 mV where the schematic at the same sizes spread by 0.72 mV, and the reason was not found (design notes). The readout now has larger diodes only.
-- The model_high row reads within 1.2 points of its 10 %, because a 100 mVpp tone in the high range gives 3.3 events a period on the transistors and three in the model, and each sizing of the readout tried moved it by several points (design notes).
+- The model rows read 4.15 % and 4.16 % in the run named at the top of this page, but their rates lock to whole events a period at several tone levels, and each sizing of the readout tried moved one of them by several points (design notes).
 - The crossed corners were not run again with the drawn blocks, and their table above comes from the channel with the section alone drawn.
 - The neuron's charge per event reads 56.3 fC at ss_cold on the extracted neuron, against its configuration's 60 fC.
 - The macro is not compacted: the section sets its height, and the space below the section and beside the neuron is empty.

@@ -294,7 +294,7 @@ With every block drawn, one mismatch sample of the threshold row read 5.07 mV at
 - Three times the diodes' width (W=192, L=4) alone, with the mirror as it was. In weak inversion the diodes' width changes neither the pair's transfer nor the mirror's load. The 30 samples read sd 0.84 / 0.82 / 0.89 mV and least 7.38 / 6.86 / 10.69 mV at tt / ss_cold / ff_hot, but the pair's output became faster (pair lag 12.3 against 15.8 us), and a 100 mVpp tone in the high range gave 3.4 events a period where the model predicts three, so model_high read 11.0 %.
 - Twice the diodes' width (W=128, L=4) alone, with the mirror as it was. The 30 samples read least 7.31 / 6.80 / 10.62 mV at tt / ss_cold / ff_hot, the sensitivity bench 22 events at ff_hot, and the model rows 0.08 % and 8.79 % at tt.
 
-The readout now has the last sizing. The model rows turn on whole events a period at several tone levels, so every sizing moved one of them by several points, and model_high keeps only 1.2 points of margin.
+The readout now has the last sizing. The model rows turn on whole events a period at several tone levels, so every sizing moved one of them by several points. After the section's MIM units were re-centred (next notes), the CI run of 8fc5481 read 4.15 % and 4.16 %.
 
 CF margin on the drawn blocks
 -----------------------------
@@ -318,3 +318,13 @@ With the readout, the bias bank and the neuron drawn and every channel bench sim
 - A 60 mVpp tone gives 168 events at tt against 163, and 131 to 176 over the corners as before. The 30 mVpp tone of the sensitivity row still gives 22 to 56.
 - The model rows read 4.15 % and 4.16 % against 2.95 % and 0.001 %.
 - Power, THD and the settling time moved by under 1 %, and the headroom rose to 4.79 from 4.75 U_T. The ringing after a burst (at most 2.4e-5 mV) and the handshake's longest time at mid-supply (at most 0.0093 us) stay more than two orders of magnitude below their limits. Every silence row still reads no event.
+
+Macro pins lost from the LEF
+----------------------------
+
+The first macro's LEF had no VSS or IN pin, and the sign-off's lef check failed on them. Each track carried a label of its net at its lower end, inside the boxes where the VSS and IN pins were then labelled, so ``port make`` took the track's label. The tracks are now labelled at their middle.
+
+Threshold node of the bias bench
+--------------------------------
+
+The bias bank's own bench loaded ITH with a PMOS diode to VDD, as the readout's rectifier diode is, but that diode cannot sink current, so ITH rose to VDD and XMITH carried none. The range ratio, read on IT1, did not show it. The bench now holds ITH 0.48 V below VDD, the rectifier node's rest, where the readout's clamp sinks I_TH, and the ratio reads 10.884 at tt as before (scratch run).

@@ -192,3 +192,14 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - serious
      - XM11 is a tenth wider than XM10, which brings the dead time back to 12.0 us.
      - the model and model_high rows
+   * - R5.7
+     - With the extracted route loads in place of the estimates, the section's own bench, still on the schematic readout, read the cf_margin row at 15.04 % at ff_hot, while the whole channel read its CFs about 1 % lower than that bench because of the drawn readout's load.
+     - minor
+     - The section's bench loads it with the drawn readout and bias bank, extracted, and the MIM units are re-centred to 21.7 um.
+     - the cf and cf_margin rows of the section's configuration, and the channel's cf_low and cf_high rows
+   * - R5.8
+     - Under the planted readout fault one high-band level could not be judged, the model bench stopped, and the fault showed no row going from pass to fail.
+     - serious
+     - The bench leaves an undecidable figure unprinted, so its row fails, and prints the others.
+     - the planted fault readout_to_in.patch on the model row, and the test of an undecided level in tests/test_model.py
+

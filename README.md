@@ -24,7 +24,7 @@ The IP is analog and hand-written SPICE on the kit's devices (sky130_fd_pr). Eac
 
 ![Channel macro](doc/layout_channel.png)
 
-The macro measures 388.6 x 225.4 um (0.088 mm2). The readout, neuron and bias bank stand in a column on the left, the section on the right, and the routes run in a channel between them, in metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run a few um from the section's pins to the readout's, MEM a few um from the readout to the neuron, and REQ and ACK rise from the neuron straight to the top edge. RANGE runs on the far left behind a VSS shield. The LEF abstract (build/layout/channel.lef, written by `make layout`) hides everything but the pins.
+The macro measures 388.6 x 225.4 um (0.088 mm2). The readout, neuron and bias bank stand in a column on the left, the section on the right, and the routes run in a channel between them, in metal 2 across and metal 3 along, inside a VSS ring (outer) and a VDD ring (inner) of metal 4. V1 and V2 run from the section's pins straight to the readout's, with 5.6 and 4.9 fF of route each, MEM from the readout's top pin to the neuron's bottom pin with 2.5 fF, and REQ and ACK rise from the neuron straight to the top edge (route loads from the macro's extraction, `make route-loads`). RANGE runs on the far left behind a VSS shield. The LEF abstract (build/layout/channel.lef, written by `make layout`) hides everything but the pins.
 
 | Pin | Edge | Layer |
 |---|---|---|
@@ -33,6 +33,8 @@ The macro measures 388.6 x 225.4 um (0.088 mm2). The readout, neuron and bias ba
 | IN | bottom | metal 3 |
 | IREF, RANGE | left | metal 2 |
 | REQ, ACK | top | metal 3 |
+
+The sizes are the bounding boxes of the drawn layouts of the revision named under Results.
 
 | Block | Size (um) | Configuration and row |
 |---|---|---|
