@@ -219,7 +219,7 @@ Characteristics
 
 .. characteristics table ends
 
-The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.27 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The charge per event, refractory time, leak and off-state current come from the neuron bench, on the extracted neuron alone. Every other line holds the extracted channel. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
+The power row of the specification (at most 2 uW) is judged at tt, and the project's power_tone row (at most 0.2 uW) at every corner. The offset row reads 1.27 mV sigma over 30 mismatch samples at tt, from the offset bench on the section alone (limit 4 mV, stretch goal 2 mV). The first charge per event line comes from the neuron configuration's bench, on the extracted neuron alone, fed I_LK and I_RF at the share of IREF that the bias bench reads from the bias bank at each corner, as the channel feeds them; it is the one to work event rates from. The second charge per event line, the refractory time, the leak and the off-state current come from the neuron bench, on the extracted neuron alone, fed ideal I_LK and I_RF of IREF/10. The rectifier threshold comes from the threshold bench, on the extracted readout and bias bank alone, with V1 - V2 driven at DC and the membrane held at 0.3 V (see Threshold and offset). Every other line holds the extracted channel. The bias bench, which prints the bias bank's currents and its settling after a RANGE change, judges no row, so the run does not start it.
 
 Frequency response
 ------------------
@@ -802,7 +802,7 @@ signoff/pending is empty: every row of the specification and of the project is m
 
 - The sensitivity row reads 22 events at ff_hot against its 20, a thin margin, because the threshold rises with temperature while the offset does not, and 18 events at the crossing ff, 1.98 V, 70 C with res and cap high (crossed-corner run).
 - The cf_margin row reads 14.65 % against its 15 %. The corners spread each band by a factor of about 1.32, so no centring brings the CF error below about 14 %.
-- The membrane leak reads 37.9 pA at ff_hot in the run named at the top of this page (neuron bench, schematic), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
+- The membrane leak reads 37.9 pA at ff_hot in the run named at the top of this page (neuron bench, extracted neuron), above the project's 30 pA, which is judged at tt alone. The range hold's two pull-downs add 3.1 pA of it.
 - Power by block comes from runs of the power_blocks bench outside CI, because no row uses it, and its deck rebuilds the channel top from the blocks by hand.
 - The model's neuron deck feeds ILK and IRF from ideal sources of 1 nA, not from the bias bank (see Model).
 - A3 is drawn in plain rows, without common centroid. In the bias bank, I_TH, the leak mirror and the refractory mirror are single units, so they cannot stand symmetric about the reference as the other outputs do.

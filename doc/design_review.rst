@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, a review of the first landing added those marked R3, and a review of the signed-off channel, run at one corner at a time, added those marked R4. The cases marked R5 were met in runs of the drawn blocks while the channel was drawn, and were not part of a review.
+The channel's plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported faults that they could show with a concrete case. The table keeps each finding, the fix that the design now carries, and the bench or run that covers it. A later reading of the plan added the cases marked R2, a review of the first landing added those marked R3, and a review of the signed-off channel, run at one corner at a time, added those marked R4. The cases marked R5 were met in runs of the drawn blocks while the channel was drawn, and were not part of a review. The case marked R6 was found in the delivered channel's datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -202,4 +202,8 @@ The channel's plan was reviewed before design work by reviewers who had no part 
      - serious
      - The bench leaves an undecidable figure unprinted, so its row fails, and prints the others.
      - the planted fault readout_to_in.patch on the model row, and the test of an undecided level in tests/test_model.py
-
+   * - R6.1
+     - The datasheet's charge per event assumed ideal I_LK and I_RF: 37.2 fC at ss_cold, where the bank gives 56.3 fC.
+     - minor
+     - A row with the bank's currents; both rows name their condition.
+     - the neuron configuration's charge row, tests/test_tables.py

@@ -25,6 +25,7 @@ def report(message):
 
 # Characteristics: label, unit, figures joined by " / ", format
 # A figure is bench.name; bench.name@samples reads every mismatch sample instead of the nominal run.
+# configuration/bench.name reads the run of another configuration, beside the channel's run.
 CHARACTERISTICS = [
     ("reference current delivered into IREF", "nA", ["ac.iref_delivered_na"], "{:.2f}"),
     ("CF, RANGE = 0", "Hz", ["ac.cf_low_hz"], "{:.0f}"),
@@ -45,7 +46,10 @@ CHARACTERISTICS = [
      ["function.settling_events", "function_high.settling_events"], "{:.0f}"),
     ("events in the 5 ms after each RANGE edge, no input, greatest of the mismatch samples", "",
      ["range_switch.events@samples"], "{:.0f}"),
-    ("charge per event (neuron bench, 1 nA input)", "fC", ["neuron.charge_fc"], "{:.1f}"),
+    ("charge per event, 1 nA input, I_LK and I_RF as the bias bank delivers them (neuron configuration)", "fC",
+     ["neuron/neuron_charge.charge_fc"], "{:.1f}"),
+    ("charge per event, 1 nA input, ideal I_LK and I_RF of IREF/10 (neuron bench)", "fC", ["neuron.charge_fc"],
+     "{:.1f}"),
     ("refractory time", "us", ["neuron.refractory_us"], "{:.1f}"),
     ("membrane leak I_LK, with the power-on hold device off", "pA", ["neuron.leak_pa"], "{:.1f}"),
     ("off-state current into the membrane", "pA", ["neuron.offstate_pa"], "{:.1f}"),
@@ -81,17 +85,19 @@ def split_figure(text):
     if "*" in text:
         text, factor = text.split("*")
         scale = float(factor)
+    configuration, _, text = text.rpartition("/")
     samples = text.endswith("@samples")
     bench, name = text.removesuffix("@samples").split(".")
-    return bench, name, scale, samples
+    return configuration, bench, name, scale, samples
 
 
 def cell(run, corner, figures, form):
     parts = []
     for figure in figures:
-        bench, name, scale, samples = split_figure(figure)
+        configuration, bench, name, scale, samples = split_figure(figure)
+        run_of = Path(run).parent / configuration if configuration else run
         if samples:
-            values = [value * scale for value in sample_figures(run, bench, corner, name)]
+            values = [value * scale for value in sample_figures(run_of, bench, corner, name)]
             if not values:
                 parts.append("")
             elif name == "events":
@@ -99,7 +105,7 @@ def cell(run, corner, figures, form):
             else:
                 parts.append(f"{form.format(min(values))} to {form.format(max(values))}")
             continue
-        found = nominal_figures(run, bench, corner)
+        found = nominal_figures(run_of, bench, corner)
         if name not in found:
             raise TableError(f"{bench} at {corner} printed no {name}")
         parts.append(form.format(found[name] * scale))
@@ -264,10 +270,13 @@ def crossed_table(path):
         for crossing in crossings:
             parts = []
             for figure in figures:
-                bench, name, scale, samples = split_figure(figure)
+                configuration, bench, name, scale, samples = split_figure(figure)
                 least, greatest = (crossing, f"{bench}.{name}_least"), (crossing, f"{bench}.{name}_greatest")
                 key = (crossing, f"{bench}.{name}")
-                if samples and least in values and greatest in values:
+                # the crossed corners run the channel's benches alone
+                if configuration:
+                    parts.append("not run")
+                elif samples and least in values and greatest in values:
                     parts.append(f"{form.format(values[least] * scale)} to {form.format(values[greatest] * scale)}")
                 elif not samples and key in values:
                     parts.append(form.format(values[key] * scale))

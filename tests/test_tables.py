@@ -38,6 +38,18 @@ def test_sample_events_give_the_greatest(tmp_path, order):
     assert tables.cell(tmp_path, "tt", ["idle.events@samples"], "{:.0f}") == "2"
 
 
+def test_figure_of_another_configuration_reads_its_run(tmp_path):
+    write_run(tmp_path / "channel", "neuron", "ss_cold", "charge_fc = 37.2\n")
+    write_run(tmp_path / "neuron", "neuron_charge", "ss_cold", "charge_fc = 56.297\n")
+    channel = tmp_path / "channel"
+    assert tables.cell(channel, "ss_cold", ["neuron/neuron_charge.charge_fc"], "{:.1f}") == "56.3"
+    assert tables.cell(channel, "ss_cold", ["neuron.charge_fc"], "{:.1f}") == "37.2"
+    with pytest.raises(tables.TableError, match="no run of neuron_charge"):
+        tables.cell(channel, "tt", ["neuron/neuron_charge.charge_fc"], "{:.1f}")
+    with pytest.raises(tables.TableError, match="no run of neuron_charge"):
+        tables.cell(channel, "ss_cold", ["bias/neuron_charge.charge_fc"], "{:.1f}")
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(tables.TableError, match="no run of ac"):
         tables.cell(tmp_path, "tt", ["ac.q_low"], "{:.2f}")
@@ -61,6 +73,16 @@ def test_crossed_table_reads_the_record(tmp_path):
     assert "9.50 to 12.25" in text
     assert "     - 4.04" in text and "     - 5.43" in text
     assert "not run" in text
+
+
+def test_crossed_table_leaves_out_another_configurations_row(tmp_path):
+    path = tmp_path / "crossed.csv"
+    path.write_text("# crossed corners\ncrossing,bench,figure,value\n"
+                    '"ff, 1.62 V, 0 C",neuron,charge_fc,44.4\n'
+                    '"ff, 1.62 V, 0 C",neuron_charge,charge_fc,99.9\n')
+    text = tables.crossed_table(path)
+    assert "44.4" in text and "ideal I_LK" in text
+    assert "99.9" not in text and "neuron configuration" not in text
 
 
 def test_crossed_table_shows_a_failed_run(tmp_path):
