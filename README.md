@@ -105,7 +105,7 @@ Run the tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, `make layout` redraws every block and the macro, and `make route-loads` prints the route loads that cells/channel.spice carries, from the macro's extraction less the blocks'. `make plots` redraws the datasheet's plots, and `make tables` its generated tables and the table above, from the runs that the last `make signoff` left in build/signoff, from the model's records and from the crossed-corner record. `make crossed` runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, and writes doc/records/crossed.csv.
+`make signoff` runs `signoff run` on every configuration in signoff/, and `.ci/run` installs the system packages and runs `make test` and `make signoff`, as CI does. Only a final line of SIGNOFF PASS means signed off. While designing, `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, `make layout` redraws every block and the macro, and `make route-loads` prints the route loads that cells/channel.spice carries, from the macro's extraction less the blocks'. `make plots` redraws the datasheet's plots (the layout pictures need KLayout's Python module: set KLAYOUT_PYTHON to a Python that imports `klayout`, if the first python3 on PATH does not), and `make tables` its generated tables and the table above, from the runs that the last `make signoff` left in build/signoff, from the model's records and from the crossed-corner record. `make crossed` runs every bench that a row judges beyond tt at the five crossings of process, supply and temperature that the locked corners leave out, and writes doc/records/crossed.csv.
 
 The Python model of the channel (model/channel.py) takes its parameters from block runs that its own bench makes at each corner (model/bench.py, the command bench `model`). Records too long for CI come from the model: `make record-level` (event rate against tone level, 10 to 300 mVpp, both ranges, every corner), `make record-frequency` (event rate across the low band at tt) and `make record-noise` (noise-driven idle events in an hour, every corner), or all three with `make records`. Each writes a CSV file in doc/records/ whose header names the revision and the bench runs that it used.
 
